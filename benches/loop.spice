@@ -1,0 +1,48 @@
+* loop: offset-loop gain probed in the sink's gate line after C_int, and the closed-loop transimpedance
+.include spice/rx_la.spice
+.include spice/rx_core.spice
+.include benches/photodiode.spice
+.include benches/fixture.spice
+
+vsup vdd 0 {vdd}
+ven en 0 {vdd}
+xrefs ibias idet rx_bench_refs
+vlight light 0 10u
+xpd pd 0 light 0 photodiode
+xdum pdref 0 photodiode_dark
+iin pd 0 dc 0 ac 0
+
+* the receiver's top level, wired as in henfiber_rx except the sink's gate, which is
+* reached through the probe so that the op-amp's own loop through C_int stays closed
+xbias ibias en ibtias ibtiar ibop ibob ibld ibrep ibped vdd 0 rx_bias
+xcore pd pdref outs outr rfo opinp opinn ctl ibtias ibtiar ibop en enop vdd 0 rx_core
+xla outs outr lap lan en vdd 0 rx_la
+xocl lap lan opinp opinn ctl gate pdref ibrep ibped en enop vdd 0 rx_ocl
+xobuf lap lan ibob en dout vdd 0 rx_obuf
+xldet rfo pd idet ibld en ld vdd 0 rx_ldet
+vprobe gate ctl dc 0 ac 0
+xload dout ld vdd 0 rx_bench_loads
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+op
+
+* loop gain T = -v(ctl) / v(gate)
+alter vprobe ac = 1
+ac dec 40 100 100meg
+let tloop = -v(ctl) / v(gate)
+let tmag = mag(tloop)
+let tphase = 180 / pi * cph(tloop)
+wrdata loop.dat tmag tphase
+
+* closed-loop transimpedance to LA3
+alter vprobe ac = 0
+alter iin ac = 1
+ac dec 100 1k 100meg
+let ztmag = mag(v(lap) - v(lan))
+wrdata zt.dat ztmag
+.endc
+.end

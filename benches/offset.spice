@@ -1,0 +1,30 @@
+* offset: residual input offset from dout's duty cycle, loop settled at 10 uA
+.include spice/henfiber_rx.spice
+.include spice/rx_la.spice
+.include spice/rx_core.spice
+.include benches/photodiode.spice
+.include benches/fixture.spice
+
+vsup vdd 0 {vdd}
+ven en 0 {vdd}
+xrefs ibias idet rx_bench_refs
+
+* 10 uA with a 20 MHz triangle of 3 uA peak; the triangle starts at its mean so the
+* operating point is the settled loop at 10 uA, and the loop is too slow to follow it
+vavg avg 0 10u
+vtri light avg pwl(0 0 12.5n 3u 37.5n -3u 50n 0) r=0
+xpd pd 0 light 0 photodiode
+xdum pdref 0 photodiode_dark
+xdut pd pdref ibias idet en dout ld vdd 0 henfiber_rx
+xload dout ld vdd 0 rx_bench_loads
+
+.control
+set num_threads=1
+save v(dout)
+tran 100p 260n 0 100p
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+wrdata offset.dat v(dout)
+.endc
+.end

@@ -1,0 +1,45 @@
+* startup: limiter bias after a supply ramp with en tied high, and after en rises
+.include spice/henfiber_rx.spice
+.include spice/rx_la.spice
+.include spice/rx_core.spice
+.include benches/photodiode.spice
+.include benches/fixture.spice
+
+* mode 1: supply ramps over 1 us with en tied to it; mode 2: supply on, en rises at 0.5 us;
+* mode 3: supply on and en high, with the bias core pulled into conduction during the
+* operating point and released at 50 ns, for the settled reference
+.param mode=1
+.param ramp={mode == 1 ? 1 : 0}
+vsup vsupply 0 pwl(0 {ramp == 1 ? 0 : vdd} 1u {vdd})
+rsup vsupply vdd 1
+ven en 0 pwl(0 {mode == 3 ? vdd : 0} 0.5u {mode == 2 ? 0 : (mode == 3 ? vdd : 0.5 * vdd)} 0.501u {mode == 2 ? vdd : (mode == 3 ? vdd : 0.5 * vdd)} 1u {vdd})
+ikick xdut.xla.xbias.nb 0 pwl(0 {mode == 3 ? 20u : 0} 50n {mode == 3 ? 20u : 0} 60n 0)
+
+xrefs ibias idet rx_bench_refs
+vlight light 0 10u
+xpd pd 0 light 0 photodiode
+xdum pdref 0 photodiode_dark
+xdut pd pdref ibias idet en dout ld vdd 0 henfiber_rx
+xload dout ld vdd 0 rx_bench_loads
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+save v(vdd) v(en) v(xdut.lap) v(xdut.lan)
+tran 2n 4u 0 2n
+let bias = v(vdd) - (v(xdut.lap) + v(xdut.lan)) / 2
+wrdata ramp.dat v(vdd) v(en) bias
+alterparam mode=2
+reset
+tran 2n 4u 0 2n
+let bias = v(vdd) - (v(xdut.lap) + v(xdut.lan)) / 2
+wrdata enable.dat v(vdd) v(en) bias
+alterparam mode=3
+reset
+tran 2n 2u 0 2n
+let bias = v(vdd) - (v(xdut.lap) + v(xdut.lan)) / 2
+wrdata reference.dat v(vdd) v(en) bias
+.endc
+.end

@@ -1,0 +1,98 @@
+"""Bit comparison, latency search and horizontal eye opening."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from .data import MeasurementError
+from .waveform import crossings, time_average
+
+
+@dataclass
+class BerResult:
+    errors: int
+    eye_ui: float
+    idd_ma: float
+    latency_ns: float
+    lag: int
+    first: int
+    last: int
+    centre: float
+    crossing_phases: np.ndarray
+    wrong: np.ndarray
+
+
+def circular_mean_phase(times, ui):
+    """Mean phase of times modulo ui, in [0, ui). None when there is nothing to average."""
+    if len(times) == 0:
+        return None
+    angle = 2 * np.pi * np.mod(times, ui) / ui
+    mean = np.arctan2(np.mean(np.sin(angle)), np.mean(np.cos(angle)))
+    return float(np.mod(mean, 2 * np.pi) / (2 * np.pi) * ui)
+
+
+def sample_bits(time, dout, instants, threshold):
+    """Decide each instant by linear interpolation. Instants outside the data come back as -1."""
+    decided = np.where(np.interp(instants, time, dout) > threshold, 1, 0)
+    decided[(instants < time[0]) | (instants > time[-1])] = -1
+    return decided
+
+
+def measure_ber(time, dout, idd, bits, ui, first, last, vdd, max_latency_ui=10):
+    if ui <= 0:
+        raise MeasurementError(f"unit interval {ui} must be positive")
+    if not 0 <= first <= last:
+        raise MeasurementError(f"compared bits {first} to {last} are not a range")
+    if last >= len(bits):
+        raise MeasurementError(f"bit {last} compared, {len(bits)} bits transmitted")
+    if max_latency_ui < 0:
+        raise MeasurementError("maximum latency must not be negative")
+
+    threshold = vdd / 2
+    start = first * ui
+    end = (last + 1) * ui
+    sent = np.asarray(bits[first:last + 1])
+    index = np.arange(first, last + 1)
+
+    # eye centre from the crossing phase
+    edge_times, _ = crossings(time, dout, threshold)
+    seen = edge_times[(edge_times >= start) & (edge_times < end)]
+    mean_phase = circular_mean_phase(seen, ui)
+    centre = ui / 2 if mean_phase is None else float(np.mod(mean_phase + ui / 2, ui))
+
+    # latency search
+    best = None
+    for lag in range(int(max_latency_ui) + 1):
+        instants = (index + lag) * ui + centre
+        decided = sample_bits(time, dout, instants, threshold)
+        wrong = decided != sent
+        count = int(np.count_nonzero(wrong))
+        if best is None or count < best[1]:
+            best = (lag, count, wrong, instants)
+    lag, errors, wrong, instants = best
+
+    # eye over the latency-aligned window
+    aligned = edge_times[(edge_times >= instants[0]) & (edge_times <= instants[-1])]
+    phases = np.mod(aligned - centre, ui) - ui / 2
+    if errors or len(aligned) < 2:
+        eye = 0.0
+    else:
+        eye = max(0.0, 1.0 - (phases.max() - phases.min()) / ui)
+
+    idd_mean = time_average(time, idd, start, end, "idd")
+    if idd_mean < 0:
+        raise MeasurementError(
+            f"mean idd is {idd_mean:.6g} A, save the supply current as drawn (positive)")
+
+    return BerResult(
+        errors=errors,
+        eye_ui=eye,
+        idd_ma=idd_mean * 1e3,
+        latency_ns=(lag * ui + centre - ui / 2) * 1e9,
+        lag=lag,
+        first=first,
+        last=last,
+        centre=centre,
+        crossing_phases=phases,
+        wrong=index[wrong],
+    )

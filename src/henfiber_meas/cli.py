@@ -1,0 +1,270 @@
+"""Post commands for the receiver testbenches: figures on stdout as `name = number`."""
+
+import argparse
+import os
+import math
+import sys
+
+from .ac import highpass_corner, loop_margin, magnitude_at, normalise_phase, peaking
+from .ber import measure_ber
+from .data import MeasurementError, read_bits, read_table, resolve
+from .offset import measure_offset
+from .settle import parse_trigger, reference_level, settle_time, trigger_instant
+from .thresholds import measure_thresholds
+
+
+def figure(name, value):
+    if isinstance(value, int):
+        print(f"{name} = {value}")
+    else:
+        print(f"{name} = {value:.6g}")
+
+
+def note(text):
+    print(text, file=sys.stderr)
+
+
+def supply(args):
+    if args.vdd is not None:
+        return args.vdd
+    if os.environ.get("SIGNOFF_VDD"):
+        return float(os.environ["SIGNOFF_VDD"])
+    raise MeasurementError("no --vdd given and SIGNOFF_VDD is not set")
+
+
+def load_ber(args):
+    table = read_table(resolve(args.data))
+    time = table.time()
+    bits = read_bits(args.bits)
+    result = measure_ber(
+        time, table.column("v(dout)"), table.column(args.idd), bits,
+        args.ui, args.first, args.last, supply(args), args.max_latency_ui)
+    return table, time, result
+
+
+def run_ber(args):
+    _, _, result = load_ber(args)
+    note(f"lag {result.lag} UI, sampling phase {result.centre / args.ui:.3f} UI")
+    if len(result.wrong):
+        shown = " ".join(str(k) for k in result.wrong[:20])
+        note(f"wrong bits: {shown}{' ...' if len(result.wrong) > 20 else ''}")
+    figure("errors", result.errors)
+    figure("eye_ui", result.eye_ui)
+    figure("idd_ma", result.idd_ma)
+    figure("latency_ns", result.latency_ns)
+
+
+def run_eye_plot(args):
+    from .eyeplot import eye_plot
+
+    table, time, result = load_ber(args)
+    out = resolve(args.out)
+    eye_plot(time, table.column("v(dout)"), result, args.ui, supply(args), out)
+    note(f"eye diagram written to {out}")
+
+
+def run_offset(args):
+    table = read_table(resolve(args.data))
+    time = table.time()
+    result = measure_offset(
+        time, table.column("v(dout)"), supply(args), args.amp, args.period, args.t0)
+    note(f"duty {result.duty:.5f} over {result.periods} periods from {result.start:.6g} s")
+    figure("offset_ua", result.offset * 1e6)
+    figure("within", int(abs(result.offset) <= args.limit))
+
+
+def run_thresholds(args):
+    up = read_table(resolve(args.up))
+    down = read_table(resolve(args.down))
+    result = measure_thresholds(
+        up.column(args.x), up.column(args.y), down.column(args.x), down.column(args.y),
+        supply(args))
+    assert_ua = result.assert_current * 1e6
+    hyst_ua = result.hysteresis * 1e6
+    figure("assert_ua", assert_ua)
+    figure("release_ua", result.release_current * 1e6)
+    figure("hyst_ua", hyst_ua)
+    if args.assert_window is not None:
+        low, high = args.assert_window
+        figure("assert_within", int(low <= assert_ua <= high))
+    if args.min_hyst is not None:
+        figure("hyst_within", int(hyst_ua >= args.min_hyst))
+
+
+def run_settle(args):
+    if len(args.trigger) not in (1, len(args.runs)):
+        raise MeasurementError(
+            f"{len(args.trigger)} triggers for {len(args.runs)} runs, give one or one per run")
+    triggers = [parse_trigger(text) for text in args.trigger]
+    if len(triggers) == 1:
+        triggers *= len(args.runs)
+
+    ref = read_table(resolve(args.ref))
+    reference = reference_level(ref.time(), ref.column(args.signal))
+    note(f"reference {args.signal} = {reference:.6g}")
+
+    results = []
+    for path, (name, fraction) in zip(args.runs, triggers):
+        table = read_table(resolve(path))
+        time = table.time()
+        start = trigger_instant(time, table.column(name), fraction, f"{path}: {name}")
+        result = settle_time(time, table.column(args.signal), reference, args.tol, start)
+        if not result.settled:
+            note(f"{path}: {args.signal} still outside {args.tol:g} of reference at the end")
+        results.append(result)
+
+    figure("bias_us", max(result.settle for result in results) * 1e6)
+    figure("unsettled", int(not all(result.settled for result in results)))
+    for number, result in enumerate(results, start=1):
+        figure(f"settle_us_{number}", result.settle * 1e6)
+
+
+def measure_loop(args):
+    table = read_table(resolve(args.data))
+    freq = table.frequency()
+    mag = table.column(args.gain_mag)
+    phase = table.column(args.gain_phase)
+    margin, crossover = loop_margin(freq, mag, phase)
+    if math.isnan(crossover):
+        if mag[0] < 1:
+            why = f"is {mag[0]:.3g} at {freq[0]:.6g} Hz, below 1 from the start"
+        else:
+            why = f"never falls through 1 up to {freq[-1]:.6g} Hz, where it is {mag[-1]:.3g}"
+        note(f"{args.data}: {args.gain_mag} {why}, so there is no working loop")
+        return 0.0, 0.0
+    note(f"{args.data}: {args.gain_phase} is {normalise_phase(phase)[0]:.1f} deg "
+         f"at {freq[0]:.6g} Hz")
+    return margin, crossover
+
+
+def run_loop(args):
+    margin, crossover = measure_loop(args)
+
+    table = read_table(resolve(args.zt))
+    freq = table.frequency()
+    mag = table.column(args.zt_mag)
+    mid = magnitude_at(freq, mag, args.f_mid, f"{args.zt}: {args.zt_mag}")
+    corner = highpass_corner(freq, mag, args.f_mid)
+    if corner == 0:
+        note(f"{args.zt}: {args.zt_mag} stays above mid-band/sqrt(2) down to {freq[0]:.6g} Hz, "
+             "so no low cutoff lies inside the sweep")
+
+    figure("pm_deg", margin)
+    figure("fc_khz", crossover / 1e3)
+    figure("f_low_khz", corner / 1e3)
+    figure("zt_kohm", mid / 1e3)
+
+
+def run_stability(args):
+    margin, crossover = measure_loop(args)
+    figure("pm_deg", margin)
+    figure("fc_mhz", crossover / 1e6)
+
+
+def run_tia(args):
+    table = read_table(resolve(args.data))
+    freq = table.frequency()
+    mag = table.column(args.mag)
+    ref = magnitude_at(freq, mag, args.f_ref, f"{args.data}: {args.mag}")
+    peaking_db, bandwidth = peaking(freq, mag, args.f_ref)
+    if math.isnan(bandwidth):
+        bandwidth = freq[-1]
+        note(f"{args.data}: {args.mag} stays above its -3 dB level up to {freq[-1]:.6g} Hz, "
+             "so bw_mhz is the top of the sweep")
+
+    figure("peaking_db", peaking_db)
+    figure("bw_mhz", bandwidth / 1e6)
+    figure("zt_kohm", ref / 1e3)
+
+
+def parser():
+    top = argparse.ArgumentParser(
+        prog="python3 -m henfiber_meas",
+        description="Relative data paths are taken inside $SIGNOFF_DIR when it is set.")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    def vdd_option(sub):
+        sub.add_argument("--vdd", type=float, help="supply in volts (default $SIGNOFF_VDD)")
+
+    def ber_options(sub):
+        sub.add_argument("--data", required=True, help="wrdata file with time, v(dout), idd")
+        sub.add_argument("--bits", required=True,
+                         help="transmitted bits, relative to the working directory")
+        sub.add_argument("--ui", type=float, required=True, help="unit interval in seconds")
+        sub.add_argument("--first", type=int, default=300)
+        sub.add_argument("--last", type=int, default=553)
+        sub.add_argument("--max-latency-ui", type=int, default=10)
+        sub.add_argument("--idd", default="idd", help="supply current column, in amperes")
+        vdd_option(sub)
+
+    ber = commands.add_parser("ber", help="bit errors, eye opening, supply current")
+    ber_options(ber)
+    ber.set_defaults(run=run_ber)
+
+    plot = commands.add_parser("eye-plot", help="two-UI eye diagram of the compared bits")
+    ber_options(plot)
+    plot.add_argument("--out", default="eye.png")
+    plot.set_defaults(run=run_eye_plot)
+
+    offset = commands.add_parser("offset", help="input offset from the duty cycle of dout")
+    offset.add_argument("--data", required=True, help="wrdata file with time, v(dout)")
+    offset.add_argument("--amp", type=float, default=3e-6, help="triangle peak, amperes")
+    offset.add_argument("--period", type=float, default=50e-9)
+    offset.add_argument("--t0", type=float, required=True, help="start of the triangle")
+    offset.add_argument("--limit", type=float, default=1e-6, help="amperes")
+    vdd_option(offset)
+    offset.set_defaults(run=run_offset)
+
+    thresholds = commands.add_parser("thresholds", help="light-detect assert and release")
+    thresholds.add_argument("--up", required=True)
+    thresholds.add_argument("--down", required=True)
+    thresholds.add_argument("--x", required=True, help="swept current column, amperes")
+    thresholds.add_argument("--y", default="v(ld)")
+    thresholds.add_argument("--assert-window", type=float, nargs=2, metavar=("LO", "HI"),
+                            help="microamperes")
+    thresholds.add_argument("--min-hyst", type=float, help="microamperes")
+    vdd_option(thresholds)
+    thresholds.set_defaults(run=run_thresholds)
+
+    settle = commands.add_parser("settle", help="start-up time of a bias current")
+    settle.add_argument("--runs", nargs="+", required=True)
+    settle.add_argument("--trigger", nargs="+", required=True,
+                        help="NAME:LEVEL, one for every run or one per run")
+    settle.add_argument("--signal", required=True)
+    settle.add_argument("--ref", required=True)
+    settle.add_argument("--tol", type=float, default=0.05)
+    settle.set_defaults(run=run_settle)
+
+    def gain_options(sub):
+        sub.add_argument("--data", required=True, help="AC wrdata file with the loop gain")
+        sub.add_argument("--gain-mag", default="tmag", help="loop gain magnitude column, linear")
+        sub.add_argument("--gain-phase", default="tphase",
+                         help="loop gain phase column, continuous, in degrees")
+
+    loop = commands.add_parser("loop", help="offset-loop phase margin and low cutoff")
+    gain_options(loop)
+    loop.add_argument("--zt", required=True, help="AC wrdata file with the closed-loop transimpedance")
+    loop.add_argument("--zt-mag", default="ztmag", help="transimpedance magnitude column, ohms")
+    loop.add_argument("--f-mid", type=float, required=True, help="mid-band frequency in Hz")
+    loop.set_defaults(run=run_loop)
+
+    stability = commands.add_parser("stability", help="phase margin of an amplifier's own loop")
+    gain_options(stability)
+    stability.set_defaults(run=run_stability)
+
+    tia = commands.add_parser("tia", help="closed-loop peaking and bandwidth")
+    tia.add_argument("--data", required=True, help="AC wrdata file with the transimpedance")
+    tia.add_argument("--mag", default="ztmag", help="transimpedance magnitude column, ohms")
+    tia.add_argument("--f-ref", type=float, required=True, help="reference frequency in Hz")
+    tia.set_defaults(run=run_tia)
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        args.run(args)
+    except MeasurementError as error:
+        print(f"henfiber_meas {args.command}: {error}", file=sys.stderr)
+        return 2
+    return 0

@@ -1,0 +1,217 @@
+import numpy as np
+import pytest
+
+from henfiber_meas.ber import circular_mean_phase, measure_ber
+from henfiber_meas.data import MeasurementError
+from henfiber_meas.prbs import prbs7
+
+UI = 10e-9
+VDD = 1.8
+EDGE = 1e-9
+BITS = prbs7(554)
+
+
+def uneven_time(end, seed=1, low=0.02e-9, high=0.3e-9):
+    """Random steps shorter than half an edge, so every crossing interpolates exactly."""
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(low, high, int(1.2 * end / low))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(time[time < end], end)
+
+
+def nrz(bits, delay, time, ui=UI, shifts=None, rise=0.0, fall=0.0):
+    """dout for bits, delayed, with linear edges of EDGE centred on each crossing.
+
+    shifts maps a bit index to an extra delay of the edge at its start.
+    rise and fall add to every rising or falling edge.
+    """
+    shifts = shifts or {}
+    corner_time = [time[0]]
+    corner_level = [VDD * bits[0]]
+    for k in range(1, len(bits)):
+        if bits[k] == bits[k - 1]:
+            continue
+        centre = k * ui + delay + shifts.get(k, 0.0) + (rise if bits[k] else fall)
+        corner_time += [centre - EDGE / 2, centre + EDGE / 2]
+        corner_level += [VDD * bits[k - 1], VDD * bits[k]]
+    corner_time.append(max(time[-1], corner_time[-1]) + 1)
+    corner_level.append(corner_level[-1])
+    return np.interp(time, corner_time, corner_level)
+
+
+def run(dout, time, idd=None, bits=BITS, ui=UI, **options):
+    if idd is None:
+        idd = np.full_like(time, 5e-3)
+    settings = dict(first=300, last=553, vdd=VDD, max_latency_ui=10)
+    settings.update(options)
+    return measure_ber(time, dout, idd, bits, ui, **settings)
+
+
+def compared_edges(bits=BITS, first=300, last=553):
+    return [k for k in range(first + 1, last + 1) if bits[k] != bits[k - 1]]
+
+
+TIME = uneven_time(560 * UI)
+
+
+# latency
+
+@pytest.mark.parametrize("delay_ui", [0.3, 2.3, 5.6])
+def test_clean_pattern(delay_ui):
+    result = run(nrz(BITS, delay_ui * UI, TIME), TIME)
+    assert result.errors == 0
+    assert result.latency_ns == pytest.approx(delay_ui * 10, abs=1e-3)
+    assert result.eye_ui == pytest.approx(1.0, abs=1e-6)
+    assert result.idd_ma == pytest.approx(5.0)
+
+
+def test_latency_at_150_mbps():
+    ui = 1 / 150e6
+    time = uneven_time(560 * ui, seed=2)
+    result = run(nrz(BITS, 1.4 * ui, time, ui=ui), time, ui=ui)
+    assert result.errors == 0
+    assert result.latency_ns == pytest.approx(1.4 * ui * 1e9, abs=1e-3)
+
+
+def test_crossings_spread_across_the_wrap():
+    # crossing phases alternate between 0.85 and 1.05 UI, so a plain mean would sample on the edges
+    shifts = {k: (0.1 if i % 2 else -0.1) * UI for i, k in enumerate(compared_edges())}
+    result = run(nrz(BITS, 0.95 * UI, TIME, shifts=shifts), TIME)
+    assert result.errors == 0
+    assert result.latency_ns == pytest.approx(9.5, abs=0.1)
+    assert result.eye_ui == pytest.approx(0.8, abs=1e-6)
+
+
+def test_circular_mean_wraps():
+    times = np.array([0.95, 1.05, 2.9, 3.1]) * UI
+    phase = circular_mean_phase(times, UI)
+    assert min(phase, UI - phase) == pytest.approx(0.0, abs=1e-15)
+    assert circular_mean_phase(np.array([0.2, 1.4]) * UI, UI) == pytest.approx(0.3 * UI)
+    assert circular_mean_phase(np.array([]), UI) is None
+
+
+def test_latency_search_limit():
+    dout = nrz(BITS, 3.3 * UI, TIME)
+    assert run(dout, TIME, max_latency_ui=3).errors == 0
+    assert run(dout, TIME, max_latency_ui=2).errors > 50
+
+
+# errors
+
+def test_counts_wrong_bits_inside_the_window_only():
+    received = BITS.copy()
+    for k in (150, 299, 320, 401, 553):
+        received[k] ^= 1
+    result = run(nrz(received, 2.3 * UI, TIME), TIME)
+    assert result.errors == 3
+    assert result.wrong.tolist() == [320, 401, 553]
+    assert result.eye_ui == 0
+
+
+def test_stuck_output_is_a_result():
+    high = run(np.full_like(TIME, VDD), TIME)
+    low = run(np.zeros_like(TIME), TIME)
+    ones = int(BITS[300:554].sum())
+    assert high.errors == 254 - ones
+    assert low.errors == ones
+    assert high.eye_ui == 0 and low.eye_ui == 0
+    assert high.lag == 0
+
+
+def test_inverted_output_is_wrong():
+    result = run(nrz(1 - BITS, 2.3 * UI, TIME), TIME)
+    assert result.errors > 100
+    assert result.eye_ui == 0
+
+
+def test_bits_past_the_data_are_errors():
+    # the last two sampling instants, at 554.8 and 555.8 UI, fall past the data
+    time = uneven_time(554 * UI, seed=4)
+    result = run(nrz(BITS, 2.3 * UI, time), time)
+    assert result.errors == 2
+    assert result.wrong.tolist() == [552, 553]
+
+
+def test_threshold_is_half_the_supply():
+    # a dout that only reaches 0.8 V never passes 0.9 V
+    result = run(nrz(BITS, 2.3 * UI, TIME) * 0.8 / VDD, TIME)
+    assert result.errors == int(BITS[300:554].sum())
+
+
+# eye
+
+@pytest.mark.parametrize("early, late", [(-0.08, 0.12), (0.12, -0.08)])
+def test_eye_is_peak_to_peak_in_either_order(early, late):
+    edges = compared_edges()
+    shifts = {edges[10]: early * UI, edges[-10]: late * UI}
+    result = run(nrz(BITS, 2.3 * UI, TIME, shifts=shifts), TIME)
+    assert result.errors == 0
+    assert result.eye_ui == pytest.approx(0.8, abs=1e-6)
+
+
+def test_eye_counts_both_edge_directions():
+    result = run(nrz(BITS, 2.3 * UI, TIME, rise=0.07 * UI, fall=-0.05 * UI), TIME)
+    assert result.eye_ui == pytest.approx(0.88, abs=1e-6)
+
+
+@pytest.mark.parametrize("delay_ui", [2.3, 5.6])
+def test_eye_ignores_edges_before_the_window(delay_ui):
+    # at 5.6 UI of delay, the late edges of bits 296 to 300 still fall after 300 UI
+    shifts = {k: 0.3 * UI for k in range(100, 301) if BITS[k] != BITS[k - 1]}
+    result = run(nrz(BITS, delay_ui * UI, TIME, shifts=shifts), TIME)
+    assert result.errors == 0
+    assert result.eye_ui == pytest.approx(1.0, abs=1e-6)
+
+
+def test_glitch_closes_the_eye():
+    dout = nrz(BITS, 2.3 * UI, TIME)
+    # a runt pulse 0.25 UI into bit 400, with half-level crossings at 0.19 and 0.31 UI
+    glitch = 0.4e-9
+    centre = 402.55 * UI
+    pulse = np.interp(TIME, [centre - 2 * glitch, centre - glitch, centre + glitch, centre + 2 * glitch],
+                      [0, 1, 1, 0])
+    level = VDD * BITS[400]
+    dout = dout + (VDD - 2 * level) * pulse
+    result = run(dout, TIME)
+    assert result.errors == 0
+    assert result.eye_ui == pytest.approx(0.69, abs=1e-6)
+
+
+def test_eye_zero_with_one_crossing():
+    bits = np.zeros(554, dtype=int)
+    bits[400:] = 1
+    result = run(nrz(bits, 2.3 * UI, TIME), TIME, bits=bits)
+    assert result.errors == 0
+    assert result.eye_ui == 0
+
+
+# supply current
+
+def test_idd_is_time_weighted_over_the_compared_bits():
+    # 3.5 mA mean with 0.5 mA of 20 ns ripple, sampled three times as densely on the high half
+    rng = np.random.default_rng(5)
+    base = uneven_time(560 * UI, seed=6)
+    extra = rng.uniform(0, 560 * UI, 200000)
+    extra = extra[np.sin(2 * np.pi * extra / 20e-9) > 0]
+    time = np.unique(np.concatenate((base, extra)))
+    idd = 3.5e-3 + 0.5e-3 * np.sin(2 * np.pi * time / 20e-9)
+    idd[time < 299 * UI] = 0.1
+    result = run(nrz(BITS, 2.3 * UI, time), time, idd=idd)
+    assert result.idd_ma == pytest.approx(3.5, abs=2e-3)
+    assert np.mean(idd[time >= 300 * UI]) * 1e3 > 3.6
+
+
+def test_negative_idd_is_refused():
+    with pytest.raises(MeasurementError, match="idd"):
+        run(nrz(BITS, 2.3 * UI, TIME), TIME, idd=np.full_like(TIME, -5e-3))
+
+
+def test_idd_span_must_be_covered():
+    time = uneven_time(500 * UI)
+    with pytest.raises(MeasurementError):
+        run(nrz(BITS, 2.3 * UI, time), time)
+
+
+def test_too_few_bits():
+    with pytest.raises(MeasurementError):
+        run(nrz(BITS, 2.3 * UI, TIME), TIME, bits=BITS[:500])

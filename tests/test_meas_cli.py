@@ -1,0 +1,267 @@
+import os
+import re
+import struct
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from henfiber_meas.cli import main
+from henfiber_meas.data import write_table
+
+from test_meas_ber import BITS, UI, nrz, uneven_time
+from test_meas_offset import AMP, PERIOD, T0, comparator
+from test_meas_settle import BIAS, enable_run, supply_ramp_run
+from test_meas_thresholds import output, sweep
+
+ROOT = Path(__file__).resolve().parent.parent
+BITS_FILE = str(ROOT / "tests" / "cases" / "prbs7.bits")
+LINE = re.compile(r"^([a-z][a-z0-9_]*) = (-?\d+(\.\d+)?(e[-+]\d+)?)$")
+
+
+# inputs as the decks write them
+
+def ber_case(folder):
+    time = uneven_time(560 * UI, seed=11)
+    write_table(folder / "ber.dat", {"time": time, "v(dout)": nrz(BITS, 2.3 * UI, time),
+                                     "idd": np.full_like(time, 6.5e-3)})
+    return ["ber", "--data", "ber.dat", "--bits", BITS_FILE, "--ui", "10e-9",
+            "--first", "300", "--last", "553", "--vdd", "1.8", "--max-latency-ui", "10"]
+
+
+def offset_case(folder):
+    time, dout = comparator(0.4e-6, start=T0)
+    write_table(folder / "offset.dat", {"time": time, "v(dout)": dout})
+    return ["offset", "--data", "offset.dat", "--amp", str(AMP), "--period", str(PERIOD),
+            "--t0", str(T0), "--vdd", "1.62"]
+
+
+def thresholds_case(folder):
+    up = sweep(0.0, 10e-6, 1)
+    down = sweep(0.0, 10e-6, 2)[::-1]
+    write_table(folder / "up.dat", {"i-sweep": up, "v(ld)": output(up, [(6.0e-6, 1)])})
+    write_table(folder / "down.dat", {"i-sweep": down, "v(ld)": output(down, [(4.5e-6, 1)])})
+    return ["thresholds", "--up", "up.dat", "--down", "down.dat", "--x", "i-sweep",
+            "--vdd", "1.8", "--assert-window", "4", "8", "--min-hyst", "1"]
+
+
+def settle_case(folder, order=(0, 1)):
+    time, vdd, bias = supply_ramp_run()
+    write_table(folder / "ramp.dat", {"time": time, "v(vdd)": vdd, "i(vbias)": bias})
+    time, en, bias = enable_run(0.5)
+    write_table(folder / "enable.dat", {"time": time, "v(en)": en, "i(vbias)": bias})
+    ref = np.linspace(0, 2e-6, 300)
+    write_table(folder / "ref.dat", {"time": ref, "i(vbias)": np.full_like(ref, BIAS)})
+    runs = [("ramp.dat", "v(vdd):0.9"), ("enable.dat", "v(en):0.5")]
+    runs = [runs[i] for i in order]
+    return ["settle", "--runs", *[name for name, _ in runs],
+            "--trigger", *[trigger for _, trigger in runs],
+            "--signal", "i(vbias)", "--ref", "ref.dat", "--tol", "0.05"]
+
+
+def eye_plot_case(folder):
+    return ["eye-plot", *ber_case(folder)[1:], "--out", "eye.png"]
+
+
+def call(argv, folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    environment["PYTHONPATH"] = os.pathsep.join(
+        [str(ROOT / "src"), environment.get("PYTHONPATH", "")])
+    return subprocess.run([sys.executable, "-m", "henfiber_meas", *argv], cwd=ROOT,
+                          env=environment, capture_output=True, text=True, timeout=60)
+
+
+def figures(stdout):
+    found = {}
+    for line in stdout.splitlines():
+        match = LINE.match(line)
+        assert match, f"not a figure line: {line!r}"
+        found[match.group(1)] = float(match.group(2))
+    return found
+
+
+# output format, one subprocess per command
+
+def test_ber_command(tmp_path):
+    done = call(ber_case(tmp_path), tmp_path)
+    assert done.returncode == 0, done.stderr
+    result = figures(done.stdout)
+    assert list(result) == ["errors", "eye_ui", "idd_ma", "latency_ns"]
+    assert result["errors"] == 0
+    assert result["eye_ui"] == pytest.approx(1.0, abs=1e-5)
+    assert result["idd_ma"] == pytest.approx(6.5)
+    assert result["latency_ns"] == pytest.approx(23.0, abs=1e-3)
+    assert re.fullmatch(r"errors = \d+", done.stdout.splitlines()[0])
+
+
+def test_offset_command(tmp_path):
+    done = call(offset_case(tmp_path), tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout) == {"offset_ua": pytest.approx(0.4, abs=1e-4), "within": 1}
+
+
+def test_thresholds_command(tmp_path):
+    done = call(thresholds_case(tmp_path), tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout) == {
+        "assert_ua": pytest.approx(6.0, abs=1e-5),
+        "release_ua": pytest.approx(4.5, abs=1e-5),
+        "hyst_ua": pytest.approx(1.5, abs=1e-5),
+        "assert_within": 1,
+        "hyst_within": 1,
+    }
+
+
+def test_settle_command(tmp_path):
+    done = call(settle_case(tmp_path), tmp_path)
+    assert done.returncode == 0, done.stderr
+    result = figures(done.stdout)
+    assert list(result) == ["bias_us", "unsettled", "settle_us_1", "settle_us_2"]
+    ramp = 0.5 + 0.2 * np.log(20) - 0.9
+    enable = 0.2 * np.log(10)
+    assert result["settle_us_1"] == pytest.approx(ramp, abs=2e-3)
+    assert result["settle_us_2"] == pytest.approx(enable, abs=2e-3)
+    assert result["bias_us"] == pytest.approx(enable, abs=2e-3)
+    assert result["unsettled"] == 0
+
+
+def test_eye_plot_command(tmp_path):
+    done = call(eye_plot_case(tmp_path), tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout == ""
+    header = (tmp_path / "eye.png").read_bytes()[:24]
+    assert header[:8] == b"\x89PNG\r\n\x1a\n"
+    width, height = struct.unpack(">II", header[16:24])
+    assert (width, height) == (600, 400)
+
+
+def test_failure_goes_to_stderr(tmp_path):
+    argv = ber_case(tmp_path)
+    (tmp_path / "ber.dat").unlink()
+    done = call(argv, tmp_path)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "ber.dat" in done.stderr
+
+
+# worst run and per-run figures in both orders
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_settle_worst_in_either_order(tmp_path, capsys, monkeypatch, order):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(settle_case(tmp_path, order)) == 0
+    result = figures(capsys.readouterr().out)
+    times = [0.5 + 0.2 * np.log(20) - 0.9, 0.2 * np.log(10)]
+    assert result["bias_us"] == pytest.approx(max(times), abs=2e-3)
+    assert result["settle_us_1"] == pytest.approx(times[order[0]], abs=2e-3)
+    assert result["settle_us_2"] == pytest.approx(times[order[1]], abs=2e-3)
+
+
+def test_settle_unsettled_run(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    argv = settle_case(tmp_path)
+    time, en, bias = enable_run(0.5)
+    write_table(tmp_path / "enable.dat", {"time": time, "v(en)": en, "i(vbias)": 2 * bias})
+    assert main(argv) == 0
+    result = figures(capsys.readouterr().out)
+    assert result["unsettled"] == 1
+    assert result["settle_us_2"] == pytest.approx((4e-6 - 2.005e-6) * 1e6, abs=1e-3)
+    assert result["bias_us"] == result["settle_us_2"]
+
+
+def test_limits_flag_failures(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    argv = thresholds_case(tmp_path)
+    argv[argv.index("--assert-window") + 1:argv.index("--assert-window") + 3] = ["6.5", "8"]
+    argv[argv.index("--min-hyst") + 1] = "2"
+    assert main(argv) == 0
+    result = figures(capsys.readouterr().out)
+    assert result["assert_within"] == 0 and result["hyst_within"] == 0
+
+    time, dout = comparator(1.3e-6, start=T0)
+    write_table(tmp_path / "offset.dat", {"time": time, "v(dout)": dout})
+    assert main(["offset", "--data", "offset.dat", "--t0", str(T0), "--vdd", "1.62"]) == 0
+    assert figures(capsys.readouterr().out) == {"offset_ua": pytest.approx(1.3, abs=1e-3),
+                                                "within": 0}
+
+
+def test_vdd_from_signoff(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    argv = ber_case(tmp_path)
+    del argv[argv.index("--vdd"):argv.index("--vdd") + 2]
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert main(argv) == 0
+    assert figures(capsys.readouterr().out)["errors"] == 0
+    monkeypatch.delenv("SIGNOFF_VDD")
+    assert main(argv) == 2
+
+
+# every command fails on bad input
+
+CASES = {
+    "ber": (ber_case, ["ber.dat"], "v(dout)"),
+    "offset": (offset_case, ["offset.dat"], "v(dout)"),
+    "thresholds": (thresholds_case, ["up.dat", "down.dat"], "v(ld)"),
+    "settle": (settle_case, ["enable.dat", "ref.dat"], "i(vbias)"),
+}
+
+
+def spoil(path, fault, column):
+    if fault == "missing":
+        path.unlink()
+        return
+    lines = path.read_text().splitlines()
+    middle = len(lines) // 2
+    fields = lines[middle].split()
+    if fault == "empty":
+        lines = []
+    elif fault == "garbled":
+        fields[-1] = "1.2.3"
+        lines[middle] = " ".join(fields)
+    elif fault == "nan":
+        fields[1] = "nan"
+        lines[middle] = " ".join(fields)
+    elif fault == "truncated row":
+        lines[middle] = fields[0]
+    elif fault == "missing column":
+        lines[0] = lines[0].replace(column, "v(other)")
+    elif fault == "not increasing":
+        lines[middle], lines[middle + 1] = lines[middle + 1], lines[middle]
+    path.write_text("\n".join(lines) + "\n")
+
+
+FAULTS = ["missing", "empty", "garbled", "nan", "truncated row", "missing column", "not increasing"]
+SPOILED = [(command, target, fault) for command, (_, targets, _) in CASES.items()
+           for target in targets for fault in FAULTS]
+
+
+@pytest.mark.parametrize("command, target, fault", SPOILED,
+                         ids=[f"{c}-{t}-{f}" for c, t, f in SPOILED])
+def test_bad_input_fails(tmp_path, capsys, monkeypatch, command, target, fault):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    make, _, column = CASES[command]
+    argv = make(tmp_path)
+    spoil(tmp_path / target, fault, column)
+    assert main(argv) == 2
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert f"henfiber_meas {command}: " in captured.err
+
+
+def test_bits_file_missing(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    argv = ber_case(tmp_path)
+    argv[argv.index("--bits") + 1] = str(tmp_path / "absent.bits")
+    assert main(argv) == 2
+    assert capsys.readouterr().out == ""
+
+
+def test_no_crossing_in_thresholds(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    argv = thresholds_case(tmp_path)
+    up = sweep(0.0, 10e-6, 1)
+    write_table(tmp_path / "up.dat", {"i-sweep": up, "v(ld)": np.zeros_like(up)})
+    assert main(argv) == 2
+    assert capsys.readouterr().out == ""
