@@ -3,6 +3,7 @@
 .include spice/rx_core.spice
 .include benches/photodiode.spice
 .include benches/fixture.spice
+.include benches/probed.spice
 
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
@@ -12,14 +13,7 @@ xpd pd 0 light 0 photodiode
 xdum pdref 0 photodiode_dark
 iin pd 0 dc 0 ac 0
 
-* the receiver's top level, wired as in henfiber_rx except the sink's gate, which is
-* reached through the probe so that the op-amp's own loop through C_int stays closed
-xbias ibias en ibtias ibtiar ibop ibob ibld ibrep ibped vdd 0 rx_bias
-xcore pd pdref outs outr rfo opinp opinn ctl ibtias ibtiar ibop en enop vdd 0 rx_core
-xla outs outr lap lan en vdd 0 rx_la
-xocl lap lan opinp opinn ctl gate pdref ibrep ibped en enop vdd 0 rx_ocl
-xobuf lap lan ibob en dout vdd 0 rx_obuf
-xldet rfo pd idet ibld en ld vdd 0 rx_ldet
+xdut pd pdref ibias idet en dout ld ctl gate vdd 0 henfiber_rx_probed
 vprobe gate ctl dc 0 ac 0
 xload dout ld vdd 0 rx_bench_loads
 
@@ -42,7 +36,7 @@ wrdata loop.dat tmag tphase
 alter vprobe ac = 0
 alter iin ac = 1
 ac dec 100 1k 100meg
-let ztmag = mag(v(lap) - v(lan))
+let ztmag = mag(v(xdut.lap) - v(xdut.lan))
 wrdata zt.dat ztmag
 .endc
 .end

@@ -1,38 +1,37 @@
-* opamp: the offset op-amp's own loop through C_int, loaded as in the receiver
+* opamp: the offset op-amp's own loop through C_int, with the integrator network, sink and wiring of the receiver
 .include benches/fixture.spice
 
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
 vref vref 0 {vdd}
-iib vref ib 10u
-rib ib 0 10meg
+iop vref ibop 10u
+rop ibop 0 10meg
+irep vref ibrep 20u
+rrep ibrep 0 10meg
+iped ibped 0 10u
+rped ibped 0 10meg
 
-* limiter outputs at their common mode, 1.5 kOhm each
-vcm cm 0 {vdd - 0.35}
-rlp lap cmp 1.5k
-rln lan cm 1.5k
+* limiter outputs at their common mode through the 1.3 kOhm loads; the sink's drain at pdref
+vcm cm 0 {vdd - 0.3}
+rlp lap cm 1.3k
+rln lan cm 1.3k
+cwl1 lap 0 30f
+cwl2 lan 0 30f
+vpdref pdref 0 0.65
 
-* integrator network as in rx_ocl; the probe sits between C_int and the op-amp's
-* inverting input, where the gate is a far higher impedance than C_int and R_int
-xrip lap inp 0 sky130_fd_pr__res_high_po w=0.35 l=900
-xrin lan inn 0 sky130_fd_pr__res_high_po w=0.35 l=900
-xcip inp 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcin out inn sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-vprobe innop inn dc 0 ac 1
+* the probe sits between C_int and the op-amp's inverting input, where the gate is a far
+* higher impedance than C_int and R_int
+xocl lap lan opinp opinn ctl ctl pdref ibrep ibped en enop vdd 0 rx_ocl
+vprobe innop opinn dc 0 ac 1
+xop opinp innop ctl ibop en enop vdd 0 rx_opamp
+cwc ctl 0 20f
+cwp opinp 0 10f
+cwn innop 0 10f
 
-* sink gate, R_S and wire as in the receiver
-xms drain out ns 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrs ns 0 0 sky130_fd_pr__res_high_po w=1.41 l=14
-vdrain drain 0 0.65
-cw out 0 30f
-
-xop inp innop out ib en en vdd 0 rx_opamp
-
-* DC servo standing in for the offset loop: holds the output at 0.8 V, open above 1 uHz
-rsv out svf 1g
-csv svf 0 1
-vtarget tgt 0 0.8
-eservo cmp cm svf tgt -100
+* DC path standing in for the offset loop: puts ctl 0.72 V below the common mode, as in the
+* receiver, and is open at every frequency of the sweep
+ldc ctl shift 1g
+vshift innop shift 0.72
 
 .control
 set num_threads=1
@@ -40,9 +39,8 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 op
-print v(out) v(inp) v(inn)
 ac dec 40 1k 1g
-let tloop = -v(inn) / v(innop)
+let tloop = -v(opinn) / v(innop)
 let tmag = mag(tloop)
 let tphase = 180 / pi * cph(tloop)
 wrdata opamp.dat tmag tphase

@@ -49,27 +49,23 @@ xrv3 rv2 src_i vss sky130_fd_pr__res_high_po w=1.41 l=3.14
 xcompo drn_o vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 xcompi drn_i vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
-* level shift into the feedback gates
-xshiftsupply shift_supply pgate vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=12 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28
-xshifto shift_supply drn_o gate_o vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-xshifti shift_supply drn_i gate_i vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-xsinko gate_o nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9
-xsinki gate_i nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9
-
 * feedback sinks and their cascoded copies
-xfbo src_o gate_o vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-xfbi src_i gate_i vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-xcopyo copy_o gate_o vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-xcopyi copy_i gate_i vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-xcopycaso cmp tap_o copy_o src_o sky130_fd_pr__nfet_01v8_lvt w=46 l=5 nf=4 ad=13.34 as=13.34 pd=94.32 ps=94.32
-xcopycasi flip tap_i copy_i src_i sky130_fd_pr__nfet_01v8_lvt w=72 l=3.4 nf=6 ad=20.88 as=20.88 pd=147.48 ps=147.48
-xflipdiode flip flip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-xflipout cmp flip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-xflipoff flip en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdrnoffo drn_o en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdrnoffi drn_i en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xgateoffo gate_o enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xgateoffi gate_i enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfbo src_o drn_o vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xfbi src_i drn_i vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xcopyo copy_o drn_o vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xcopyi copy_i drn_i vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xcopycaso flip_o tap_o copy_o src_o sky130_fd_pr__nfet_01v8_lvt w=44 l=5 nf=4 ad=12.76 as=12.76 pd=90.32 ps=90.32
+xcopycasi flip_i tap_i copy_i src_i sky130_fd_pr__nfet_01v8_lvt w=76 l=3.3 nf=6 ad=22.04 as=22.04 pd=155.48 ps=155.48
+xflipdiodeo flip_o flip_o vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xflipdiodei flip_i flip_i vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xflipouto sinkref flip_o vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xflipouti cmp flip_i vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xsinkref sinkref sinkref vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsinkout cmp sinkref vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xflipoffo flip_o en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xflipoffi flip_i en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrnoffo drn_o enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrnoffi drn_i enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * idet reference, eight units of idet/8
 xref0 idet idet vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

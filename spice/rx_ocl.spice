@@ -1,13 +1,13 @@
 * rx_ocl: integrator network, input sink, pedestal and start-up preset of the offset loop
 .subckt rx_ocl lap lan inp inn ctl gate pdref ibrep ibped en enop vdd vss
 
-* integrator, R_int C_int = 4.5 us
+* integrator, R_int C_int = 4.1 us
 xrip lap inp vss sky130_fd_pr__res_high_po w=0.35 l=900
 xrin lan inn vss sky130_fd_pr__res_high_po w=0.35 l=900
 * 0.9 MOhm each
-xcip inp vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcin ctl inn sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-* 5 pF each
+xcip inp vss sky130_fd_pr__cap_mim_m3_1 w=48 l=48
+xcin ctl inn sky130_fd_pr__cap_mim_m3_1 w=48 l=48
+* 4.6 pF each, which centres f_L between the slow-hot and fast-cold corners
 
 * sink at the reference input, degenerated
 xms pdref gate ns vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -20,12 +20,12 @@ xmr ibrep ibrep nr vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 
 xrr nr vss vss sky130_fd_pr__res_high_po w=1.41 l=14
 
 * pedestal, 10 uA into the reference input
-xpp ibped ibped vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpq pdref ibped vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* gm/ID 7, so its noise current stays small
+xpp ibped ibped vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpq pdref ibped vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* gm/ID 10, V_SG 0.85 V at ss_cold; the long regular pfet needed 1.4 V and starved the bias mirror
 
 * preset delay, about 200 ns after en rises
-xpd dly ibped vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xpd dly ibped vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 * 1.25 uA from the pedestal's diode
 xcd dly vss sky130_fd_pr__cap_mim_m3_1 w=12 l=10
 * 0.24 pF

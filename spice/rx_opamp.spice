@@ -11,12 +11,12 @@ xmt tail ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8
 xm1 d1 inn tail vss sky130_fd_pr__nfet_01v8 w=26 l=2 nf=2 ad=3.8 as=7.5 pd=30 ps=60
 xm2 d2 inp tail vss sky130_fd_pr__nfet_01v8 w=26 l=2 nf=2 ad=3.8 as=7.5 pd=30 ps=60
 * 52 um2 each, about 0.7 mV sigma; weak inversion, gm 0.12 mS at 5 uA
-xm3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* low gm/ID mirror, so its mismatch adds little
+xm3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm4 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* V_SG 0.72 V at ss_cold; at L = 4 the lvt threshold rises to 1.0 V and the pair fell into triode
 
 * second stage
-xm5 out d2 s5 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.6 as=4.6 pd=40 ps=40
+xm5 out d2 s5 vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.3 as=9.3 pd=80 ps=80
 * xm4's density: 40 uA, no systematic offset
 xm6 out ib s6 vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.3 as=4.6 pd=20 ps=40
 * 40 uA sink

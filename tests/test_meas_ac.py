@@ -242,7 +242,7 @@ def test_no_corner_inside_the_sweep():
 
 
 def test_mid_band_outside_the_data():
-    freq = log_grid(1e3, 1e7, 40, seed=16)
+    freq = log_grid(1e3, 9e6, 40, seed=16)
     with pytest.raises(MeasurementError, match="outside"):
         highpass_corner(freq, band_pass(freq, 190e3, 2e9), 10e6)
 
@@ -366,7 +366,8 @@ def test_no_low_cutoff_inside_the_sweep(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     argv = loop_case(tmp_path)
     freq = log_grid(1e6, 1e9, 50, seed=21)
-    write_table(tmp_path / "zt.dat", {"frequency": freq, "ztmag": 37e3 * band_pass(freq, 190e3, 2e9)})
+    zt = 37e3 * band_pass(freq, 190e3, 2e9)
+    write_table(tmp_path / "zt.dat", {"frequency": freq, "ztmag": zt})
     assert main(argv) == 0
     captured = capsys.readouterr()
     assert figures(captured.out)["f_low_khz"] == 0
@@ -437,3 +438,21 @@ def test_failure_exit_code(tmp_path, command, target):
     assert done.returncode == 2
     assert done.stdout == ""
     assert target in done.stderr
+
+
+def test_phase_top_keeps_a_leading_loop_and_rejects_it_swapped():
+    # T = A * beta, A = 1e4 / (1 + s/p1), beta = s tau / (1 + s tau): leads at the bottom
+    freq = np.logspace(3, 9, 301)
+    s = 2j * np.pi * freq
+    gain = 1e4 / (1 + s / (2 * np.pi * 300)) / (1 + s / (2 * np.pi * 50e6))
+    beta = s * 4.5e-6 / (1 + s * 4.5e-6)
+    loop = gain * beta
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    margin, crossover = loop_margin(freq, np.abs(loop), phase, top=90.0)
+    exact_fc = freq[np.argmin(np.abs(np.abs(loop) - 1))]
+    assert abs(crossover / exact_fc - 1) < 0.05
+    assert 80 < margin < 95
+    swapped, _ = loop_margin(freq, np.abs(loop), phase + 180.0, top=90.0)
+    assert swapped <= 0
+    lagging, _ = loop_margin(freq, np.abs(loop), phase, top=0.0)
+    assert lagging < 0

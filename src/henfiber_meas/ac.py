@@ -49,13 +49,18 @@ def magnitude_at(freq, mag, target, what="response"):
     return float(np.exp(np.interp(math.log(target), np.log(freq), np.log(mag))))
 
 
-def normalise_phase(phase_deg):
-    """Shift a continuous phase by whole turns so that its first point lies in (-360, 0]."""
+def normalise_phase(phase_deg, top=0.0):
+    """Shift a continuous phase by whole turns so that its first point lies in (top - 360, top].
+
+    top is 0 for a loop that lags at the bottom of the sweep (an integrator reads -90 there).
+    A loop closed through a capacitor, whose feedback factor is a high-pass at the bottom of
+    the sweep, leads there by up to 90 degrees and takes top = 90.
+    """
     phase = np.asarray(phase_deg, dtype=float)
-    return phase - 360.0 * math.ceil(phase[0] / 360.0)
+    return phase - 360.0 * math.ceil((phase[0] - top) / 360.0)
 
 
-def loop_margin(freq, mag, phase_deg):
+def loop_margin(freq, mag, phase_deg, top=0.0):
     """Phase margin and crossover of a loop gain, or (0.0, nan) when there is no working loop.
 
     The phase must be continuous along frequency. Its branch is set at the lowest frequency,
@@ -65,7 +70,7 @@ def loop_margin(freq, mag, phase_deg):
     phase = np.asarray(phase_deg, dtype=float)
     if phase.shape != freq.shape or not np.all(np.isfinite(phase)):
         raise MeasurementError("loop gain: phase must be finite and match the frequency points")
-    phase = normalise_phase(phase)
+    phase = normalise_phase(phase, top)
 
     if mag[0] < 1:
         return 0.0, math.nan
@@ -95,7 +100,7 @@ def peaking(freq, mag, f_ref):
 
 
 def highpass_corner(freq, mag, f_mid):
-    """Highest frequency below f_mid where mag falls to mid-band/sqrt(2), or 0.0 if none is swept."""
+    """Highest frequency below f_mid where mag falls to mid-band/sqrt(2), 0.0 if none is swept."""
     freq, mag = _response(freq, mag, "response")
     mid = magnitude_at(freq, mag, f_mid, "response")
 

@@ -1,8 +1,8 @@
 """Post commands for the receiver testbenches: figures on stdout as `name = number`."""
 
 import argparse
-import os
 import math
+import os
 import sys
 
 from .ac import highpass_corner, loop_margin, magnitude_at, normalise_phase, peaking
@@ -124,7 +124,7 @@ def measure_loop(args):
     freq = table.frequency()
     mag = table.column(args.gain_mag)
     phase = table.column(args.gain_phase)
-    margin, crossover = loop_margin(freq, mag, phase)
+    margin, crossover = loop_margin(freq, mag, phase, args.phase_top)
     if math.isnan(crossover):
         if mag[0] < 1:
             why = f"is {mag[0]:.3g} at {freq[0]:.6g} Hz, below 1 from the start"
@@ -132,7 +132,7 @@ def measure_loop(args):
             why = f"never falls through 1 up to {freq[-1]:.6g} Hz, where it is {mag[-1]:.3g}"
         note(f"{args.data}: {args.gain_mag} {why}, so there is no working loop")
         return 0.0, 0.0
-    note(f"{args.data}: {args.gain_phase} is {normalise_phase(phase)[0]:.1f} deg "
+    note(f"{args.data}: {args.gain_phase} is {normalise_phase(phase, args.phase_top)[0]:.1f} deg "
          f"at {freq[0]:.6g} Hz")
     return margin, crossover
 
@@ -240,10 +240,13 @@ def parser():
         sub.add_argument("--gain-mag", default="tmag", help="loop gain magnitude column, linear")
         sub.add_argument("--gain-phase", default="tphase",
                          help="loop gain phase column, continuous, in degrees")
+        sub.add_argument("--phase-top", type=float, default=0.0,
+                         help="highest phase allowed at the lowest frequency, degrees")
 
     loop = commands.add_parser("loop", help="offset-loop phase margin and low cutoff")
     gain_options(loop)
-    loop.add_argument("--zt", required=True, help="AC wrdata file with the closed-loop transimpedance")
+    loop.add_argument("--zt", required=True,
+                      help="AC wrdata file with the closed-loop transimpedance")
     loop.add_argument("--zt-mag", default="ztmag", help="transimpedance magnitude column, ohms")
     loop.add_argument("--f-mid", type=float, required=True, help="mid-band frequency in Hz")
     loop.set_defaults(run=run_loop)
