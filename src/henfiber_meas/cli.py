@@ -5,6 +5,8 @@ import math
 import os
 import sys
 
+import numpy as np
+
 from .ac import highpass_corner, loop_margin, magnitude_at, normalise_phase, peaking
 from .ber import measure_ber
 from .data import MeasurementError, read_bits, read_table, resolve
@@ -73,12 +75,29 @@ def run_offset(args):
     figure("within", int(abs(result.offset) <= args.limit))
 
 
+def split_ramp(table, x_name, y_name):
+    """Cut a transient that ramps the current up and then down at its highest point."""
+    table.time()
+    x = table.column(x_name)
+    y = table.column(y_name)
+    top = int(np.argmax(x))
+    if top == 0 or top == len(x) - 1:
+        raise MeasurementError(f"{table.source}: {x_name} does not rise and then fall")
+    return x[:top + 1], y[:top + 1], x[top:], y[top:]
+
+
 def run_thresholds(args):
-    up = read_table(resolve(args.up))
-    down = read_table(resolve(args.down))
-    result = measure_thresholds(
-        up.column(args.x), up.column(args.y), down.column(args.x), down.column(args.y),
-        supply(args))
+    if args.ramp:
+        if args.up or args.down:
+            raise MeasurementError("give either --ramp or --up and --down")
+        parts = split_ramp(read_table(resolve(args.ramp)), args.x, args.y)
+    else:
+        if not (args.up and args.down):
+            raise MeasurementError("give --ramp, or both --up and --down")
+        up = read_table(resolve(args.up))
+        down = read_table(resolve(args.down))
+        parts = (up.column(args.x), up.column(args.y), down.column(args.x), down.column(args.y))
+    result = measure_thresholds(*parts, supply(args))
     assert_ua = result.assert_current * 1e6
     hyst_ua = result.hysteresis * 1e6
     figure("assert_ua", assert_ua)
@@ -216,8 +235,9 @@ def parser():
     offset.set_defaults(run=run_offset)
 
     thresholds = commands.add_parser("thresholds", help="light-detect assert and release")
-    thresholds.add_argument("--up", required=True)
-    thresholds.add_argument("--down", required=True)
+    thresholds.add_argument("--up")
+    thresholds.add_argument("--down")
+    thresholds.add_argument("--ramp", help="one transient with time, the current and the output")
     thresholds.add_argument("--x", required=True, help="swept current column, amperes")
     thresholds.add_argument("--y", default="v(ld)")
     thresholds.add_argument("--assert-window", type=float, nargs=2, metavar=("LO", "HI"),
