@@ -1,10 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who saw only the
-specification and the plan. Each finding below has a failing case, a fix and the bench or run
-that covers it. Rows 11 to 13 came from the first-cut simulations and change the plan, so they
-carry the same fields. Rows C1 and C2 are cases from a second reading of the plan.
+This is the project's table for the findings of "Design review of the henfiber-rx plan" (all
+rows). Each row gives the failing case, its severity, the fix and the bench or run that covers
+it. Rows 11 to 13 came from the first-cut simulations and change the plan, so they carry the
+same fields. Rows C1 and C2 are further cases against the plan, each answered by its own row.
+Figures in the failing cases of rows 11 to 13 come from first-cut runs of the benches before
+their fixes; the figures after the fixes are those of the sign-off run in README.md, Results.
 
 .. list-table::
    :header-rows: 1
@@ -63,8 +65,8 @@ carry the same fields. Rows C1 and C2 are cases from a second reading of the pla
      - minor (no row)
      - R_S is 3.5 kOhm (0.3 V at 75 uA and the high resistor corner). The TIA's load keeps
        0.14 V of V_SD at the '1' level of 63 uA at ss_cold, short of the 0.2 V budget.
-     - not run yet as a whole-receiver overload run; the DC sweep of the TIA alone gave the
-       0.14 V
+     - not run yet: there is no whole-receiver run at 63 uA. The 0.14 V came from a DC sweep
+       of the TIA alone at ss_cold, a scratch deck that is not committed.
    * - 9
      - A probe at the op-amp output opens the op-amp's own loop through C_int.
      - minor
