@@ -111,4 +111,5 @@ their fixes; the figures after the fixes are those of the sign-off run in README
      - The start-up circuit is level sensitive. The startup bench takes its reference from a
        separate run whose core is pulled into conduction and released, and row
        startup_settled fails when the ramp or the enable run does not end within 5 % of it.
-     - startup at every corner
+     - startup at every corner, and the planted fault tests/faults/gmbias_no_startup.patch,
+       which removes the start-up pull-down and must fail startup_settled

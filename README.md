@@ -45,8 +45,8 @@ average photocurrent, and weighs a copy of it against idet with idet/4 of hyster
 ## Results
 
 Every figure below is from one `signoff run signoff/henfiber_rx.toml` (signoff 1.6c) made on
-2026-12-22 on the tree committed with this table: verdict SIGNOFF OPEN, 8.4 min wall and
-65 CPU-minutes on 8 cores. Every figure is from the schematic (sky130_fd_pr devices with
+2026-12-22 on the tree of commit 563f5eb: verdict SIGNOFF OPEN, 8.4 min wall and 65 CPU-minutes
+on 8 cores. Every figure is from the schematic (sky130_fd_pr devices with
 estimated wire capacitance); nothing is drawn or extracted yet. A dash is a corner that the row
 does not name.
 
@@ -83,8 +83,11 @@ asserts between 5.15 and 6.87 uA over 200 samples at ss_cold and between 4.95 an
 ff_cold, with 1.54 to 1.69 uA of hysteresis. The supply current while receiving is 3.56 mA at
 ss_cold, 3.78 mA at ss_hot and 4.79 mA at ff_cold (the ber bench). The TIA alone has a -3 dB
 bandwidth of 243 MHz at ss_cold to 349 MHz at ff_cold, and the offset op-amp crosses over at
-2.5 to 3.8 MHz. The planted fault (the op-amp's inputs swapped, tests/faults/) fails loop_pm
-as it must.
+2.5 to 3.8 MHz. The planted fault of that run (the op-amp's inputs swapped,
+tests/faults/opamp_inputs_swapped.patch) fails loop_pm as it must. A second planted fault,
+tests/faults/gmbias_no_startup.patch, came after it: without the start-up pull-down, the startup
+bench's enable run ends unsettled at all four corners and fails startup_settled
+(`signoff sim signoff/henfiber_rx.toml startup` on a patched copy).
 
 Not yet built, and listed in signoff/pending: the drawn core and its layout fault, the model and
 its fault, the datasheet, and the run of each block's shortest bench at the corner crossings.
