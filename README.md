@@ -96,8 +96,9 @@ row 8); no whole-receiver run at 63 uA has been made.
 
 ## Using it
 
-`signoff`, the machine's sign-off tool, is required. Only a run whose last line is SIGNOFF
-PASS is signed off; SIGNOFF OPEN means that every failure is on signoff/pending.
+`signoff`, the machine's sign-off tool, is required.
+Only SIGNOFF PASS is signed off: a run is signed off only when its last line is SIGNOFF PASS.
+SIGNOFF OPEN means that every failure is on signoff/pending, and is not a sign-off.
 
 On a fresh machine, `make` builds the Python environment in build/venv, runs the ber bench at
 tt and prints its bit errors, eye opening and supply current, and writes the eye diagram to
