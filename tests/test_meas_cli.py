@@ -38,12 +38,21 @@ def offset_case(folder):
             "--t0", str(T0), "--vdd", "1.62"]
 
 
-def thresholds_case(folder):
+def ramp_time(points):
+    steps = np.random.default_rng(5).uniform(0.5e-6, 1.5e-6, points - 1)
+    return np.concatenate(([0.0], np.cumsum(steps)))
+
+
+def thresholds_case(folder, up_level=1):
+    # light rises to 10 uA and falls back over uneven steps and times; ld asserts at 6.0 uA
+    # on the way up and releases at 4.5 uA on the way down
     up = sweep(0.0, 10e-6, 1)
     down = sweep(0.0, 10e-6, 2)[::-1]
-    write_table(folder / "up.dat", {"i-sweep": up, "v(ld)": output(up, [(6.0e-6, 1)])})
-    write_table(folder / "down.dat", {"i-sweep": down, "v(ld)": output(down, [(4.5e-6, 1)])})
-    return ["thresholds", "--up", "up.dat", "--down", "down.dat", "--x", "i-sweep",
+    current = np.concatenate([up, down[1:]])
+    ld = np.concatenate([output(up, [(6.0e-6, up_level)]), output(down, [(4.5e-6, 1)])[1:]])
+    time = ramp_time(len(current))
+    write_table(folder / "ramp.dat", {"time": time, "i(light)": current, "v(ld)": ld})
+    return ["thresholds", "--ramp", "ramp.dat", "--x", "i(light)",
             "--vdd", "1.8", "--assert-window", "4", "8", "--min-hyst", "1"]
 
 
@@ -203,7 +212,7 @@ def test_vdd_from_signoff(tmp_path, capsys, monkeypatch):
 CASES = {
     "ber": (ber_case, ["ber.dat"], "v(dout)"),
     "offset": (offset_case, ["offset.dat"], "v(dout)"),
-    "thresholds": (thresholds_case, ["up.dat", "down.dat"], "v(ld)"),
+    "thresholds": (thresholds_case, ["ramp.dat"], "v(ld)"),
     "settle": (settle_case, ["enable.dat", "ref.dat"], "i(vbias)"),
 }
 
@@ -260,8 +269,19 @@ def test_bits_file_missing(tmp_path, capsys, monkeypatch):
 
 def test_no_crossing_in_thresholds(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    argv = thresholds_case(tmp_path)
-    up = sweep(0.0, 10e-6, 1)
-    write_table(tmp_path / "up.dat", {"i-sweep": up, "v(ld)": np.zeros_like(up)})
+    argv = thresholds_case(tmp_path, up_level=0)
     assert main(argv) == 2
     assert capsys.readouterr().out == ""
+
+
+def test_ramp_that_never_falls_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    argv = thresholds_case(tmp_path)
+    up = sweep(0.0, 10e-6, 1)
+    time = ramp_time(len(up))
+    write_table(tmp_path / "ramp.dat",
+                {"time": time, "i(light)": up, "v(ld)": output(up, [(6.0e-6, 1)])})
+    assert main(argv) == 2
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "does not rise and then fall" in captured.err

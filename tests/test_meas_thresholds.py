@@ -1,6 +1,3 @@
-import subprocess
-import sys
-
 import numpy as np
 import pytest
 
@@ -82,49 +79,3 @@ def test_up_sweep_must_increase():
     with pytest.raises(MeasurementError, match="increase"):
         measure_thresholds(down, output(down, [(6e-6, 1)]), down, output(down, [(4.5e-6, 1)]), VDD)
 
-
-def ramp_table(tmp_path, assert_at, release_at, name="ramp.dat", top=12e-6):
-    # light ramps up to top and back down over uneven steps; ld follows with hysteresis
-    time = np.concatenate([np.linspace(0, 1e-3, 700), np.linspace(1e-3, 2e-3, 400)[1:]])
-    light = np.where(time <= 1e-3, time / 1e-3 * top, (2e-3 - time) / 1e-3 * top)
-    ld = np.zeros_like(time)
-    state = 0.0
-    for i, current in enumerate(light):
-        if current >= assert_at:
-            state = 1.8
-        elif current <= release_at:
-            state = 0.0
-        ld[i] = state
-    path = tmp_path / name
-    lines = ["time i(light) v(ld)"] + [f"{a:.15e} {b:.15e} {c:.15e}" for a, b, c in zip(time, light, ld)]
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
-def test_ramp_gives_assert_and_release(tmp_path):
-    path = ramp_table(tmp_path, 6.0e-6, 4.5e-6)
-    out = subprocess.run(
-        [sys.executable, "-m", "henfiber_meas", "thresholds", "--ramp", str(path),
-         "--x", "i(light)", "--vdd", "1.8"], capture_output=True, text=True)
-    assert out.returncode == 0, out.stderr
-    values = dict(line.split(" = ") for line in out.stdout.split("\n") if " = " in line)
-    assert abs(float(values["assert_ua"]) - 6.0) < 0.05
-    assert abs(float(values["release_ua"]) - 4.5) < 0.05
-    assert abs(float(values["hyst_ua"]) - 1.5) < 0.1
-
-
-def test_ramp_that_never_falls_fails(tmp_path):
-    path = tmp_path / "rise.dat"
-    path.write_text("time i(light) v(ld)\n0 0 0\n1e-6 5e-6 0\n2e-6 10e-6 1.8\n")
-    out = subprocess.run(
-        [sys.executable, "-m", "henfiber_meas", "thresholds", "--ramp", str(path),
-         "--x", "i(light)", "--vdd", "1.8"], capture_output=True, text=True)
-    assert out.returncode == 2
-
-
-def test_ramp_with_up_file_too_fails(tmp_path):
-    path = ramp_table(tmp_path, 6.0e-6, 4.5e-6)
-    out = subprocess.run(
-        [sys.executable, "-m", "henfiber_meas", "thresholds", "--ramp", str(path), "--up", str(path),
-         "--x", "i(light)", "--vdd", "1.8"], capture_output=True, text=True)
-    assert out.returncode == 2

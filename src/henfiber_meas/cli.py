@@ -87,17 +87,8 @@ def split_ramp(table, x_name, y_name):
 
 
 def run_thresholds(args):
-    if args.ramp:
-        if args.up or args.down:
-            raise MeasurementError("give either --ramp or --up and --down")
-        parts = split_ramp(read_table(resolve(args.ramp)), args.x, args.y)
-    else:
-        if not (args.up and args.down):
-            raise MeasurementError("give --ramp, or both --up and --down")
-        up = read_table(resolve(args.up))
-        down = read_table(resolve(args.down))
-        parts = (up.column(args.x), up.column(args.y), down.column(args.x), down.column(args.y))
-    result = measure_thresholds(*parts, supply(args))
+    result = measure_thresholds(*split_ramp(read_table(resolve(args.ramp)), args.x, args.y),
+                                supply(args))
     assert_ua = result.assert_current * 1e6
     hyst_ua = result.hysteresis * 1e6
     figure("assert_ua", assert_ua)
@@ -235,9 +226,8 @@ def parser():
     offset.set_defaults(run=run_offset)
 
     thresholds = commands.add_parser("thresholds", help="light-detect assert and release")
-    thresholds.add_argument("--up")
-    thresholds.add_argument("--down")
-    thresholds.add_argument("--ramp", help="one transient with time, the current and the output")
+    thresholds.add_argument("--ramp", required=True,
+                            help="one transient with time, the current rising then falling, and ld")
     thresholds.add_argument("--x", required=True, help="swept current column, amperes")
     thresholds.add_argument("--y", default="v(ld)")
     thresholds.add_argument("--assert-window", type=float, nargs=2, metavar=("LO", "HI"),
