@@ -24,12 +24,13 @@ xload dout ld vdd vss rx_bench_loads
 
 .control
 set num_threads=1
-save v(dout) i(vsup)
+save v(dout) i(vsup) v(xdut.lap) v(xdut.lan)
 tran 50p 5.64u 0 50p
 let idd = -i(vsup)
+let limiter = v(xdut.lap) - v(xdut.lan)
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-wrdata ber.dat v(dout) idd
+wrdata ber.dat v(dout) idd limiter
 .endc
 .end

@@ -11,7 +11,7 @@ venop enop 0 {vdd}
 
 * bias currents through 10 MOhm and 1 pF, as in benches/fixture.spice
 vref vref 0 {vdd}
-iibt vref ibtia 20u
+iibt vref ibtia 22.5u
 ribt ibtia 0 10meg
 cibt ibtia 0 1p
 iibo vref ibop 10u

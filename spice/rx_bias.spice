@@ -11,8 +11,8 @@ xmp0 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 
 * gm/ID 12 at 20 uA; lvt keeps V_SG near 0.5 V at 1.62 V
 
 * sourced outputs, 10 uA a unit
-xmp1 ibtia pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 20 uA for the shared TIA bias
+xmp1 ibtia pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
+* 22.5 uA for the shared TIA bias; at 20 uA the TIA peaked by 1.06 dB at ss with low passives
 xmp3 ibop pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp4 ibob pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp5 ibld pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -11,10 +11,10 @@ xop opinp opinn ctl ibop en enop vdd vss rx_opamp
 
 * one reference for both loads, so that no mirror sets the two TIAs apart
 xmbn ib ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 20 uA diode, gm/ID 10 at L = 1
+* 22.5 uA diode, gm/ID 10 at L = 1
 xmbm pbias ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmbp pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* 20 uA, one unit of each load
+* 22.5 uA, one unit of each load
 
 * enable
 xmen ib enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -36,16 +36,16 @@ xcfn nfilt vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * gain stage
 xm1 out in vss vss sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=32 ad=46.4 as=46.4 pd=390 ps=390
-* gm/ID 17, 0.8 mA, V_GS 0.65 V at tt and 0.72 V at ss_cold to leave the load and LA1's tail their headroom
+* gm/ID 17, 0.9 mA, V_GS 0.65 V at tt and 0.72 V at ss_cold to leave the load and LA1's tail their headroom
 xmload out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=40 ad=58 as=58 pd=480 ps=480
-* 40 units of the bias diode: 0.8 mA, V_dsat 0.18 V
+* 40 units of the bias diode: 0.9 mA, V_dsat 0.18 V
 
 * output follower in its own p-well, body to source
 xm2 vdd out rfo rfo sky130_fd_pr__nfet_01v8_lvt w=160 l=0.3 nf=16 ad=23.2 as=23.2 pd=200 ps=200
-* gm/ID 19, 0.3 mA, 1/gm under 200 Ohm against the 1 kOhm feedback resistor; 48 um2, because its
+* gm/ID 19, 0.34 mA, 1/gm under 200 Ohm against the 1 kOhm feedback resistor; 48 um2, because its
 * V_GS difference between the TIAs shifts the sink one for one (1 uA a mV)
 xmfs rfo nbias vss vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=8 ad=17.4 as=17.4 pd=150 ps=150
-* 15 units of the 20 uA diode: 0.3 mA, V_dsat 0.2 V
+* 15 units of the 22.5 uA diode: 0.34 mA, V_dsat 0.2 V
 
 * feedback resistor, 1.00 kOhm at tt with its heads
 xrf rfo in vss sky130_fd_pr__res_high_po w=1.41 l=3.14

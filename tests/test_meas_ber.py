@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from henfiber_meas.ber import circular_mean_phase, measure_ber
+from henfiber_meas.ber import assert_delay, circular_mean_phase, measure_ber
 from henfiber_meas.data import MeasurementError
 from henfiber_meas.prbs import prbs7
 
@@ -276,3 +276,93 @@ def test_data_must_cover_the_delayed_window():
     time = uneven_time(START + 500 * UI, seed=9)
     with pytest.raises(MeasurementError):
         run(late(time=time), time, t0=START)
+
+
+# acquisition from bit 0
+
+def test_acquisition_ends_with_the_last_wrong_bit():
+    received = BITS.copy()
+    for k in (0, 5, 17, 36):
+        received[k] ^= 1
+    result = run(nrz(received, 2.3 * UI, TIME), TIME)
+    assert result.errors == 0
+    assert result.acquire_ns == pytest.approx(370.0)
+
+
+def test_acquisition_is_zero_when_every_bit_is_right():
+    assert run(nrz(BITS, 2.3 * UI, TIME), TIME).acquire_ns == 0.0
+
+
+def test_acquisition_after_a_stuck_start():
+    # dout held low until 100 UI after bit 0, then right: the last wrong bit is the last one
+    # of bits 0 to 97 (with 2.3 UI of delay, bit k is sampled at k + 2.8 UI)
+    dout = nrz(BITS, 2.3 * UI, TIME)
+    dout[TIME < 100 * UI] = 0.0
+    last_one = max(k for k in range(98) if BITS[k])
+    result = run(dout, TIME)
+    assert result.errors == 0
+    assert result.acquire_ns == pytest.approx((last_one + 1) * 10.0)
+
+
+def test_acquisition_counts_from_the_pattern_start():
+    received = BITS.copy()
+    received[41] ^= 1
+    result = run(late(received), LATE_TIME, t0=START)
+    assert result.errors == 0
+    assert result.acquire_ns == pytest.approx(420.0)
+
+
+def test_acquisition_takes_wrong_bits_in_the_window_too():
+    received = BITS.copy()
+    for k in (12, 401):
+        received[k] ^= 1
+    result = run(nrz(received, 2.3 * UI, TIME), TIME)
+    assert result.errors == 1
+    assert result.acquire_ns == pytest.approx(4020.0)
+
+
+# light-detect assertion
+
+def ld_step(time, rise_at, width=2e-9, high=VDD):
+    return np.interp(time, [rise_at - width / 2, rise_at + width / 2], [0.0, high])
+
+
+@pytest.mark.parametrize("t0", [0.0, 0.2e-6])
+def test_ld_assert_known_answer(t0):
+    time = uneven_time(1e-6, seed=21)
+    assert assert_delay(time, ld_step(time, t0 + 123.4e-9), t0, VDD) * 1e9 == \
+        pytest.approx(123.4, abs=1e-6)
+
+
+def test_ld_assert_threshold_is_half_the_supply():
+    # a 200 ns ramp from 0 to 1.8 V crosses 0.9 V at 100 ns and 0.81 V at 90 ns
+    time = uneven_time(1e-6, seed=22)
+    ld = np.interp(time, [0.3e-6, 0.5e-6], [0.0, 1.8])
+    assert assert_delay(time, ld, 0.3e-6, 1.8) * 1e9 == pytest.approx(100.0, abs=1e-6)
+    assert assert_delay(time, ld, 0.3e-6, 1.62) * 1e9 == pytest.approx(90.0, abs=1e-6)
+
+
+def test_ld_assert_skips_a_pulse_before_t0():
+    time = uneven_time(1e-6, seed=23)
+    ld = ld_step(time, 50e-9) - ld_step(time, 80e-9) + ld_step(time, 450e-9)
+    assert assert_delay(time, ld, 0.2e-6, VDD) * 1e9 == pytest.approx(250.0, abs=1e-6)
+
+
+def test_ld_falling_after_t0_is_not_an_assertion():
+    time = uneven_time(1e-6, seed=24)
+    falling = VDD - ld_step(time, 0.5e-6)
+    with pytest.raises(MeasurementError, match="already above"):
+        assert_delay(time, falling, 0.2e-6, VDD)
+
+
+@pytest.mark.parametrize("ld", [np.zeros_like, lambda time: np.full_like(time, 0.8)])
+def test_ld_that_never_rises_fails(ld):
+    time = uneven_time(1e-6, seed=25)
+    with pytest.raises(MeasurementError, match="never rises"):
+        assert_delay(time, ld(time), 0.2e-6, VDD)
+
+
+def test_ld_must_cover_t0():
+    time = uneven_time(1e-6, seed=26)
+    with pytest.raises(MeasurementError, match="does not hold"):
+        assert_delay(time, ld_step(time, 0.5e-6), 2e-6, VDD)

@@ -106,12 +106,51 @@ def test_ber_command(tmp_path):
     done = call(ber_case(tmp_path), tmp_path)
     assert done.returncode == 0, done.stderr
     result = figures(done.stdout)
-    assert list(result) == ["errors", "eye_ui", "idd_ma", "latency_ns"]
+    assert list(result) == ["errors", "eye_ui", "idd_ma", "latency_ns", "acquire_ns"]
     assert result["errors"] == 0
     assert result["eye_ui"] == pytest.approx(1.0, abs=1e-5)
     assert result["idd_ma"] == pytest.approx(6.5)
     assert result["latency_ns"] == pytest.approx(23.0, abs=1e-3)
     assert re.fullmatch(r"errors = \d+", done.stdout.splitlines()[0])
+
+
+def acquire_case(folder, ld_rise=0.2e-6 + 180e-9):
+    # dark until 0.2 us, bit 41 of the pattern received wrong, ld rising 180 ns after the light
+    start = 0.2e-6
+    time = uneven_time(start + 560 * UI, seed=13)
+    received = BITS.copy()
+    received[41] ^= 1
+    dout = np.where(time < start, 0.0, nrz(received, start + 2.3 * UI, time))
+    ld = np.interp(time, [ld_rise - 1e-9, ld_rise + 1e-9], [0.0, 1.8])
+    write_table(folder / "acquire.dat", {"time": time, "v(dout)": dout,
+                                         "idd": np.full_like(time, 4e-3), "v(ld)": ld})
+    return ["ber", "--data", "acquire.dat", "--bits", BITS_FILE, "--ui", "10e-9",
+            "--t0", str(start), "--first", "300", "--last", "553", "--vdd", "1.8",
+            "--max-latency-ui", "10", "--ld", "v(ld)"]
+
+
+def test_ber_command_with_light_detect(tmp_path):
+    done = call(acquire_case(tmp_path), tmp_path)
+    assert done.returncode == 0, done.stderr
+    result = figures(done.stdout)
+    assert list(result) == ["errors", "eye_ui", "idd_ma", "latency_ns", "acquire_ns",
+                            "ld_assert_ns"]
+    assert result["errors"] == 0
+    assert result["acquire_ns"] == pytest.approx(420.0)
+    assert result["ld_assert_ns"] == pytest.approx(180.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("fault", ["missing column", "never rises", "high at t0"])
+def test_light_detect_faults_fail(tmp_path, capsys, monkeypatch, fault):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    argv = acquire_case(tmp_path, ld_rise={"never rises": 9e-6, "high at t0": 0.1e-6}.get(
+        fault, 0.38e-6))
+    if fault == "missing column":
+        argv[argv.index("--ld") + 1] = "v(flag)"
+    assert main(argv) == 2
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "henfiber_meas ber: " in captured.err
 
 
 def test_ber_command_with_pattern_start(tmp_path):

@@ -14,6 +14,7 @@ class BerResult:
     eye_ui: float
     idd_ma: float
     latency_ns: float
+    acquire_ns: float
     lag: int
     first: int
     last: int
@@ -75,6 +76,12 @@ def measure_ber(time, dout, idd, bits, ui, first, last, vdd, max_latency_ui=10, 
             best = (lag, count, wrong, instants)
     lag, errors, wrong, instants = best
 
+    # acquisition ends with the last wrong bit as sent, so it is a whole number of UI
+    every = np.arange(0, last + 1)
+    from_start = sample_bits(time, dout, t0 + (every + lag) * ui + centre, threshold)
+    wrong_from_start = every[from_start != np.asarray(bits[:last + 1])]
+    acquire = (wrong_from_start[-1] + 1) * ui if len(wrong_from_start) else 0.0
+
     # eye over the latency-aligned window
     aligned = edge_times[(edge_times >= instants[0]) & (edge_times <= instants[-1])]
     phases = np.mod(aligned - t0 - centre, ui) - ui / 2
@@ -93,6 +100,7 @@ def measure_ber(time, dout, idd, bits, ui, first, last, vdd, max_latency_ui=10, 
         eye_ui=eye,
         idd_ma=idd_mean * 1e3,
         latency_ns=(lag * ui + centre - ui / 2) * 1e9,
+        acquire_ns=acquire * 1e9,
         lag=lag,
         first=first,
         last=last,
@@ -101,3 +109,19 @@ def measure_ber(time, dout, idd, bits, ui, first, last, vdd, max_latency_ui=10, 
         crossing_phases=phases,
         wrong=index[wrong],
     )
+
+
+def assert_delay(time, ld, t0, vdd):
+    """Time from t0 to ld's first rise through vdd/2. ld must be low at t0."""
+    if not time[0] <= t0 < time[-1]:
+        raise MeasurementError(
+            f"ld covers {time[0]:.6g} to {time[-1]:.6g} s, which does not hold t0 = {t0:.6g} s")
+    level = vdd / 2
+    if np.interp(t0, time, ld) > level:
+        raise MeasurementError(f"ld is already above {level:.6g} V at t0 = {t0:.6g} s")
+    rises, _ = crossings(time, ld, level, direction=1)
+    rises = rises[rises >= t0]
+    if len(rises) == 0:
+        raise MeasurementError(
+            f"ld never rises through {level:.6g} V after t0 (it ends at {ld[-1]:.6g} V)")
+    return float(rises[0] - t0)

@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 from .ac import highpass_corner, loop_margin, magnitude_at, normalise_phase, peaking
-from .ber import measure_ber
+from .ber import assert_delay, measure_ber
 from .data import MeasurementError, read_bits, read_table, resolve
 from .offset import measure_offset
 from .settle import parse_trigger, reference_level, settle_time, trigger_instant
@@ -45,7 +45,9 @@ def load_ber(args):
 
 
 def run_ber(args):
-    _, _, result = load_ber(args)
+    table, time, result = load_ber(args)
+    if args.ld is not None:
+        ld_assert = assert_delay(time, table.column(args.ld), args.t0, supply(args))
     note(f"lag {result.lag} UI, sampling phase {result.centre / args.ui:.3f} UI")
     if len(result.wrong):
         shown = " ".join(str(k) for k in result.wrong[:20])
@@ -54,6 +56,9 @@ def run_ber(args):
     figure("eye_ui", result.eye_ui)
     figure("idd_ma", result.idd_ma)
     figure("latency_ns", result.latency_ns)
+    figure("acquire_ns", result.acquire_ns)
+    if args.ld is not None:
+        figure("ld_assert_ns", ld_assert * 1e9)
 
 
 def run_eye_plot(args):
@@ -231,8 +236,10 @@ def parser():
         sub.add_argument("--idd", default="idd", help="supply current column, in amperes")
         vdd_option(sub)
 
-    ber = commands.add_parser("ber", help="bit errors, eye opening, supply current")
+    ber = commands.add_parser("ber", help="bit errors, eye opening, supply current, acquisition")
     ber_options(ber)
+    ber.add_argument("--ld", metavar="COLUMN",
+                     help="light-detect column, for the time from t0 to its assertion")
     ber.set_defaults(run=run_ber)
 
     plot = commands.add_parser("eye-plot", help="two-UI eye diagram of the compared bits")
