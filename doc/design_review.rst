@@ -66,10 +66,12 @@ their fixes; the figures after the fixes are those of the sign-off run in README
      - minor (no row)
      - R_S is 3.5 kOhm (0.3 V at 75 uA and the high resistor corner). The TIA's load keeps
        0.14 V of V_SD at the '1' level of 63 uA at ss_cold, short of the 0.2 V budget.
-     - not run yet as a headroom reading. The loop bench runs the whole receiver at 63 uA
-       (row R4, doc/crossings.md) and keeps at least 84 deg of margin there, but its V_SD
-       was not read. The 0.14 V came from a DC sweep of the TIA alone at ss_cold, a scratch
-       deck that is not committed.
+     - ber63 in `make range` (doc/range.md, on commit e630244): the whole receiver at 63 uA
+       average at the four corners, 0 errors and an eye of 0.67 to 0.79 UI. On the ones the
+       signal TIA's load keeps 0.18 V of V_SD at ss_cold and at least 0.25 V elsewhere. The
+       limited limiter output makes the offset loop null its duty cycle, so the sink settles
+       at 40 to 53 uA and the full 75 uA case was not reached. The earlier 0.14 V came from a
+       DC sweep of the TIA alone at ss_cold, a scratch deck that is not committed.
    * - 9
      - A probe at the op-amp output opens the op-amp's own loop through C_int.
      - minor
@@ -152,8 +154,9 @@ their fixes; the figures after the fixes are those of the sign-off run in README
        the loop bench ran at 10 uA only.
      - minor
      - Recorded, not changed. The loop bench takes the light as a parameter. At ss_hot the
-       low cutoff is 116 kHz at 0 uA and at ff_cold 327 kHz at 63 uA, both outside 120 to
-       300 kHz, with at least 85 deg of margin everywhere (doc/crossings.md).
+       low cutoff is 111 kHz at 0 uA and 119.5 kHz at 3 uA, and at ff_cold 312 kHz at 63 uA,
+       all three outside 120 to 300 kHz, with at least 84.7 deg of margin everywhere
+       (doc/crossings.md, on commit e630244).
      - loop at 0, 3 and 63 uA at ss_hot and ff_cold, in `make crossings`
    * - R5
      - The opamp bench forced ctl to the common mode less 0.72 V, while the receiver's ctl

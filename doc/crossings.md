@@ -9,7 +9,7 @@ The sign-off corners move the passives with the transistors (slow with high resi
 | ff_hot | ff | low | 1.98 V | 70 C |
 | ff_hot_1v62 | ff | low | 1.62 V | 70 C |
 
-Every figure here is from one `make crossings` run (signoff sim design/crossings.toml, signoff 1.6c) made on 2026-12-22 on the tree of commit 3ff25c4 with uncommitted changes. The drawn core (rx_core) is simulated as extracted from its layout and every other block as its schematic. The benches are those of signoff/henfiber_rx.toml (loop, tia, opamp, noise, startup, ld, ldloop) on the same deck files, and ldenable is run here alone. No mismatch samples were drawn, and the whole-receiver bit-error benches were not run at the crossings.
+Every figure here is from one `make crossings` run (signoff sim design/crossings.toml, signoff 1.6c) made on 2026-12-22 on the tree of commit e630244. The drawn core (rx_core) is simulated as extracted from its layout and every other block as its schematic. The benches are those of signoff/henfiber_rx.toml (loop, tia, opamp, noise, startup, ld, ldloop) on the same deck files, and ldenable is run here alone. No mismatch samples were drawn, and the whole-receiver bit-error benches were not run at the crossings.
 
 ## Rows at the crossings
 

@@ -3,14 +3,14 @@
 
 The strongest signal that the link delivers is 63 uA average, the LED's 0 dBm less 2 dB of connectors at 0.1 A/W. The sink, R_S, the op-amp's output range and the TIAs' headroom are sized for it ("henfiber-rx architecture", section Budgets, Range), and finding 8 of "Design review of the henfiber-rx plan" (row 8 of doc/design_review.rst) asks whether the TIA's load leaves saturation on a one at ss_cold. The ber63 bench is the ber bench with the photodiode's light scaled 6.3 times, so the PRBS7 pattern swings between 11.3 and 114.7 uA. en rises at 0 with the pattern running, and the measurement code compares bits 300 to 553 as in the sign-off.
 
-Every figure here is from one `make range` run (signoff sim design/range.toml ber63, signoff 1.6c) made on 2026-12-22 on the tree of commit 3ff25c4 with uncommitted changes. The drawn core (rx_core) is simulated as extracted from its layout and every other block as its schematic. No mismatch samples were drawn, and the corner crossings were not run.
+Every figure here is from one `make range` run (signoff sim design/range.toml ber63, signoff 1.6c) made on 2026-12-22 on the tree of commit e630244 with uncommitted changes. The drawn core (rx_core) is simulated as extracted from its layout and every other block as its schematic. No mismatch samples were drawn, and the corner crossings were not run.
 
 ## Rows
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
 | ber63 | at most 0 bits | 0 | 0 | 0 | 0 |
-| eye63 | at least 0.6 UI | 0.751 | 0.6835 | 0.6944 | 0.7954 |
+| eye63 | at least 0.6 UI | 0.7467 | 0.6703 | 0.6843 | 0.7935 |
 
 ## Headroom
 
@@ -18,21 +18,23 @@ Each TIA's load drains into the core's output port (outs for the signal TIA, out
 
 | Figure | Reading | Unit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| load_sig_vsd_min | least V_SD of the signal TIA's load | V | 0.4667 | 0.1918 | 0.2608 | 0.69 |
-| load_ref_vsd_min | least V_SD of the reference TIA's load | V | 0.5539 | 0.292 | 0.3652 | 0.7586 |
-| pdref_min | least voltage at pdref, the sink's drain | V | 0.6353 | 0.6733 | 0.6347 | 0.6248 |
-| sink_vds_min | least V_DS of the sink | V | 0.4614 | 0.5104 | 0.4592 | 0.4491 |
-| rs_drop_max | greatest drop across R_S | V | 0.1649 | 0.1585 | 0.169 | 0.1643 |
-| sink_first_ua | sink current over bits 300 to 319 | uA | 38.08 | 33.22 | 33.73 | 44.28 |
-| sink_last_ua | sink current over bits 534 to 553 | uA | 45.75 | 39.84 | 41.18 | 52.66 |
-| pedestal_avg_ua | pedestal current | uA | 13.05 | 12.33 | 12.62 | 13.63 |
-| ctl_max | greatest ctl | V | 1.011 | 1.011 | 1.011 | 1.018 |
-| opamp_out_vsd_min | least V_SD of the op-amp's output device | V | 0.7681 | 0.5848 | 0.5853 | 0.9437 |
-| idd_ma | supply current | mA | 4.09 | 3.336 | 3.629 | 4.676 |
+| load_sig_vsd_min | least V_SD of the signal TIA's load | V | 0.4557 | 0.1822 | 0.2496 | 0.6799 |
+| load_ref_vsd_min | least V_SD of the reference TIA's load | V | 0.5419 | 0.2808 | 0.3524 | 0.7476 |
+| pdref_min | least voltage at pdref, the sink's drain | V | 0.6409 | 0.6787 | 0.6407 | 0.6299 |
+| sink_vds_min | least V_DS of the sink | V | 0.4657 | 0.5144 | 0.4637 | 0.453 |
+| rs_drop_max | greatest drop across R_S | V | 0.166 | 0.1596 | 0.1702 | 0.1653 |
+| sink_first_ua | sink current over bits 300 to 319 | uA | 38.36 | 33.35 | 33.91 | 44.57 |
+| sink_last_ua | sink current over bits 534 to 553 | uA | 46.07 | 40.14 | 41.48 | 52.98 |
+| pedestal_avg_ua | pedestal current | uA | 13.05 | 12.33 | 12.61 | 13.63 |
+| ctl_max | greatest ctl | V | 1.014 | 1.013 | 1.014 | 1.02 |
+| opamp_out_vsd_min | least V_SD of the op-amp's output device | V | 0.7655 | 0.5822 | 0.5825 | 0.9413 |
+| idd_ma | supply current | mA | 4.347 | 3.545 | 3.856 | 4.957 |
 
 ## Reading
 
-The signal TIA's load does not depend on the offset loop, and on the ones it keeps 0.19 V of V_SD at ss_cold, 8 mV short of the 0.2 V budget of finding 8 but above the 0.14 V of the earlier sweep of the TIA alone (doc/design_review.rst, row 8), and at least 0.26 V at the other corners. The offset loop was still acquiring at the end of the record, with the sink at 33 to 44 uA at bit 300 and 40 to 53 uA at bit 553 against the 75 to 77 uA that the average and the pedestal need, so dout's threshold sat at the reference input's 21 to 39 uA instead of the 63 uA average, and the eye closed to 0.68 UI at ss_cold with no errors. The sink's V_DS (at least 0.45 V), the drop across R_S (at most 0.17 V, about 0.3 V when scaled by hand to 75 uA) and ctl (at most 1.02 V and still rising) were therefore read partway through acquisition, and this run does not cover the settled headroom of the sink, R_S and the op-amp at 63 uA.
+The signal TIA's load does not depend on the offset loop. On the ones it keeps 0.18 V of V_SD at ss_cold, 18 mV short of the 0.2 V budget of finding 8 but above the 0.14 V of the earlier sweep of the TIA alone (doc/design_review.rst, row 8), and at least 0.25 V at the other corners. The load was sized for 0.18 V of V_dsat at tt, and whether it is still saturated at ss_cold on the ones was not read.
+
+At 63 uA the limiter is driven hard, so its output is a limited square wave and the offset loop nulls that wave's duty cycle rather than the photocurrent's average. loop63.dat of the same runs shows ctl rising at about 0.04 V/us after the preset and levelling out near 1.0 V by 5 us at tt (1.0035 V at 5.0 us, 1.0023 V at 5.6 us) and nearly so at ss_cold (1.0050 and 1.0070 V). The sink then carries 40 to 53 uA instead of the 75 to 77 uA that the average and the pedestal would need, so the slicing level sits at 28 to 39 uA, low in the eye, and the slow optical edges leave an eye of 0.67 to 0.79 UI with no errors. The sink's V_DS (at least 0.45 V), the drop across R_S (at most 0.17 V) and the op-amp's output device (at least 0.58 V of V_SD) keep their headroom at that point. The headroom of a sink carrying the full 75 uA (about 0.3 V across R_S when scaled by hand) was not reached in this run.
 
 ## Misses
 
