@@ -77,13 +77,22 @@ range: venv layout
 patterns:
 	$(PYTHON) tools/prbs7.py
 
-# doc/datasheet.md and doc/plots/ from a finished sign-off run; RUN_NAME is cited by every figure
+# light detect's assert and release times, which no sign-off row asks for, for the datasheet
+.PHONY: ldtime
+ldtime: venv layout
+	$(ACTIVATE) signoff sim design/range.toml ldtime -j $(JOBS) --out build/ldtime
+
+# doc/datasheet.md and doc/plots/ from a finished sign-off run and an ldtime run; RUN_NAME and
+# LDTIME_NAME are cited by the figures
 .PHONY: datasheet
 RUN ?= build/signoff
 RUN_NAME ?=
+LDTIME ?= build/ldtime
+LDTIME_NAME ?=
 
 datasheet: venv
-	$(VENV)/bin/python tools/datasheet.py --run $(RUN) --run-name "$(RUN_NAME)" --out doc
+	$(VENV)/bin/python tools/datasheet.py --run $(RUN) --run-name "$(RUN_NAME)" \
+		--ldtime $(LDTIME) --ldtime-name "$(LDTIME_NAME)" --out doc
 
 clean:
 	rm -rf build

@@ -26,12 +26,12 @@ xload dout ld vdd vss rx_bench_loads
 
 .control
 set num_threads=1
-save v(dout) i(vsup) v(ld)
+save v(dout) i(vsup)
 tran 50p 5.84u 0 50p
 let idd = -i(vsup)
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-wrdata acquire.dat v(dout) idd v(ld)
+wrdata acquire.dat v(dout) idd
 .endc
 .end

@@ -205,40 +205,55 @@ def test_missing_post_log_fails(tmp_path):
 
 
 def write_posts(run, corners, extra=None):
+    """Posts of the bit-error benches, each with its acquisition, and an ldtime run beside."""
     extra = extra or {}
-    for bench in ("ber", "powerup", "acquire"):
+    for bench in ("ber", "powerup", "acquire", "ber150"):
         for corner in corners:
             folder = run / "henfiber_rx" / "spec" / bench / corner
             folder.mkdir(parents=True, exist_ok=True)
             lines = ["lag 0 UI, sampling phase 0.876 UI", "errors = 0", "eye_ui = 0.97",
                      "idd_ma = 4.1", "latency_ns = 3.76"]
-            lines += [f"{name} = {number}" for name, number in extra.get((bench, corner), [])]
+            figures = dict([("acquire_ns", 640)] + extra.get((bench, corner), []))
+            lines += [f"{name} = {number}" for name, number in figures.items()]
             (folder / "post.log").write_text("\n".join(lines) + "\n")
-
-
-def test_acquisition_not_in_this_run(tmp_path):
-    write_posts(tmp_path, CORNERS)
-    lines, absent = acquisition_table(tmp_path, CORNERS)
-    assert absent == {"acquire_ns", "ld_assert_ns"}
-    assert lines[2] == ("| tt | not in this run | not in this run | not in this run "
-                        "| not in this run | not measured |")
+    for corner in corners:
+        folder = run / "ldtime" / "spec" / "ldtime" / corner
+        folder.mkdir(parents=True, exist_ok=True)
+        figures = dict([("ld_assert_us", 5.5), ("ld_release_us", 4.25)]
+                       + extra.get(("ldtime", corner), []))
+        (folder / "post.log").write_text(
+            "".join(f"{name} = {number}\n" for name, number in figures.items()))
 
 
 def test_acquisition_figures(tmp_path):
     extra = {("ber", "ss_hot"): [("acquire_ns", 1230)],
              ("powerup", "ss_hot"): [("acquire_ns", 80)],
-             ("acquire", "ss_hot"): [("acquire_ns", 0), ("ld_assert_ns", 2871.5)]}
+             ("acquire", "ss_hot"): [("acquire_ns", 0)],
+             ("ldtime", "ss_hot"): [("ld_assert_us", 5.812), ("ld_release_us", 3.9)]}
     write_posts(tmp_path, CORNERS, extra)
-    lines, absent = acquisition_table(tmp_path, CORNERS)
-    assert absent == {"acquire_ns", "ld_assert_ns"}
-    assert lines[4] == "| ss_hot | 1230 ns | 80 ns | 0 ns | 2872 ns | not measured |"
+    lines = acquisition_table(tmp_path, tmp_path / "ldtime", CORNERS)
+    assert lines[2] == "| tt | 640 ns | 640 ns | 640 ns | 5.50 us | 4.25 us |"
+    assert lines[4] == "| ss_hot | 1230 ns | 80 ns | 0 ns | 5.81 us | 3.90 us |"
 
 
 def test_acquisition_without_a_post_fails(tmp_path):
     write_posts(tmp_path, CORNERS)
     (tmp_path / "henfiber_rx" / "spec" / "powerup" / "ff_cold" / "post.log").unlink()
     with pytest.raises(DatasheetError, match="powerup/ff_cold/post.log"):
-        acquisition_table(tmp_path, CORNERS)
+        acquisition_table(tmp_path, tmp_path / "ldtime", CORNERS)
+
+
+@pytest.mark.parametrize("bench, name", [("ber", "acquire_ns"), ("ldtime", "ld_release_us")])
+def test_acquisition_figure_missing_fails(tmp_path, bench, name):
+    write_posts(tmp_path, CORNERS)
+    if bench == "ldtime":
+        post = tmp_path / "ldtime" / "spec" / "ldtime" / "ss_cold" / "post.log"
+    else:
+        post = tmp_path / "henfiber_rx" / "spec" / bench / "ss_cold" / "post.log"
+    post.write_text("".join(line + "\n" for line in post.read_text().splitlines()
+                            if not line.startswith(name)))
+    with pytest.raises(DatasheetError, match=f"no {name} printed"):
+        acquisition_table(tmp_path, tmp_path / "ldtime", CORNERS)
 
 
 # offset samples
@@ -371,7 +386,7 @@ def written(tmp_path_factory):
     run = tmp_path_factory.mktemp("run")
     small_run(run)
     out = tmp_path_factory.mktemp("doc")
-    render(run, "test run of commit 0000000", out)
+    render(run, "test run of commit 0000000", run / "ldtime", "test ldtime run", out)
     return out
 
 
@@ -387,7 +402,8 @@ def test_datasheet_first_line_and_contents(written):
     assert "highest at ff_cold, 2.94 uA" in text
     assert "This run holds no whole-receiver run at 63 uA" in text
     assert "at ss_hot, the corner with the narrowest eye" in text
-    assert "not in this run" in text and "not measured" in text
+    assert "| tt | 640 ns | 640 ns | 640 ns | 5.50 us | 4.25 us |" in text
+    assert "not in this run" not in text
 
 
 def test_plots_are_small_pngs(written):
@@ -403,7 +419,8 @@ def test_plots_are_small_pngs(written):
 
 def test_worst_eye_corner_picks_the_plot(tmp_path):
     small_run(tmp_path / "run", eyes=(0.95, 0.97, 0.98, 0.96))
-    render(tmp_path / "run", "test run", tmp_path / "doc")
+    render(tmp_path / "run", "test run", tmp_path / "run" / "ldtime", "test ldtime run",
+           tmp_path / "doc")
     assert "at tt, the corner with the narrowest eye" in (tmp_path / "doc" / "datasheet.md").read_text()
 
 
@@ -411,9 +428,11 @@ def test_limiter_from_the_model_bench_when_ber_has_none(tmp_path):
     spec = small_run(tmp_path / "run")
     ber_record(spec / "ber" / "ss_hot" / "ber.dat", 1.62, limiter=False)
     with pytest.raises(DatasheetError, match="model/ss_hot/eye.dat: no such file"):
-        render(tmp_path / "run", "test run", tmp_path / "doc")
+        render(tmp_path / "run", "test run", tmp_path / "run" / "ldtime", "test ldtime run",
+           tmp_path / "doc")
     ber_record(spec / "model" / "ss_hot" / "eye.dat", 1.62, bits=160)
-    render(tmp_path / "run", "test run", tmp_path / "doc")
+    render(tmp_path / "run", "test run", tmp_path / "run" / "ldtime", "test ldtime run",
+           tmp_path / "doc")
     assert "(henfiber_rx/spec/model/ss_hot/eye.dat), bits 30 to 156" in \
         (tmp_path / "doc" / "datasheet.md").read_text()
 
@@ -425,6 +444,7 @@ def test_limiter_from_the_model_bench_when_ber_has_none(tmp_path):
     ("no params", "no parameter file"),
     ("no figure", "no figure for row noise at ss_hot"),
     ("no name", "needs a name"),
+    ("no ldtime", "make ldtime"),
 ])
 def test_missing_inputs_fail(tmp_path, fault, message):
     spec = small_run(tmp_path / "run")
@@ -438,18 +458,22 @@ def test_missing_inputs_fail(tmp_path, fault, message):
         (model / "front_noise.dat").write_text(text.replace("inoise_spectrum", "inoise"))
     elif fault == "no params":
         (model / "model.params").unlink()
+    elif fault == "no ldtime":
+        shutil.rmtree(tmp_path / "run" / "ldtime")
     elif fault == "no figure":
         text = (spec / "values.csv").read_text().splitlines()
         (spec / "values.csv").write_text(
             "\n".join(line for line in text if not line.startswith("noise,ss_hot,")) + "\n")
     with pytest.raises(DatasheetError, match=message):
-        render(tmp_path / "run", "" if fault == "no name" else "test run", tmp_path / "doc")
+        render(tmp_path / "run", "" if fault == "no name" else "test run",
+               tmp_path / "run" / "ldtime", "test ldtime run", tmp_path / "doc")
     assert not (tmp_path / "doc" / "datasheet.md").exists()
 
 
 def test_command_fails_with_a_message(tmp_path):
     done = subprocess.run([sys.executable, str(ROOT / "tools" / "datasheet.py"), "--run",
-                           str(tmp_path / "absent"), "--run-name", "test run", "--out",
+                           str(tmp_path / "absent"), "--run-name", "test run",
+                           "--ldtime-name", "test ldtime run", "--out",
                            str(tmp_path / "doc")], capture_output=True, text=True, timeout=120)
     assert done.returncode == 1
     assert done.stderr.startswith("datasheet: ")
@@ -461,7 +485,8 @@ def test_transistor_errors_are_reported(tmp_path):
     text = (spec / "values.csv").read_text()
     text = text.replace("\nacquire_ber,ss_cold,0.0,", "\nacquire_ber,ss_cold,3,")
     (spec / "values.csv").write_text(text.replace("\nber,ff_cold,0.0,", "\nber,ff_cold,2,"))
-    render(tmp_path / "run", "test run", tmp_path / "doc")
+    render(tmp_path / "run", "test run", tmp_path / "run" / "ldtime", "test ldtime run",
+           tmp_path / "doc")
     text = (tmp_path / "doc" / "datasheet.md").read_text()
     assert "it made errors in 254 bits (2 in ber at ff_cold, 3 in acquire_ber at ss_cold)" in text
     assert "no error" not in text

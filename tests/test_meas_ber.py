@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from henfiber_meas.ber import assert_delay, circular_mean_phase, measure_ber
+from henfiber_meas.ber import circular_mean_phase, flag_delay, measure_ber
 from henfiber_meas.data import MeasurementError
 from henfiber_meas.prbs import prbs7
 
@@ -330,7 +330,7 @@ def ld_step(time, rise_at, width=2e-9, high=VDD):
 @pytest.mark.parametrize("t0", [0.0, 0.2e-6])
 def test_ld_assert_known_answer(t0):
     time = uneven_time(1e-6, seed=21)
-    assert assert_delay(time, ld_step(time, t0 + 123.4e-9), t0, VDD) * 1e9 == \
+    assert flag_delay(time, ld_step(time, t0 + 123.4e-9), t0, VDD) * 1e9 == \
         pytest.approx(123.4, abs=1e-6)
 
 
@@ -338,31 +338,49 @@ def test_ld_assert_threshold_is_half_the_supply():
     # a 200 ns ramp from 0 to 1.8 V crosses 0.9 V at 100 ns and 0.81 V at 90 ns
     time = uneven_time(1e-6, seed=22)
     ld = np.interp(time, [0.3e-6, 0.5e-6], [0.0, 1.8])
-    assert assert_delay(time, ld, 0.3e-6, 1.8) * 1e9 == pytest.approx(100.0, abs=1e-6)
-    assert assert_delay(time, ld, 0.3e-6, 1.62) * 1e9 == pytest.approx(90.0, abs=1e-6)
+    assert flag_delay(time, ld, 0.3e-6, 1.8) * 1e9 == pytest.approx(100.0, abs=1e-6)
+    assert flag_delay(time, ld, 0.3e-6, 1.62) * 1e9 == pytest.approx(90.0, abs=1e-6)
 
 
 def test_ld_assert_skips_a_pulse_before_t0():
     time = uneven_time(1e-6, seed=23)
     ld = ld_step(time, 50e-9) - ld_step(time, 80e-9) + ld_step(time, 450e-9)
-    assert assert_delay(time, ld, 0.2e-6, VDD) * 1e9 == pytest.approx(250.0, abs=1e-6)
+    assert flag_delay(time, ld, 0.2e-6, VDD) * 1e9 == pytest.approx(250.0, abs=1e-6)
 
 
 def test_ld_falling_after_t0_is_not_an_assertion():
     time = uneven_time(1e-6, seed=24)
     falling = VDD - ld_step(time, 0.5e-6)
     with pytest.raises(MeasurementError, match="already above"):
-        assert_delay(time, falling, 0.2e-6, VDD)
+        flag_delay(time, falling, 0.2e-6, VDD)
 
 
 @pytest.mark.parametrize("ld", [np.zeros_like, lambda time: np.full_like(time, 0.8)])
 def test_ld_that_never_rises_fails(ld):
     time = uneven_time(1e-6, seed=25)
     with pytest.raises(MeasurementError, match="never rises"):
-        assert_delay(time, ld(time), 0.2e-6, VDD)
+        flag_delay(time, ld(time), 0.2e-6, VDD)
 
 
 def test_ld_must_cover_t0():
     time = uneven_time(1e-6, seed=26)
     with pytest.raises(MeasurementError, match="does not hold"):
-        assert_delay(time, ld_step(time, 0.5e-6), 2e-6, VDD)
+        flag_delay(time, ld_step(time, 0.5e-6), 2e-6, VDD)
+
+
+@pytest.mark.parametrize("t0", [1e-6, 0.2e-6])
+def test_flag_release_known_answer(t0):
+    time = uneven_time(3e-6, seed=27)
+    flag = VDD - ld_step(time, t0 + 345.6e-9)
+    assert flag_delay(time, flag, t0, VDD, rising=False) * 1e9 == pytest.approx(345.6, abs=1e-6)
+    # the same flag read for a rise is already high at t0
+    with pytest.raises(MeasurementError, match="already above"):
+        flag_delay(time, flag, t0, VDD, rising=True)
+
+
+def test_flag_that_never_falls_fails():
+    time = uneven_time(1e-6, seed=28)
+    with pytest.raises(MeasurementError, match="never falls"):
+        flag_delay(time, np.full_like(time, VDD), 0.2e-6, VDD, rising=False)
+    with pytest.raises(MeasurementError, match="already below"):
+        flag_delay(time, np.zeros_like(time), 0.2e-6, VDD, rising=False)

@@ -114,43 +114,65 @@ def test_ber_command(tmp_path):
     assert re.fullmatch(r"errors = \d+", done.stdout.splitlines()[0])
 
 
-def acquire_case(folder, ld_rise=0.2e-6 + 180e-9):
-    # dark until 0.2 us, bit 41 of the pattern received wrong, ld rising 180 ns after the light
+def acquire_case(folder):
+    # dark until 0.2 us, bit 41 of the pattern received wrong
     start = 0.2e-6
     time = uneven_time(start + 560 * UI, seed=13)
     received = BITS.copy()
     received[41] ^= 1
     dout = np.where(time < start, 0.0, nrz(received, start + 2.3 * UI, time))
-    ld = np.interp(time, [ld_rise - 1e-9, ld_rise + 1e-9], [0.0, 1.8])
     write_table(folder / "acquire.dat", {"time": time, "v(dout)": dout,
-                                         "idd": np.full_like(time, 4e-3), "v(ld)": ld})
+                                         "idd": np.full_like(time, 4e-3)})
     return ["ber", "--data", "acquire.dat", "--bits", BITS_FILE, "--ui", "10e-9",
             "--t0", str(start), "--first", "300", "--last", "553", "--vdd", "1.8",
-            "--max-latency-ui", "10", "--ld", "v(ld)"]
+            "--max-latency-ui", "10"]
 
 
-def test_ber_command_with_light_detect(tmp_path):
+def test_ber_command_acquisition(tmp_path):
     done = call(acquire_case(tmp_path), tmp_path)
     assert done.returncode == 0, done.stderr
     result = figures(done.stdout)
-    assert list(result) == ["errors", "eye_ui", "idd_ma", "latency_ns", "acquire_ns",
-                            "ld_assert_ns"]
     assert result["errors"] == 0
     assert result["acquire_ns"] == pytest.approx(420.0)
-    assert result["ld_assert_ns"] == pytest.approx(180.0, abs=1e-3)
 
 
-@pytest.mark.parametrize("fault", ["missing column", "never rises", "high at t0"])
-def test_light_detect_faults_fail(tmp_path, capsys, monkeypatch, fault):
+def ld_times_case(folder, rise=3.2e-6, fall=22.5e-6):
+    # light on at 1 us and off at 20 us; ld rises 2.2 us after and falls 2.5 us after
+    time = uneven_time(40e-6, seed=14)
+    ld = np.interp(time, [rise - 5e-9, rise + 5e-9, fall - 5e-9, fall + 5e-9],
+                   [0.0, 1.8, 1.8, 0.0])
+    write_table(folder / "ldtime.dat", {"time": time, "v(ld)": ld})
+    return ["ld-times", "--data", "ldtime.dat", "--on", "1e-6", "--off", "20e-6", "--vdd", "1.8"]
+
+
+def test_ld_times_command(tmp_path):
+    done = call(ld_times_case(tmp_path), tmp_path)
+    assert done.returncode == 0, done.stderr
+    result = figures(done.stdout)
+    assert list(result) == ["ld_assert_us", "ld_release_us"]
+    assert result["ld_assert_us"] == pytest.approx(2.2, abs=1e-4)
+    assert result["ld_release_us"] == pytest.approx(2.5, abs=1e-4)
+
+
+@pytest.mark.parametrize("rise, fall, message", [
+    (0.5e-6, 22.5e-6, "already above"),
+    (21e-6, 30e-6, "never rises"),
+    (3.2e-6, 45e-6, "never falls"),
+])
+def test_ld_times_faults_fail(tmp_path, capsys, monkeypatch, rise, fall, message):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    argv = acquire_case(tmp_path, ld_rise={"never rises": 9e-6, "high at t0": 0.1e-6}.get(
-        fault, 0.38e-6))
-    if fault == "missing column":
-        argv[argv.index("--ld") + 1] = "v(flag)"
-    assert main(argv) == 2
+    assert main(ld_times_case(tmp_path, rise, fall)) == 2
     captured = capsys.readouterr()
     assert captured.out == ""
-    assert "henfiber_meas ber: " in captured.err
+    assert "henfiber_meas ld-times: " in captured.err and message in captured.err
+
+
+def test_ld_times_light_off_before_on_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    argv = ld_times_case(tmp_path)
+    argv[argv.index("--on") + 1], argv[argv.index("--off") + 1] = "20e-6", "1e-6"
+    assert main(argv) == 2
+    assert "before it comes on" in capsys.readouterr().err
 
 
 def test_ber_command_with_pattern_start(tmp_path):
@@ -280,6 +302,7 @@ CASES = {
     "offset": (offset_case, ["offset.dat"], "v(dout)"),
     "thresholds": (thresholds_case, ["ramp.dat"], "v(ld)"),
     "settle": (settle_case, ["enable.dat", "ref.dat"], "i(vbias)"),
+    "ld-times": (ld_times_case, ["ldtime.dat"], "v(ld)"),
 }
 
 

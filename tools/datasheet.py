@@ -567,30 +567,28 @@ def corner_table(corners):
     return lines
 
 
-def acquisition_table(run, corners):
+def printed_figure(path, name):
+    printed = read_printed(path)
+    if name not in printed:
+        raise DatasheetError(f"{path}: no {name} printed")
+    return printed[name]
+
+
+def acquisition_table(run, ldtime_run, corners):
+    """Acquisition from the sign-off run's posts, light detect's times from the ldtime run."""
     lines = ["| Corner | " + " | ".join(label[0].upper() + label[1:] for _, label, _ in ACQUISITION)
              + " | ld asserted after light arrives | ld released after light goes |",
              "|---|" + "---|" * (len(ACQUISITION) + 2)]
-    absent = set()
     for corner in corners:
         cells = []
         for bench, _, _ in ACQUISITION:
-            printed = read_printed(run / "henfiber_rx" / "spec" / bench / corner / "post.log")
-            if "acquire_ns" in printed:
-                cells.append(f"{number(printed['acquire_ns'])} ns")
-            else:
-                cells.append("not in this run")
-                absent.add("acquire_ns")
-            if bench == "acquire":
-                ld_printed = printed
-        if "ld_assert_ns" in ld_printed:
-            cells.append(f"{number(ld_printed['ld_assert_ns'])} ns")
-        else:
-            cells.append("not in this run")
-            absent.add("ld_assert_ns")
-        cells.append("not measured")
+            post = run / "henfiber_rx" / "spec" / bench / corner / "post.log"
+            cells.append(f"{number(printed_figure(post, 'acquire_ns'))} ns")
+        post = ldtime_run / "spec" / "ldtime" / corner / "post.log"
+        cells.append(f"{number(printed_figure(post, 'ld_assert_us'))} us")
+        cells.append(f"{number(printed_figure(post, 'ld_release_us'))} us")
         lines.append(f"| {corner} | " + " | ".join(cells) + " |")
-    return lines, absent
+    return lines
 
 
 def offset_table(samples, limit):
@@ -602,18 +600,22 @@ def offset_table(samples, limit):
     return lines
 
 
-def render(run, run_name, out_dir, root=ROOT):
+def render(run, run_name, ldtime_run, ldtime_name, out_dir, root=ROOT):
     try:
-        write_datasheet(Path(run), run_name, Path(out_dir), root)
+        write_datasheet(Path(run), run_name, Path(ldtime_run), ldtime_name, Path(out_dir), root)
     except MeasurementError as error:
         raise DatasheetError(str(error)) from None
 
 
-def write_datasheet(run, run_name, out_dir, root):
+def write_datasheet(run, run_name, ldtime_run, ldtime_name, out_dir, root):
     run = Path(run)
     out_dir = Path(out_dir)
     if not run_name.strip():
         raise DatasheetError("the run needs a name (RUN_NAME), so that every figure can cite it")
+    if not ldtime_name.strip():
+        raise DatasheetError("the light-detect timing run needs a name (LDTIME_NAME)")
+    if not (ldtime_run / "spec" / "ldtime").is_dir():
+        raise DatasheetError(f"{ldtime_run / 'spec' / 'ldtime'}: no such folder (make ldtime)")
     for config_name in CONFIGS:
         if not (run / config_name).is_dir():
             raise DatasheetError(f"{run / config_name}: no such folder")
@@ -659,7 +661,7 @@ def write_datasheet(run, run_name, out_dir, root):
     sensitivity_row = row_for_figure(rows, "model.sens_1e9_ua")
     sensitivity = {corner: lookup(receiver, sensitivity_row, corner) for corner in corner_names}
     weakest = max(corner_names, key=lambda corner: (sensitivity[corner], -corner_names.index(corner)))
-    acquisition_lines, absent = acquisition_table(run, corner_names)
+    acquisition_lines = acquisition_table(run, ldtime_run, corner_names)
     range_lines = ["| Corner | Model, error rate of 1e-9 at | " + " | ".join(
         f"{name} at 10 uA" for name in transistor_rows) + " |",
         "|---|---|" + "---|" * len(transistor_rows)]
@@ -668,12 +670,6 @@ def write_datasheet(run, run_name, out_dir, root):
             f"| {corner} | {number(sensitivity[corner])} uA | "
             + " | ".join(f"{number(lookup(receiver, name, corner))} of {compared} bits wrong"
                          for name in transistor_rows) + " |")
-
-    absent_text = ""
-    if absent:
-        absent_text = (
-            " This run's posts did not print " + " or ".join(sorted(absent))
-            + ", so those cells read \"not in this run\".")
 
     text = [
         f"<!-- {stamp} -->",
@@ -760,9 +756,12 @@ def write_datasheet(run, run_name, out_dir, root):
         "",
         *[f"- in the {bench} bench, when {about}" for bench, _, about in ACQUISITION],
         "",
-        "ld's assertion time is from the light's arrival in the acquire bench to ld's first rise "
-        "through half the supply. No bench takes the light away, so the release time is not "
-        "measured." + absent_text,
+        "Light detect's times come from another run, " + ldtime_name + ", of the bench ldtime "
+        "(design/range.toml, `make ldtime`). The receiver is enabled and settled in the dark, "
+        "10 uA of light arrives at 1 us and goes at 31 us, and each time runs from the light's "
+        "step to ld's crossing of half the supply. The light is the pattern's average without "
+        "the pattern, since light detect reads the average through taps of a few "
+        "microseconds.",
         "",
         *acquisition_lines,
         "",
@@ -831,13 +830,10 @@ def write_datasheet(run, run_name, out_dir, root):
         "",
         "## Not measured",
         "",
-        "- ld's release time, since no bench takes the light away.",
         "- Bit errors of the whole receiver at any average photocurrent other than 10 uA, "
         "63 uA included, in this run.",
         f"- Bit error rates below 1/{compared} on transistors, whose devices are silent in transient.",
     ]
-    if absent:
-        text.append(f"- {' and '.join(sorted(absent))}, which this run's posts did not print.")
     (out_dir / "datasheet.md").write_text("\n".join(text) + "\n")
 
 
@@ -846,10 +842,13 @@ def main(argv=None):
     parser.add_argument("--run", type=Path, default=ROOT / "build" / "signoff",
                         help="sign-off run folder holding henfiber_rx/ and rx_core/")
     parser.add_argument("--run-name", required=True, help='the run, e.g. "CI run of commit 3ff25c4"')
+    parser.add_argument("--ldtime", type=Path, default=ROOT / "build" / "ldtime",
+                        help="the ldtime run's folder (make ldtime)")
+    parser.add_argument("--ldtime-name", required=True, help="the ldtime run, as cited")
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
     args = parser.parse_args(argv)
     try:
-        render(args.run, args.run_name, args.out)
+        render(args.run, args.run_name, args.ldtime, args.ldtime_name, args.out)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

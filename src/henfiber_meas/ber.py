@@ -111,17 +111,23 @@ def measure_ber(time, dout, idd, bits, ui, first, last, vdd, max_latency_ui=10, 
     )
 
 
-def assert_delay(time, ld, t0, vdd):
-    """Time from t0 to ld's first rise through vdd/2. ld must be low at t0."""
+def flag_delay(time, flag, t0, vdd, rising=True):
+    """Time from t0 to the flag's first crossing of vdd/2 in the given direction. The flag must
+    start on the other side at t0."""
     if not time[0] <= t0 < time[-1]:
         raise MeasurementError(
-            f"ld covers {time[0]:.6g} to {time[-1]:.6g} s, which does not hold t0 = {t0:.6g} s")
+            f"the flag covers {time[0]:.6g} to {time[-1]:.6g} s, which does not hold "
+            f"t0 = {t0:.6g} s")
     level = vdd / 2
-    if np.interp(t0, time, ld) > level:
-        raise MeasurementError(f"ld is already above {level:.6g} V at t0 = {t0:.6g} s")
-    rises, _ = crossings(time, ld, level, direction=1)
-    rises = rises[rises >= t0]
-    if len(rises) == 0:
+    start = np.interp(t0, time, flag)
+    if rising and start > level:
+        raise MeasurementError(f"the flag is already above {level:.6g} V at t0 = {t0:.6g} s")
+    if not rising and start < level:
+        raise MeasurementError(f"the flag is already below {level:.6g} V at t0 = {t0:.6g} s")
+    edges, _ = crossings(time, flag, level, direction=1 if rising else -1)
+    edges = edges[edges >= t0]
+    if len(edges) == 0:
         raise MeasurementError(
-            f"ld never rises through {level:.6g} V after t0 (it ends at {ld[-1]:.6g} V)")
-    return float(rises[0] - t0)
+            f"the flag never {'rises' if rising else 'falls'} through {level:.6g} V after t0 "
+            f"(it ends at {flag[-1]:.6g} V)")
+    return float(edges[0] - t0)

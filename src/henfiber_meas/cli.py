@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 from .ac import highpass_corner, loop_margin, magnitude_at, normalise_phase, peaking
-from .ber import assert_delay, measure_ber
+from .ber import flag_delay, measure_ber
 from .data import MeasurementError, read_bits, read_table, resolve
 from .offset import measure_offset
 from .settle import parse_trigger, reference_level, settle_time, trigger_instant
@@ -45,9 +45,7 @@ def load_ber(args):
 
 
 def run_ber(args):
-    table, time, result = load_ber(args)
-    if args.ld is not None:
-        ld_assert = assert_delay(time, table.column(args.ld), args.t0, supply(args))
+    _, _, result = load_ber(args)
     note(f"lag {result.lag} UI, sampling phase {result.centre / args.ui:.3f} UI")
     if len(result.wrong):
         shown = " ".join(str(k) for k in result.wrong[:20])
@@ -57,8 +55,19 @@ def run_ber(args):
     figure("idd_ma", result.idd_ma)
     figure("latency_ns", result.latency_ns)
     figure("acquire_ns", result.acquire_ns)
-    if args.ld is not None:
-        figure("ld_assert_ns", ld_assert * 1e9)
+
+
+def run_ld_times(args):
+    table = read_table(resolve(args.data))
+    time = table.time()
+    ld = table.column(args.column)
+    if not args.on < args.off:
+        raise MeasurementError(f"the light goes off at {args.off:.6g} s, before it comes on")
+    window = time <= args.off
+    assert_s = flag_delay(time[window], ld[window], args.on, supply(args), rising=True)
+    release_s = flag_delay(time, ld, args.off, supply(args), rising=False)
+    figure("ld_assert_us", assert_s * 1e6)
+    figure("ld_release_us", release_s * 1e6)
 
 
 def run_eye_plot(args):
@@ -238,9 +247,15 @@ def parser():
 
     ber = commands.add_parser("ber", help="bit errors, eye opening, supply current, acquisition")
     ber_options(ber)
-    ber.add_argument("--ld", metavar="COLUMN",
-                     help="light-detect column, for the time from t0 to its assertion")
     ber.set_defaults(run=run_ber)
+
+    ld_times = commands.add_parser("ld-times", help="light detect's assert and release times")
+    ld_times.add_argument("--data", required=True)
+    ld_times.add_argument("--column", default="v(ld)", help="light-detect column")
+    ld_times.add_argument("--on", type=float, required=True, help="time the light arrives, s")
+    ld_times.add_argument("--off", type=float, required=True, help="time the light goes, s")
+    vdd_option(ld_times)
+    ld_times.set_defaults(run=run_ld_times)
 
     plot = commands.add_parser("eye-plot", help="two-UI eye diagram of the compared bits")
     ber_options(plot)

@@ -32,6 +32,11 @@ average photocurrent, through megohm taps that start at the resistor's own conta
 weighs a copy of it against idet with idet/4 of hysteresis. The core (both TIAs, their bias
 and the offset op-amp) is drawn, and every whole-receiver bench runs on its extracted netlist.
 
+A link model in Python (src/henfiber_model, doc/model.md) takes its parameters from the
+receiver's own runs at each corner and predicts the eye at dout and the bit error rate against
+average photocurrent. doc/datasheet.md collects every figure of the sign-off run with its source
+and its plots, and `make datasheet` writes it.
+
 ## Ports
 
 | Port | Direction | Level | Function |
@@ -136,15 +141,21 @@ henfiber_rx.toml, the receiver). `make layout-png` redraws doc/rx_core_layout.pn
 delay decks of design/ at the four corners through `signoff sim design/tables.toml`, and
 tools/tables.py turns that run into tables in build/tables/. `make crossings` runs the short
 benches at the corner crossings through `signoff sim design/crossings.toml` and records them
-in doc/crossings.md.
+in doc/crossings.md. `make range` runs the whole receiver at 63 uA average through `signoff sim
+design/range.toml` and records it in doc/range.md. `make ldtime` times light detect's assert
+and release on the same configuration into build/ldtime, since no sign-off row asks for them.
+`make datasheet RUN=FOLDER RUN_NAME=TEXT LDTIME_NAME=TEXT` writes doc/datasheet.md and
+doc/plots/ from a finished sign-off run (FOLDER holds henfiber_rx/ and rx_core/ as `signoff run`
+leaves them in build/signoff) and that ldtime run.
 
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block; henfiber_rx, rx_core, rx_la and rx_ldet only connect |
-| benches/ | ngspice testbenches, the photodiode model and the bench fixture |
+| benches/ | ngspice testbenches, the photodiode model, the bench fixture and the model bench's decks (benches/model/) |
 | src/henfiber_meas/ | measurement code (bit comparison, eye, offset, thresholds, start-up, AC margins) |
+| src/henfiber_model/ | the link model, its fits and the model bench's command |
 | layout/ | the core's layout script, for Magic and the kit's device generators |
 | tests/ | its pytest tests, the PRBS7 patterns (tests/cases/, written by tools/prbs7.py) and the planted faults |
-| design/ | configurations outside CI (tables, crossings) and the table decks |
-| tools/ | the table writer, the crossings record, the layout picture and the pattern generator |
-| doc/ | the design review, design failures, recorded attempts, the crossings record and the core's layout picture |
+| design/ | configurations outside CI (tables, crossings, range) and the table decks |
+| tools/ | the table writer, the crossings and range records, the datasheet, the layout picture and the pattern generator |
+| doc/ | the datasheet and its plots, the model, the design review, design failures, recorded attempts, the crossings and range records and the core's layout picture |
