@@ -470,14 +470,23 @@ def test_missing_inputs_fail(tmp_path, fault, message):
     assert not (tmp_path / "doc" / "datasheet.md").exists()
 
 
-def test_command_fails_with_a_message(tmp_path):
+@pytest.mark.parametrize("missing", ["run", "ldtime"])
+def test_command_fails_with_a_message(tmp_path, missing):
+    run = tmp_path / "run"
+    small_run(run)
+    if missing == "run":
+        run = tmp_path / "absent"
     done = subprocess.run([sys.executable, str(ROOT / "tools" / "datasheet.py"), "--run",
-                           str(tmp_path / "absent"), "--run-name", "test run",
+                           str(run), "--run-name", "test run",
+                           "--ldtime", str(tmp_path / "run" / "ldtime" if missing == "run"
+                                           else tmp_path / "absent_ldtime"),
                            "--ldtime-name", "test ldtime run", "--out",
                            str(tmp_path / "doc")], capture_output=True, text=True, timeout=120)
     assert done.returncode == 1
     assert done.stderr.startswith("datasheet: ")
-    assert "absent/henfiber_rx: no such folder" in done.stderr
+    expected = ("absent/henfiber_rx: no such folder" if missing == "run"
+                else "absent_ldtime/spec/ldtime: no such folder (make ldtime)")
+    assert expected in done.stderr
 
 
 def test_transistor_errors_are_reported(tmp_path):

@@ -614,11 +614,11 @@ def write_datasheet(run, run_name, ldtime_run, ldtime_name, out_dir, root):
         raise DatasheetError("the run needs a name (RUN_NAME), so that every figure can cite it")
     if not ldtime_name.strip():
         raise DatasheetError("the light-detect timing run needs a name (LDTIME_NAME)")
-    if not (ldtime_run / "spec" / "ldtime").is_dir():
-        raise DatasheetError(f"{ldtime_run / 'spec' / 'ldtime'}: no such folder (make ldtime)")
     for config_name in CONFIGS:
         if not (run / config_name).is_dir():
             raise DatasheetError(f"{run / config_name}: no such folder")
+    if not (ldtime_run / "spec" / "ldtime").is_dir():
+        raise DatasheetError(f"{ldtime_run / 'spec' / 'ldtime'}: no such folder (make ldtime)")
 
     configs = {name: read_config(path, root) for name, path in CONFIGS.items()}
     values = {}
