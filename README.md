@@ -52,33 +52,33 @@ and its plots, and `make datasheet` writes it.
 
 ## Results
 
-Every figure below is from the CI run of commit 77b7342 (`HOME=$(mktemp -d) bash .ci/run` in a
-fresh clone, signoff 1.6c, 2026-12-22): `signoff run signoff/henfiber_rx.toml` ended in
-SIGNOFF OPEN with model_eye its only failure, and `signoff run signoff/rx_core.toml` in SIGNOFF
-PASS. The whole CI took 30.3 min wall and 206 CPU-minutes on 8 cores. In every whole-receiver
-bench the core (both TIAs, their bias and the offset op-amp) is its layout as extracted by Magic
-(capacitance only), and the other blocks are schematics with junction areas and estimated wire
-capacitance. signoff labels such rows "met on the schematic", because not every block is drawn.
-A dash is a corner that the row does not name.
+Every figure below is from the CI run of commit 824d162 (`HOME=$(mktemp -d) bash .ci/run` in a
+fresh clone, signoff 1.6c, 2026-12-23): `signoff run signoff/henfiber_rx.toml` and `signoff run
+signoff/rx_core.toml` both ended in SIGNOFF PASS, and signoff/pending is empty. The whole CI took
+26.2 min wall and 185 CPU-minutes on 8 cores. In every whole-receiver bench the core (both TIAs,
+their bias and the offset op-amp) is its layout as extracted by Magic (capacitance only), and the
+other blocks are schematics with junction areas and estimated wire capacitance. signoff labels
+such rows "met on the schematic", because not every block is drawn. A dash is a corner that the
+row does not name. doc/datasheet.md holds the same figures with their plots.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
 | ber_tt | at most 0 bits | 0 | - | - | - | met, extracted core |
 | ber | at most 0 bits | 0 | 0 | 0 | 0 | met, extracted core |
-| eye | at least 0.6 UI | 0.974 | 0.973 | 0.963 | 0.974 | met, extracted core |
-| idd | at most 9 mA | 4.04 | - | - | - | met, extracted core |
-| noise | at most 0.5 uA rms | 0.127 | 0.119 | 0.132 | 0.127 | met, extracted core |
+| eye | at least 0.6 UI | 0.974 | 0.973 | 0.964 | 0.973 | met, extracted core |
+| idd | at most 9 mA | 4.30 | - | - | - | met, extracted core |
+| noise | at most 0.5 uA rms | 0.126 | 0.117 | 0.130 | 0.126 | met, extracted core |
 | offset | at least 0.98 of 200 samples within 1 uA | - | 1.00 at 0 C, 1.00 at 70 C | - | 1.00 at 0 C, 1.00 at 70 C | met, extracted core, 1.62 V |
-| loop_pm | at least 55 deg | 86.2 | 86.4 | 86.5 | 85.8 | met, extracted core |
-| loop_flow | 120 to 300 kHz | 187 | 165 | 134 | 253 | met, extracted core |
+| loop_pm | at least 55 deg | 86.2 | 86.5 | 86.5 | 85.8 | met, extracted core |
+| loop_flow | 120 to 300 kHz | 185 | 163 | 132 | 250 | met, extracted core |
 | ld_assert | 4 to 8 uA | 6.20 | 6.17 | 6.20 | 6.19 | met, extracted core |
-| ld_hyst | at least 1 uA | 1.69 | 1.70 | 1.73 | 1.66 | met, extracted core |
-| tia_peaking | at most 1 dB | 0.666 | 0.485 | 0.668 | 0.375 | met, extracted core |
+| ld_hyst | at least 1 uA | 1.68 | 1.70 | 1.72 | 1.65 | met, extracted core |
+| tia_peaking | at most 1 dB | 0.493 | 0.239 | 0.419 | 0.254 | met, extracted core |
 | opamp_pm | at least 55 deg | 90.3 | 93.3 | 90.9 | 88.4 | met, extracted core |
-| ld_loop_pm | at least 55 deg | 78.3 | 81.0 | 81.9 | 71.4 | met, extracted core |
-| startup | at most 1 us | 0.035 | 0.284 | 0.130 | 0.027 | met, extracted core |
-| model_eye | at most 0.1 UI | - | - | - | - | not built: no model bench (signoff/pending) |
-| model_sensitivity (stretch) | at most 3 uA | - | - | - | - | not measured: no model bench |
+| ld_loop_pm | at least 55 deg | 77.9 | 80.8 | 81.4 | 70.8 | met, extracted core |
+| startup | at most 1 us | 0.035 | 0.270 | 0.048 | 0.027 | met, extracted core |
+| model_eye | at most 0.1 UI | 0.0013 | 0.0007 | 0.0031 | 0.0008 | met, model against the extracted core |
+| model_sensitivity (stretch) | at most 3 uA | 2.71 | 2.21 | 2.52 | 2.94 | met, model |
 | ber150 (stretch) | at most 0 bits | 0 | - | - | - | met, extracted core |
 
 The project's own rows, in signoff/henfiber_rx.toml:
@@ -87,44 +87,50 @@ The project's own rows, in signoff/henfiber_rx.toml:
 |---|---|---|---|---|---|---|
 | ld_assert_mismatch | at least 0.98 of 200 samples with ld_assert in 4 to 8 uA | - | 1.00 | - | 1.00 | met, extracted core |
 | ld_hyst_mismatch | at least 0.98 of 200 samples with ld_hyst of at least 1 uA | - | 1.00 | - | 1.00 | met, extracted core |
-| dark_sink | sigma over mean of the dark sink current at most 0.2 over 200 samples | - | 0.165 | - | 0.185 | met, extracted core |
+| dark_sink | sigma over mean of the dark sink current at most 0.2 over 200 samples | - | 0.166 | - | 0.187 | met, extracted core |
 | startup_settled | no run that ends outside 5 % of the reference | 0 | 0 | 0 | 0 | met, extracted core |
 | powerup_ber | at most 0 bits after a 1 us supply ramp with en tied high | 0 | 0 | 0 | 0 | met, extracted core |
 | acquire_ber | at most 0 bits after light arrives on a receiver settled in the dark | 0 | 0 | 0 | 0 | met, extracted core |
 
-The drawn core alone (signoff/rx_core.toml, same CI run) is 152 by 184 um (27968 um2) with
-1827 fF of extracted wiring capacitance. It is clean in Magic's DRC and the kit's KLayout deck
-and matches its schematic in netgen. The row core_peaking (at most 1 dB), with the photodiode
-and its dummy at the inputs and the limiter as the load, gives 0.635 and 0.610 dB at tt, 0.413
-and 0.446 dB at ss_cold, 0.609 and 0.634 dB at ss_hot, and 0.369 and 0.340 dB at ff_cold (signal
-TIA, then reference TIA). doc/rx_core_layout.png shows it, written by tools/layout_png.py.
+The link model (doc/model.md) predicts an eye of 0.973, 0.971, 0.975 and 0.969 UI at tt,
+ss_cold, ss_hot and ff_cold, where the transistors' own record in the model bench gives 0.971,
+0.970, 0.972 and 0.968 UI. Its sensitivity for a bit error rate of 1e-9 is 2.21 to 2.94 uA, and
+3.50 to 4.26 uA for a die whose offset sits at the offset row's 1 uA limit. It uses 0.29 to
+0.37 uA of input noise, integrated to 2 GHz at the limiter output, and a nominal residual offset
+of -0.017 to 0.027 uA.
+
+The drawn core alone (signoff/rx_core.toml, same CI run) is 152 by 184 um (27968 um2). It is
+clean in Magic's DRC and the kit's KLayout deck and matches its schematic in netgen. The row
+core_peaking (at most 1 dB), with the photodiode and its dummy at the inputs, the limiter as the
+load and 22.5 uA into ibtia, gives 0.466 and 0.444 dB at tt, 0.182 and 0.217 dB at ss_cold, 0.369
+and 0.401 dB at ss_hot, and 0.249 and 0.225 dB at ff_cold (signal TIA, then reference TIA).
+doc/rx_core_layout.png shows it, written by tools/layout_png.py.
 
 ![rx_core layout](doc/rx_core_layout.png)
 
-Spread in the same run, from the per-sample logs: the 200 offset samples lie between -0.25 and
-0.21 uA (sigma 0.071 uA) at ss_cold 0 C and between -0.41 and 0.40 uA (sigma 0.124 uA) at
-ff_cold 70 C. Light detect asserts between 5.31 and 6.93 uA over 200 samples at ss_cold and
-between 5.10 and 7.14 uA at ff_cold, with 1.58 to 1.79 uA of hysteresis. In the dark the sink
-carries 12.1 uA on average with a sigma of 1.98 uA at ss_cold (4.6 to 17.2 uA), and 13.3 uA with
-a sigma of 2.46 uA at ff_cold (4.3 to 19.8 uA).
+Four faults are planted, each a patch that the run applies to a copy, and all four were caught in
+that run: tests/faults/la3_outputs_swapped.patch (the last limiter stage's outputs swapped, so
+the offset loop has positive feedback) fails loop_pm, tests/faults/gmbias_no_startup.patch (the
+constant-gm bias without its start-up pull-down) fails startup_settled,
+tests/faults/int_cap_quarter.patch (C_int drawn a quarter of its size) fails loop_flow, and
+tests/faults/layout_output_via_on_wrong_bar.patch (a via of the layout script on the wrong load
+bar, which shorts outs to outr) fails the LVS of rx_core. With C_int a quarter of its size the
+model's f_L rises from 199 to 770 kHz and its eye at tt falls from 0.973 to 0.920 UI (the
+transistors' from 0.971 to 0.932 UI), from `signoff sim signoff/henfiber_rx.toml model --corner
+tt` on a copy of the working tree that became commit e630244, with the patch applied.
 
-Three faults are planted, each a patch that the run applies to a copy:
-tests/faults/la3_outputs_swapped.patch (the last limiter stage's outputs swapped, so the offset
-loop has positive feedback) fails loop_pm, tests/faults/gmbias_no_startup.patch (the
-constant-gm bias without its start-up pull-down) fails startup_settled, and
-tests/faults/layout_output_via_on_wrong_bar.patch (a via of the layout script on the wrong
-load bar, which shorts outs to outr) fails the LVS of rx_core. All three were caught in that run.
+The TIA bias (ibtia) is 22.5 uA. At 20 uA the TIA peaked by 1.064 dB at the ss crossing with
+low passives (doc/attempts/tia-peaking-crossing.md). The corner crossings (ss with low passives,
+ff with high passives, ff at 70 C at 1.98 V and at 1.62 V) are recorded in doc/crossings.md from
+one `make crossings` run on commit e630244, and every row is met there. The offset loop's low
+cutoff at 0 and 3 uA at ss_hot (111 and 119.5 kHz) and at 63 uA at ff_cold (312 kHz) falls
+outside 120 to 300 kHz. The specification sets that row at 10 uA, so this is recorded there and in
+doc/design_review.rst (row R4), and is not gated.
 
-The corner crossings (ss with low passives, ff with high passives, ff at 70 C at 1.98 V and at
-1.62 V) are recorded in doc/crossings.md from one `make crossings` run. Every row is met there
-except tia_peaking at ss with low passives (1.064 dB against 1 dB), which stands in
-signoff/pending. The offset loop's low cutoff at 0 uA (113 kHz at ss_hot) and at 63 uA (314 kHz
-at ff_cold) also falls outside 120 to 300 kHz. The specification sets that row at 10 uA, so this
-is recorded there and in doc/design_review.rst (row R4), and is not gated.
-
-Not yet built, and listed in signoff/pending: the model and its fault, model_eye and the
-datasheet. The TIA's load headroom at the '1' level of 63 uA (doc/design_review.rst, row 8) has
-not been read from a whole-receiver run.
+doc/range.md records the whole receiver at 63 uA average, the link's strongest signal, from one
+`make range` run outside CI: no errors and an eye of 0.67 to 0.79 UI at the four corners. Light
+detect asserts 6.6 to 9.6 us after 10 uA of light arrives and releases 5.8 to 8.6 us after it
+goes (`make ldtime` on commit f86f295, in doc/datasheet.md).
 
 ## Using it
 

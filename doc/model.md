@@ -61,6 +61,47 @@ takes 8.2 uA off it for the first nanosecond), so the loop starts settled and on
 pattern, bits 30 to 156, gives the transistors' eye. eye_error_ui is the magnitude of the
 model's eye less that one.
 
+## Figures
+
+The figures below and in the rest of this note are from the model bench in the CI run of commit
+824d162 (2026-12-23), which README.md, Results, cites.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| eye_ui, model (UI) | 0.973 | 0.971 | 0.975 | 0.969 |
+| eye_transistor_ui, bits 30 to 156 (UI) | 0.971 | 0.970 | 0.972 | 0.968 |
+| eye_error_ui (UI) | 0.0013 | 0.0007 | 0.0031 | 0.0008 |
+| sens_1e9_ua (uA) | 2.71 | 2.21 | 2.52 | 2.94 |
+| sens_1e9_offset_limit_ua (uA) | 4.00 | 3.50 | 3.78 | 4.26 |
+| noise_in_ua (uA) | 0.354 | 0.292 | 0.334 | 0.374 |
+| offset_in_ua (uA) | 0.013 | -0.017 | -0.005 | 0.027 |
+| Z_mid (kOhm) | 42.7 | 47.9 | 43.6 | 39.4 |
+| f_L (kHz) | 199 | 175 | 142 | 270 |
+| f_n (MHz), Q | 286, 0.97 | 256, 0.90 | 244, 0.95 | 353, 0.92 |
+| f_p (MHz) | 397 | 343 | 344 | 453 |
+| f_pd (MHz) | 113 | 113 | 113 | 113 |
+| buffer delay, rise and fall (ns) | 1.22, 1.36 | 1.30, 1.45 | 1.42, 1.57 | 1.12, 1.23 |
+| isi_ratio | 0.0019 | 0.0021 | 0.0019 | 0.0017 |
+| droop_7_bits | 0.084 | 0.074 | 0.061 | 0.112 |
+| fit_error | 0.050 | 0.046 | 0.050 | 0.047 |
+
+The eye is set mostly by the buffer's rise and fall delays, which differ by 0.12 to 0.16 ns, and
+by the residual offset slicing the slow optical edges. The band limit's interference is small at
+100 Mb/s, and the baseline wander over PRBS7's longest run is 6 to 11 % of a step.
+
+In that run the bench took about 115 s a corner, one ngspice thread each: 4 s for the front
+end's runs, 18 s for the buffer's and 93 s for the transistors' record, against 337 to 352 s for
+the ber bench's longer record.
+
+## Planted fault
+
+tests/faults/int_cap_quarter.patch draws C_int at a quarter of its size. The sign-off aims it at
+loop_flow. In the model bench at tt (`signoff sim signoff/henfiber_rx.toml model --corner tt` on
+a copy of the working tree that became commit e630244, with the patch applied) the fitted f_L
+rises from 199 to 770 kHz, the droop over 7 bits from 0.084 to 0.287, the model's eye falls from
+0.973 to 0.920 UI against the transistors' 0.932 UI (eye_error_ui 0.012), and the sensitivity
+rises from 2.71 to 3.14 uA.
+
 ## Offset
 
 The model's offset is the nominal, systematic residue at the corner: no mismatch sample is drawn
@@ -78,13 +119,14 @@ sens_1e9_offset_limit_ua, the sensitivity of a die whose offset sits exactly at 
 ## What the model leaves out
 
 - The limiter compresses. At 10 uA the transistors' limiter output spans 0.64 to 0.70 V peak to
-  peak against the model's 0.72 to 0.85 V, so crossings at 10 uA are slightly off. Near the
+  peak in the model bench's eye.dat against the model's 0.71 to 0.84 V, so crossings at 10 uA are
+  slightly off. Near the
   sensitivity the signal is four times smaller and the limiter is linear.
 - Every parameter is taken at 10 uA. At lower photocurrents the sink carries less current and
   the loop's f_L falls (doc/crossings.md, Offset loop over the photocurrent), which the model
   does not follow.
 - The buffer's own bandwidth does not filter the noise in the model, and the noise is integrated
-  to 2 GHz. The model's noise (0.30 to 0.38 uA) is therefore well above the noise row's figure
+  to 2 GHz. The model's noise (0.29 to 0.37 uA) is therefore well above the noise row's figure
   (0.12 to 0.13 uA, 1 kHz to 100 MHz over the transimpedance at 10 MHz), because the front end's
   output noise peaks between 100 and 300 MHz, and the sensitivity errs on the high side.
 - The buffer's delay does not depend on the overdrive, and the transistors' transient is
