@@ -193,26 +193,35 @@ def render(config_path, values, run, tree, date, version):
         "## Misses",
         "",
     ]
-    if misses:
-        text.append("Each of these misses its row's limit, or gave no value, in this run:")
-        text.append("")
-        text += [f"- {miss}" for miss in misses]
-    else:
-        text.append("No figure of this run misses its row's limit.")
+    text += misses_section(misses, "No figure of this run misses its row's limit.")
     text += ["", "Written by tools/crossings_record.py from the run's spec/values.csv; "
              "`make crossings` rewrites it.", ""]
     return "\n".join(text), misses
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+def misses_section(misses, none_text):
+    """The body of a record's Misses section."""
+    if not misses:
+        return [none_text]
+    return ["Each of these misses its row's limit, or gave no value, in this run:", "",
+            *[f"- {miss}" for miss in misses]]
+
+
+def record_arguments(description, config, out):
+    """The command line that `make crossings` and `make range` give their records."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--run", type=Path, required=True, help="the sim's --out folder")
-    parser.add_argument("--config", type=Path, default=ROOT / "design" / "crossings.toml")
+    parser.add_argument("--config", type=Path, default=config)
     parser.add_argument("--tree", required=True, help="the tree that was run, e.g. a commit")
     parser.add_argument("--date", required=True)
     parser.add_argument("--version", required=True, help="the signoff version")
-    parser.add_argument("--out", type=Path, default=ROOT / "doc" / "crossings.md")
-    args = parser.parse_args()
+    parser.add_argument("--out", type=Path, default=out)
+    return parser
+
+
+def main():
+    args = record_arguments(__doc__, ROOT / "design" / "crossings.toml",
+                            ROOT / "doc" / "crossings.md").parse_args()
     try:
         values = read_values(args.run / "spec" / "values.csv")
         config = args.config.resolve()

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Write doc/range.md from a `signoff sim design/range.toml ber63` run (make range)."""
-import argparse
 import math
 import re
 import sys
@@ -10,7 +9,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
-from crossings_record import RecordError, limit_text, number, verdict  # noqa: E402
+from crossings_record import (  # noqa: E402
+    RecordError, limit_text, misses_section, number, record_arguments, verdict)
 
 BENCH = "ber63"
 HEADER = ("<!-- Written by tools/range_record.py (make range), all but the section Reading, "
@@ -195,27 +195,16 @@ def render(config_path, runs, run, tree, date, version, previous=""):
         "## Misses",
         "",
     ]
-    if misses:
-        text.append("Each of these misses its row's limit, or gave no value, in this run:")
-        text.append("")
-        text += [f"- {miss}" for miss in misses]
-    else:
-        text.append("No row of this run misses its limit, and every reading has a value.")
+    text += misses_section(misses,
+                           "No row of this run misses its limit, and every reading has a value.")
     text += ["", "Written by tools/range_record.py from the logs of the runs; `make range` "
              "rewrites it and keeps the section Reading.", ""]
     return "\n".join(text), misses
 
 
-
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--run", type=Path, required=True, help="the sim's --out folder")
-    parser.add_argument("--config", type=Path, default=ROOT / "design" / "range.toml")
-    parser.add_argument("--tree", required=True, help="the tree that was run, e.g. a commit")
-    parser.add_argument("--date", required=True)
-    parser.add_argument("--version", required=True, help="the signoff version")
-    parser.add_argument("--out", type=Path, default=ROOT / "doc" / "range.md")
-    args = parser.parse_args()
+    args = record_arguments(__doc__, ROOT / "design" / "range.toml",
+                            ROOT / "doc" / "range.md").parse_args()
     try:
         corners, _ = read_config(args.config)
         runs = read_run(args.run, corners)
