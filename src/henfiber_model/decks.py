@@ -29,16 +29,14 @@ def expand(text, root):
     return re.sub(r"\$([A-Z_]+)", lambda m: names.get(m.group(1), m.group(0)), text)
 
 
-def run_deck(name, root, run_dir, extra=""):
-    """Run benches/model/NAME.spice once; return the figures it echoed as name = number.
-
-    extra holds .param lines that the previous runs decided, put after the title line."""
+def run_deck(name, root, run_dir):
+    """Run benches/model/NAME.spice once; return the figures it echoed as name = number."""
     template = Path(root) / "benches" / "model" / f"{name}.spice"
     if not template.is_file():
         raise ModelError(f"no deck {template}")
     title, _, body = template.read_text().partition("\n")
     deck = Path(run_dir) / f"{name}.sp"
-    deck.write_text(title + "\n" + extra + expand(body, Path(root).resolve()))
+    deck.write_text(title + "\n" + expand(body, Path(root).resolve()))
 
     log = Path(run_dir) / f"{name}.log"
     with open(log, "w") as out:
