@@ -16,8 +16,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
 from datasheet import (DatasheetError, Value, acquisition_table, check_values,  # noqa: E402
-                       limit_text, lookup, number, offset_conditions, offset_samples, read_config,
-                       read_printed, read_values, render, source, worst_corner)
+                       figure_table, limit_text, lookup, number, offset_conditions, offset_samples,
+                       read_config, read_pending, read_printed, read_values, render, source,
+                       worst_corner)
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 VDD = {"tt": 1.8, "ss_cold": 1.62, "ss_hot": 1.62, "ff_cold": 1.98}
@@ -145,6 +146,38 @@ def test_incomplete_values_fail(fault, message):
         values.append(value("eye", "ff_hot", 0.9, "UI"))
     with pytest.raises(DatasheetError, match=message):
         check_values(values, CORNER_SET, ROWS, "values.csv")
+
+
+def test_pending_spec_rows_and_their_reasons(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("henfiber_rx:spec:ctl_bench    the controller is not built\n\n"
+                    "rx_core:spec:core_peaking  no layout yet\n"
+                    "henfiber_rx:faults  a fault is still missing\n")
+    assert read_pending(path) == {("henfiber_rx", "ctl_bench"): "the controller is not built",
+                                  ("rx_core", "core_peaking"): "no layout yet"}
+    path.write_text("")
+    assert read_pending(path) == {}
+
+
+@pytest.mark.parametrize("fault", ["missing", "no reason"])
+def test_bad_pending_fails(tmp_path, fault):
+    path = tmp_path / "pending"
+    if fault == "no reason":
+        path.write_text("henfiber_rx:spec:ctl_bench\n")
+    with pytest.raises(DatasheetError):
+        read_pending(path)
+
+
+def test_a_pending_row_may_lack_figures_and_says_so():
+    rows = dict(ROWS, ctl={"name": "ctl", "figure": "ctl.failures", "max": 0, "corners": ["tt"]})
+    check_values(complete(), CORNER_SET, rows, "values.csv", {"ctl"})
+    with pytest.raises(DatasheetError, match="no figure for row ctl at tt"):
+        check_values(complete(), CORNER_SET, rows, "values.csv")
+    lines = figure_table({"henfiber_rx": (CORNER_SET, rows)}, {"henfiber_rx": complete()},
+                         {("henfiber_rx", "ctl"): "the controller is not built"})
+    assert lines[-1].endswith("| - | - | extracted core + schematic | henfiber_rx "
+                              "| pending: the controller is not built |")
+    assert lines[2].endswith("| met |")
 
 
 def test_lookup():
@@ -424,17 +457,12 @@ def test_worst_eye_corner_picks_the_plot(tmp_path):
     assert "at tt, the corner with the narrowest eye" in (tmp_path / "doc" / "datasheet.md").read_text()
 
 
-def test_limiter_from_the_model_bench_when_ber_has_none(tmp_path):
+def test_ber_record_without_the_limiter_fails(tmp_path):
     spec = small_run(tmp_path / "run")
     ber_record(spec / "ber" / "ss_hot" / "ber.dat", 1.62, limiter=False)
-    with pytest.raises(DatasheetError, match="model/ss_hot/eye.dat: no such file"):
+    with pytest.raises(DatasheetError, match="ss_hot/ber.dat: no column 'limiter'"):
         render(tmp_path / "run", "test run", tmp_path / "run" / "ldtime", "test ldtime run",
-           tmp_path / "doc")
-    ber_record(spec / "model" / "ss_hot" / "eye.dat", 1.62, bits=160)
-    render(tmp_path / "run", "test run", tmp_path / "run" / "ldtime", "test ldtime run",
-           tmp_path / "doc")
-    assert "(henfiber_rx/spec/model/ss_hot/eye.dat), bits 30 to 156" in \
-        (tmp_path / "doc" / "datasheet.md").read_text()
+               tmp_path / "doc")
 
 
 @pytest.mark.parametrize("fault, message", [

@@ -22,7 +22,6 @@ HEADER = ["row", "where", "value", "unit", "netlist"]
 
 UI = 10e-9
 BER_WINDOW = (300, 553)         # as in the ber bench's post
-MODEL_EYE_WINDOW = (30, 156)    # the model bench's shorter record
 OFFSET_LIMIT_UA = 1.0
 PLOT_SIZE = (6.4, 4.2)          # 640 by 420 px at 100 dpi
 PLOT_BYTES = 80_000
@@ -126,8 +125,27 @@ def read_values(path):
     return values
 
 
-def check_values(values, corners, rows, path):
-    """Every row of the configuration at every one of its corners, and nothing else."""
+def read_pending(path):
+    """{(configuration, row): reason} of the spec rows in signoff/pending."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file")
+    pending = {}
+    for line_number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        key, _, reason = line.strip().partition(" ")
+        if not reason.strip():
+            raise DatasheetError(f"{path}:{line_number}: {key} has no reason")
+        parts = key.split(":")
+        if len(parts) == 3 and parts[1] == "spec":
+            pending[parts[0], parts[2]] = reason.strip()
+    return pending
+
+
+def check_values(values, corners, rows, path, pending=()):
+    """Every row of the configuration at every one of its corners, and nothing else. A pending
+    row may have no figure at all."""
     for entry in values:
         if entry.row not in rows:
             raise DatasheetError(f"{path}: row {entry.row} is not in the configuration")
@@ -138,6 +156,8 @@ def check_values(values, corners, rows, path):
         if entry.corner not in corners:
             raise DatasheetError(f"{path}: row {entry.row} at unknown corner {entry.corner}")
     for name, row in rows.items():
+        if name in pending and not any(entry.row == name for entry in values):
+            continue
         settings = 1
         for choices in row.get("at", {}).values():
             settings *= len(choices) if isinstance(choices, list) else 1
@@ -375,19 +395,11 @@ def plot_eye(run, corner, vdd, out, stamp):
 
     table = read_table(run / "henfiber_rx" / "spec" / "ber" / corner / "ber.dat")
     result, traces = eye_traces(table, vdd, BER_WINDOW)
-    if "limiter" in traces:
-        limiter = traces["limiter"]
-        limiter_source = (f"the same record (henfiber_rx/spec/ber/{corner}/ber.dat), "
-                          f"bits {BER_WINDOW[0]} to {BER_WINDOW[1]}")
-    else:
-        model_eye = read_table(run / "henfiber_rx" / "spec" / "model" / corner / "eye.dat")
-        _, model_traces = eye_traces(model_eye, vdd, MODEL_EYE_WINDOW)
-        if "limiter" not in model_traces:
-            raise DatasheetError(f"{model_eye.source}: no column 'limiter'")
-        limiter = model_traces["limiter"]
-        limiter_source = (f"the model bench's shorter record of the same receiver at {corner} "
-                          f"(henfiber_rx/spec/model/{corner}/eye.dat), bits {MODEL_EYE_WINDOW[0]} "
-                          f"to {MODEL_EYE_WINDOW[1]}, because the ber bench did not save it")
+    if "limiter" not in traces:
+        raise DatasheetError(f"{table.source}: no column 'limiter'")
+    limiter = traces["limiter"]
+    limiter_source = (f"the same record (henfiber_rx/spec/ber/{corner}/ber.dat), "
+                      f"bits {BER_WINDOW[0]} to {BER_WINDOW[1]}")
 
     plt = plotting()
     figure, (left, right) = plt.subplots(1, 2, figsize=PLOT_SIZE)
@@ -538,8 +550,9 @@ def plot_ld(run, vdd, assert_ua, release_ua, out, stamp):
 
 # the document
 
-def figure_table(configs, values):
+def figure_table(configs, values, pending=None):
     """The electrical characteristics, one line a row, one column a corner."""
+    pending = pending or {}
     corner_names = list(configs["henfiber_rx"][0])
     lines = ["| Row | Parameter | Limit | " + " | ".join(corner_names) + " | Source | Run | Status |",
              "|---|---|---|" + "---|" * len(corner_names) + "---|---|---|"]
@@ -551,6 +564,8 @@ def figure_table(configs, values):
             missed = sorted({entry.corner for entry in entries if not within(row, entry.value)},
                             key=corner_names.index)
             status = "met" if not missed else "missed at " + ", ".join(missed)
+            if (config_name, name) in pending:
+                status = f"pending: {pending[config_name, name]}"
             label = f"{name} (stretch)" if row.get("stretch") else name
             lines.append(f"| {label} | {row.get('about', '')} | {limit_text(row)} | "
                          + " | ".join(cells)
@@ -621,11 +636,13 @@ def write_datasheet(run, run_name, ldtime_run, ldtime_name, out_dir, root):
         raise DatasheetError(f"{ldtime_run / 'spec' / 'ldtime'}: no such folder (make ldtime)")
 
     configs = {name: read_config(path, root) for name, path in CONFIGS.items()}
+    pending = read_pending(Path(root) / "signoff" / "pending")
     values = {}
     for name, (corners, rows) in configs.items():
         path = run / name / "spec" / "values.csv"
         values[name] = read_values(path)
-        check_values(values[name], corners, rows, path)
+        check_values(values[name], corners, rows, path,
+                     {row for config, row in pending if config == name})
     diagram, ports = readme_parts(Path(root) / "README.md")
 
     corners, rows = configs["henfiber_rx"]
@@ -725,7 +742,7 @@ def write_datasheet(run, run_name, ldtime_run, ldtime_name, out_dir, root):
         "\"schematic\" in its netlist column, because not every block is drawn. A dash is a "
         "corner that the row does not name, and a stretch row gates nothing.",
         "",
-        *figure_table(configs, values),
+        *figure_table(configs, values, pending),
         "",
         "Where a corner holds two figures, they are in the order that the bench prints them "
         "(" + ", ".join(f"{name}: {order}" for name, order in SEVERAL.items()) + "). The offset "
