@@ -1,4 +1,4 @@
-# henfiber-rx: `make` runs the receiver at tt, `make test` is what CI runs.
+# henfiber-rx: `make` runs the receiver at tt, and CI runs `make` and then `make test`.
 PYTHON ?= python3
 VENV := build/venv
 ACTIVATE := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
@@ -8,7 +8,8 @@ BER_RUN := build/signoff/henfiber_rx.sim.ber/spec/ber/tt
 
 .PHONY: all venv test pytest signoff tables patterns clean
 
-all: venv
+# the ber bench simulates the drawn core as extracted, so the layout comes first
+all: venv layout
 	$(ACTIVATE) signoff sim $(CONFIG) ber --corner tt
 	$(ACTIVATE) SIGNOFF_DIR=$(BER_RUN) python -m henfiber_meas eye-plot --data ber.dat \
 		--bits tests/cases/prbs7.bits --ui 10e-9 --first 300 --last 553 --vdd 1.8 \

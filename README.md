@@ -138,12 +138,13 @@ goes (`make ldtime` on commit f86f295, in doc/datasheet.md).
 Only SIGNOFF PASS is signed off: a run is signed off only when its last line is SIGNOFF PASS.
 SIGNOFF OPEN means that every failure is on signoff/pending, and is not a sign-off.
 
-On a fresh machine, `make` builds the Python environment in build/venv, runs the ber bench at
-tt and prints its bit errors, eye opening and supply current, and writes the eye diagram to
-build/eye.png. `make test` is what CI runs: the measurement package's pytest suite, `make
-layout` (the core's script through Magic into build/layout/rx_core.gds), then `signoff run`
-whole on each configuration in signoff/ (rx_core.toml, the drawn core alone, and
-henfiber_rx.toml, the receiver). `make layout-png` redraws doc/rx_core_layout.png. `make tables` sweeps the gm/ID and inverter
+On a fresh machine, `make` builds the Python environment in build/venv and the core's layout
+in build/layout/rx_core.gds (`make layout`, the core's script through Magic), runs the ber bench
+at tt on the extracted core and prints its bit errors, eye opening and supply current, and
+writes the eye diagram to build/eye.png. `make test` runs the measurement package's pytest
+suite, `make layout`, then `signoff run` whole on each configuration in signoff/ (rx_core.toml,
+the drawn core alone, and henfiber_rx.toml, the receiver). CI (.ci/run) runs `make` and then
+`make test`, and fails when either fails. `make layout-png` redraws doc/rx_core_layout.png. `make tables` sweeps the gm/ID and inverter
 delay decks of design/ at the four corners through `signoff sim design/tables.toml`, and
 tools/tables.py turns that run into tables in build/tables/. `make crossings` runs the short
 benches at the corner crossings through `signoff sim design/crossings.toml` and records them
