@@ -65,11 +65,11 @@ crossings: venv layout
 	$(VENV)/bin/python tools/crossings_record.py --run build/crossings --tree "commit $$tree" \
 		--date "$$(date +%F)" --version "$$(signoff --version)" --out doc/crossings.md
 
-# the ber bench at 63 uA average, recorded in doc/range.md with the headroom readings; two runs
-# at a time, and a missed row is written down there as with the crossings
+# the ber benches at 63 uA average (6 and 10 dB of extinction), recorded in doc/range.md with the
+# headroom readings; two runs at a time, and a missed row is written down there as with the crossings
 .PHONY: range
 range: venv layout
-	$(ACTIVATE) signoff sim design/range.toml ber63 -j 2 --out build/range || true
+	$(ACTIVATE) signoff sim design/range.toml ber63 ber63_10db -j 2 --out build/range || true
 	tree=$$(git rev-parse --short HEAD); \
 	if [ -n "$$(git status --porcelain)" ]; then tree="$$tree with uncommitted changes"; fi; \
 	$(VENV)/bin/python tools/range_record.py --run build/range --tree "commit $$tree" \

@@ -110,25 +110,39 @@ def test_a_row_that_the_configuration_lacks_fails():
         rendered(values)
 
 
+def run_command(run, out):
+    return subprocess.run(
+        [sys.executable, str(ROOT / "tools" / "crossings_record.py"), "--run", str(run),
+         "--tree", "commit 0000000", "--date", "2000-01-01", "--version", "signoff 0",
+         "--out", str(out)], capture_output=True, text=True, timeout=60, cwd=ROOT)
+
+
+def case_run(tmp_path):
+    (tmp_path / "spec").mkdir()
+    shutil.copy(CASE, tmp_path / "spec" / "values.csv")
+    return tmp_path
+
+
 def test_command_fails_without_a_run(tmp_path):
     out = tmp_path / "crossings.md"
-    done = subprocess.run(
-        [sys.executable, str(ROOT / "tools" / "crossings_record.py"), "--run", str(tmp_path),
-         "--tree", "commit 0000000", "--date", "2000-01-01", "--version", "signoff 0",
-         "--out", str(out)], capture_output=True, text=True, timeout=60)
+    done = run_command(tmp_path, out)
     assert done.returncode == 1
     assert "no such file" in done.stderr
     assert not out.exists()
 
 
-def test_command_writes_the_record(tmp_path):
-    (tmp_path / "spec").mkdir()
-    shutil.copy(CASE, tmp_path / "spec" / "values.csv")
+def test_record_is_unchanged_from_the_case(tmp_path):
+    """The case's crossings.md was written from its values.csv by the writer as it stood before
+    it shared the range record's code, so a change to any byte of the text shows here."""
     out = tmp_path / "crossings.md"
-    done = subprocess.run(
-        [sys.executable, str(ROOT / "tools" / "crossings_record.py"), "--run", str(tmp_path),
-         "--tree", "commit 0000000", "--date", "2000-01-01", "--version", "signoff 0",
-         "--out", str(out)], capture_output=True, text=True, timeout=60)
+    done = run_command(case_run(tmp_path), out)
+    assert done.returncode == 0, done.stderr
+    assert out.read_bytes() == (CASE.parent / "crossings.md").read_bytes()
+
+
+def test_command_writes_the_record(tmp_path):
+    out = tmp_path / "crossings.md"
+    done = run_command(case_run(tmp_path), out)
     assert done.returncode == 0, done.stderr
     text = out.read_text()
     assert "(signoff sim design/crossings.toml, signoff 0) made on 2000-01-01" in text

@@ -1,26 +1,20 @@
 #!/usr/bin/env python3
 """Write doc/crossings.md from a `signoff sim design/crossings.toml` run (make crossings)."""
-import argparse
 import csv
 import sys
-import tomllib
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from record import (  # noqa: E402
+    ROOT, RecordError, compose, limit_text, load_config, miss_text, number, provenance,
+    row_table, shown_path, verdict, write_record)
 
 CROSSINGS = ["ss_rclow", "ff_rchigh", "ff_hot", "ff_hot_1v62"]
 
 
-class RecordError(Exception):
-    pass
-
-
 def read_config(path):
-    try:
-        with open(path, "rb") as handle:
-            config = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise RecordError(f"{path}: {error}") from None
+    config = load_config(path)
     corners = {corner["name"]: corner for corner in config.get("corner", [])}
     rows = {row["name"]: row for row in config.get("spec", [])}
     if not corners or not rows:
@@ -52,27 +46,6 @@ def read_values(path):
     return values
 
 
-def verdict(limits, value):
-    low, high = limits.get("min"), limits.get("max")
-    if (low is not None and value < low) or (high is not None and value > high):
-        return "missed"
-    return "met"
-
-
-def limit_text(limits):
-    low, high = limits.get("min"), limits.get("max")
-    unit = limits.get("unit", "")
-    if low is not None and high is not None:
-        return f"{low:g} to {high:g} {unit}".strip()
-    if low is not None:
-        return f"at least {low:g} {unit}".strip()
-    return f"at most {high:g} {unit}".strip()
-
-
-def number(value):
-    return f"{value:.4g}" if abs(value) < 1000 else f"{value:.0f}"
-
-
 def light_text(setting):
     """'light=3u' reads '3 uA'; the sweep's 0 comes back as 0.0."""
     name, _, text = setting.partition("=")
@@ -86,24 +59,9 @@ def light_text(setting):
 
 def table_by_corner(values, rows, names, corners):
     """One line a row, one column a corner; a corner with no value reads 'no value'."""
-    lines = ["| Row | Limit | " + " | ".join(corners) + " |",
-             "|---|---|" + "---|" * len(corners)]
-    misses = []
-    for name in names:
-        found = {corner: value for row, corner, _, value, _ in values if row == name}
-        cells = []
-        for corner in corners:
-            if corner not in found:
-                cells.append("no value")
-                misses.append(f"{name} at {corner}: no value")
-                continue
-            state = verdict(rows[name], found[corner])
-            cells.append(number(found[corner]) + (" (missed)" if state == "missed" else ""))
-            if state == "missed":
-                misses.append(f"{name} at {corner}: {number(found[corner])} "
-                              f"{rows[name].get('unit', '')}".rstrip())
-        lines.append(f"| {name} | {limit_text(rows[name])} | " + " | ".join(cells) + " |")
-    return lines, misses
+    found = {(row, corner): value for row, corner, _, value, _ in values}
+    return row_table([rows[name] for name in names], corners,
+                     lambda row, corner: found.get((row["name"], corner)))
 
 
 def table_by_light(values, rows, names):
@@ -120,8 +78,8 @@ def table_by_light(values, rows, names):
             lines.append(f"| {name} | {limit_text(rows[name])} | {corner} | {light_text(setting)} "
                          f"| {number(value)} | {state} |")
             if state == "missed":
-                misses.append(f"{name} at {corner}, {light_text(setting)}: {number(value)} "
-                              f"{rows[name].get('unit', '')}".rstrip())
+                misses.append(miss_text(name, f"{corner}, {light_text(setting)}", value,
+                                        rows[name].get("unit", "")))
     return lines, misses
 
 
@@ -153,87 +111,44 @@ def render(config_path, values, run, tree, date, version):
     enable_lines, enable_misses = table_by_corner(values, rows, enable_rows, enable_corners)
     misses = crossing_misses + light_misses + enable_misses
 
-    text = [
-        "# Corner crossings",
-        "",
-        "The sign-off corners move the passives with the transistors (slow with high resistance "
-        "and capacitance) and pair fast with cold and the high supply. The crossings below take "
-        "the other combinations that the specification's ranges allow, and each block's shortest "
-        "bench runs there once, outside CI, against the specification's limits.",
-        "",
-        *corner_table(corners, CROSSINGS),
-        "",
-        f"Every figure here is from one `make crossings` run ({run}, {version}) made on {date} "
-        f"on the tree of {tree}. The drawn core (rx_core) is simulated as extracted from its layout "
-        "and every other block as its schematic. The benches are those of "
-        "signoff/henfiber_rx.toml (loop, tia, opamp, noise, startup, ld, ldloop) on the same "
-        "deck files, and ldenable is run here alone. No mismatch samples were drawn, and the whole-receiver bit-error "
-        "benches were not run at the crossings.",
-        "",
-        "## Rows at the crossings",
-        "",
-        *crossing_lines,
-        "",
-        "## Offset loop over the photocurrent",
-        "",
-        "The sink's gm follows its current, so the low cutoff moves with the average "
-        "photocurrent. The loop bench sets the light with its `light` parameter (10 uA in the "
-        "sign-off), swept here at the sign-off's slow-hot and fast-cold corners.",
-        "",
-        *light_lines,
-        "",
-        "## Light detect while en rises in the dark",
-        "",
-        "The ldenable bench raises en at 1 us with the supply on and no light, and reports the "
-        "peak of ld over the next 39 us. The specification sets no limit here, so half the "
-        "lowest supply (0.81 V) stands in for a false assertion.",
-        "",
-        *enable_lines,
-        "",
-        "## Misses",
-        "",
+    blocks = [
+        ["# Corner crossings"],
+        ["The sign-off corners move the passives with the transistors (slow with high resistance "
+         "and capacitance) and pair fast with cold and the high supply. The crossings below take "
+         "the other combinations that the specification's ranges allow, and each block's "
+         "shortest bench runs there once, outside CI, against the specification's limits."],
+        corner_table(corners, CROSSINGS),
+        [provenance("crossings", run, version, date, tree) + " The benches are those of "
+         "signoff/henfiber_rx.toml (loop, tia, opamp, noise, startup, ld, ldloop) on the same "
+         "deck files, and ldenable is run here alone. No mismatch samples were drawn, and the "
+         "whole-receiver bit-error benches were not run at the crossings."],
+        ["## Rows at the crossings"],
+        crossing_lines,
+        ["## Offset loop over the photocurrent"],
+        ["The sink's gm follows its current, so the low cutoff moves with the average "
+         "photocurrent. The loop bench sets the light with its `light` parameter (10 uA in the "
+         "sign-off), swept here at the sign-off's slow-hot and fast-cold corners."],
+        light_lines,
+        ["## Light detect while en rises in the dark"],
+        ["The ldenable bench raises en at 1 us with the supply on and no light, and reports the "
+         "peak of ld over the next 39 us. The specification sets no limit here, so half the "
+         "lowest supply (0.81 V) stands in for a false assertion."],
+        enable_lines,
     ]
-    text += misses_section(misses, "No figure of this run misses its row's limit.")
-    text += ["", "Written by tools/crossings_record.py from the run's spec/values.csv; "
-             "`make crossings` rewrites it.", ""]
-    return "\n".join(text), misses
+    footer = ("Written by tools/crossings_record.py from the run's spec/values.csv; "
+              "`make crossings` rewrites it.")
+    return compose(blocks, misses, "No figure of this run misses its row's limit.", footer), misses
 
 
-def misses_section(misses, none_text):
-    """The body of a record's Misses section."""
-    if not misses:
-        return [none_text]
-    return ["Each of these misses its row's limit, or gave no value, in this run:", "",
-            *[f"- {miss}" for miss in misses]]
+def build(args):
+    values = read_values(args.run / "spec" / "values.csv")
+    return render(args.config.resolve(), values, f"signoff sim {shown_path(args.config)}",
+                  args.tree, args.date, args.version)
 
 
-def record_arguments(description, config, out):
-    """The command line that `make crossings` and `make range` give their records."""
-    parser = argparse.ArgumentParser(description=description)
-    parser.add_argument("--run", type=Path, required=True, help="the sim's --out folder")
-    parser.add_argument("--config", type=Path, default=config)
-    parser.add_argument("--tree", required=True, help="the tree that was run, e.g. a commit")
-    parser.add_argument("--date", required=True)
-    parser.add_argument("--version", required=True, help="the signoff version")
-    parser.add_argument("--out", type=Path, default=out)
-    return parser
-
-
-def main():
-    args = record_arguments(__doc__, ROOT / "design" / "crossings.toml",
-                            ROOT / "doc" / "crossings.md").parse_args()
-    try:
-        values = read_values(args.run / "spec" / "values.csv")
-        config = args.config.resolve()
-        shown = config.relative_to(ROOT) if config.is_relative_to(ROOT) else config
-        text, misses = render(config, values, f"signoff sim {shown}", args.tree, args.date,
-                              args.version)
-    except RecordError as error:
-        print(f"crossings_record: {error}", file=sys.stderr)
-        return 1
-    args.out.write_text(text)
-    print(f"{args.out}: {len(misses)} misses")
-    return 0
+def main(argv=None):
+    return write_record("crossings_record", __doc__, ROOT / "design" / "crossings.toml",
+                        ROOT / "doc" / "crossings.md", build, argv)
 
 
 if __name__ == "__main__":

@@ -1,22 +1,20 @@
 #!/usr/bin/env python3
-"""Write doc/range.md from a `signoff sim design/range.toml ber63` run (make range)."""
+"""Write doc/range.md from a `signoff sim design/range.toml ber63 ber63_10db` run (make range)."""
 import math
 import re
 import sys
-import tomllib
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from crossings_record import (  # noqa: E402
-    RecordError, limit_text, misses_section, number, record_arguments, verdict)
+from record import (  # noqa: E402
+    ROOT, RecordError, compose, load_config, number, provenance, row_table, shown_path,
+    write_record)
 
-BENCH = "ber63"
 HEADER = ("<!-- Written by tools/range_record.py (make range), all but the section Reading, "
           "which is kept from the file it replaces. -->")
 
-# printed by benches/ber63.spice, each over bits 300 to 553 unless it says otherwise
+# printed by each bit-error bench of the range, each over bits 300 to 553 unless it says otherwise
 READINGS = [
     ("load_sig_vsd_min", "least V_SD of the signal TIA's load", "V"),
     ("load_ref_vsd_min", "least V_SD of the reference TIA's load", "V"),
@@ -38,16 +36,18 @@ FIGURE_LINE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)(.*)")
 
 
 def read_config(path):
-    try:
-        with open(path, "rb") as handle:
-            config = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise RecordError(f"{path}: {error}") from None
+    """The corners, and each bench that has rows with its rows, in the configuration's order."""
+    config = load_config(path)
     corners = [corner["name"] for corner in config.get("corner", [])]
-    rows = [row for row in config.get("spec", []) if row.get("figure", "").startswith(BENCH + ".")]
-    if not corners or not rows:
-        raise RecordError(f"{path}: no corners or no {BENCH} rows")
-    return corners, rows
+    benches = {}
+    for bench in config.get("bench", []):
+        rows = [row for row in config.get("spec", [])
+                if row.get("figure", "").startswith(bench["name"] + ".")]
+        if rows:
+            benches[bench["name"]] = rows
+    if not corners or not benches:
+        raise RecordError(f"{path}: no corners or no bench with rows")
+    return corners, benches
 
 
 def read_figures(text, source):
@@ -81,15 +81,22 @@ def read_corner(folder):
     return figures
 
 
-def read_run(run, corners):
-    bench = run / "spec" / BENCH
-    if not bench.is_dir():
-        raise RecordError(f"{bench}: no such folder")
+def read_run(run, corners, benches):
+    """{bench: {corner: figures}} for each of the benches that the run holds."""
+    if not (run / "spec").is_dir():
+        raise RecordError(f"{run / 'spec'}: no such folder")
     runs = {}
-    for corner in corners:
-        if not (bench / corner).is_dir():
-            raise RecordError(f"{bench / corner}: no run at {corner}")
-        runs[corner] = read_corner(bench / corner)
+    for bench in benches:
+        folder = run / "spec" / bench
+        if not folder.is_dir():
+            continue
+        runs[bench] = {}
+        for corner in corners:
+            if not (folder / corner).is_dir():
+                raise RecordError(f"{folder / corner}: no run at {corner}")
+            runs[bench][corner] = read_corner(folder / corner)
+    if not runs:
+        raise RecordError(f"{run / 'spec'}: no run of {', '.join(benches)}")
     return runs
 
 
@@ -98,28 +105,9 @@ def found(figures, name):
     return None if value is None or math.isnan(value) else value
 
 
-def row_table(runs, rows, corners):
-    lines = ["| Row | Limit | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
-    misses = []
-    for row in rows:
-        name = row["figure"].split(".", 1)[1]
-        cells = []
-        for corner in corners:
-            value = found(runs[corner], name)
-            if value is None:
-                cells.append("no value")
-                misses.append(f"{row['name']} at {corner}: no value")
-            elif verdict(row, value) == "missed":
-                cells.append(f"{number(value)} (missed)")
-                misses.append(f"{row['name']} at {corner}: {number(value)} "
-                              f"{row.get('unit', '')}".rstrip())
-            else:
-                cells.append(number(value))
-        lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells) + " |")
-    return lines, misses
-
-
-def reading_table(runs, corners):
+def reading_table(runs, corners, label=""):
+    """The readings of one bench's runs; label names the bench in its misses when a record
+    holds several."""
     lines = ["| Figure | Reading | Unit | " + " | ".join(corners) + " |",
              "|---|---|---|" + "---|" * len(corners)]
     missing = []
@@ -129,7 +117,7 @@ def reading_table(runs, corners):
             value = found(runs[corner], name)
             if value is None:
                 cells.append("no value")
-                missing.append(f"{name} at {corner}: no value")
+                missing.append(f"{label}{name} at {corner}: no value")
             else:
                 cells.append(number(value))
         lines.append(f"| {name} | {words} | {unit} | " + " | ".join(cells) + " |")
@@ -137,7 +125,8 @@ def reading_table(runs, corners):
 
 
 def kept_reading(previous):
-    """The section Reading of the record being replaced, heading included, or []."""
+    """The section Reading of the record being replaced, heading included and trailing blank
+    lines left out, or []."""
     lines = previous.splitlines()
     if "## Reading" not in lines:
         return []
@@ -147,78 +136,72 @@ def kept_reading(previous):
     section = lines[start:end]
     while section and not section[-1].strip():
         section.pop()
-    return section + [""]
+    return section
 
 
 def render(config_path, runs, run, tree, date, version, previous=""):
-    corners, rows = read_config(config_path)
-    row_lines, misses = row_table(runs, rows, corners)
-    reading_lines, missing = reading_table(runs, corners)
-    misses += missing
+    corners, benches = read_config(config_path)
+    held = [bench for bench in benches if bench in runs]
 
-    text = [
-        HEADER,
-        "# Receiver at the link's strongest signal",
-        "",
-        "The strongest signal that the link delivers is 63 uA average, the LED's 0 dBm less "
-        "2 dB of connectors at 0.1 A/W. The sink, R_S, the op-amp's output range and the TIAs' "
-        "headroom are sized for it (\"henfiber-rx architecture\", section Budgets, Range), "
-        "and finding 8 of \"Design review of the henfiber-rx plan\" (row 8 of "
-        "doc/design_review.rst) asks whether the TIA's load leaves saturation on a one at "
-        "ss_cold. The ber63 "
-        "bench is the ber bench with the photodiode's light scaled 6.3 times, so the PRBS7 "
-        "pattern swings between 11.3 and 114.7 uA. en rises at 0 with the pattern running, and "
-        "the measurement code compares bits 300 to 553 as in the sign-off.",
-        "",
-        f"Every figure here is from one `make range` run ({run}, {version}) made on {date} on "
-        f"the tree of {tree}. The drawn core (rx_core) is simulated as extracted from its layout "
-        "and every other block as its schematic. No mismatch samples were drawn, and the "
-        "corner crossings were not run.",
-        "",
-        "## Rows",
-        "",
-        *row_lines,
-        "",
-        "## Headroom",
-        "",
-        "Each TIA's load drains into the core's output port (outs for the signal TIA, outr for "
-        "the reference) and has its source on vdd. The extracted netlist keeps both names, so "
-        "the bench reads V_SD as v(vdd) less v(xdut.outs) or v(xdut.outr). The sink draws from "
-        "pdref through R_S, and its current settles at the average photocurrent plus the "
-        "pedestal. The op-amp's output device is read from its source net, which Magic names "
-        "xop_s5, to ctl. Each reading is taken over bits 300 to 553 (3.0 to 5.54 us) unless "
-        "it names other bits.",
-        "",
-        *reading_lines,
-        "",
-        *kept_reading(previous),
-        "## Misses",
-        "",
+    def value_of(row, corner):
+        bench, name = row["figure"].split(".", 1)
+        return found(runs[bench][corner], name)
+
+    rows = [row for bench in held for row in benches[bench]]
+    row_lines, misses = row_table(rows, corners, value_of)
+    readings = []
+    for bench in held:
+        if len(held) > 1:
+            readings.append([f"### {bench}"])
+        lines, missing = reading_table(runs[bench], corners, f"{bench} " if len(held) > 1 else "")
+        readings.append(lines)
+        misses += missing
+    kept = kept_reading(previous)
+
+    blocks = [
+        [HEADER, "# Receiver at the link's strongest signal"],
+        ["The strongest signal that the link delivers is 63 uA average, the LED's 0 dBm less "
+         "2 dB of connectors at 0.1 A/W. The sink, R_S, the op-amp's output range and the TIAs' "
+         "headroom are sized for it (\"henfiber-rx architecture\", section Budgets, Range), "
+         "and finding 8 of \"Design review of the henfiber-rx plan\" (row 8 of "
+         "doc/design_review.rst) asks whether the TIA's load leaves saturation on a one at "
+         "ss_cold. The ber63 bench is the ber bench with the photodiode's light scaled 6.3 "
+         "times, so the PRBS7 pattern swings between 11.3 and 114.7 uA. en rises at 0 with the "
+         "pattern running, and the measurement code compares bits 300 to 553 as in the "
+         "sign-off."],
+        [provenance("range", run, version, date, tree) + " No mismatch samples were drawn, and "
+         "the corner crossings were not run."],
+        ["## Rows"],
+        row_lines,
+        ["## Headroom"],
+        ["Each TIA's load drains into the core's output port (outs for the signal TIA, outr for "
+         "the reference) and has its source on vdd. The extracted netlist keeps both names, so "
+         "the bench reads V_SD as v(vdd) less v(xdut.outs) or v(xdut.outr). The sink draws from "
+         "pdref through R_S, and its current settles at the average photocurrent plus the "
+         "pedestal. The op-amp's output device is read from its source net, which Magic names "
+         "xop_s5, to ctl. Each reading is taken over bits 300 to 553 (3.0 to 5.54 us) unless "
+         "it names other bits."],
+        *readings,
+        *([kept] if kept else []),
     ]
-    text += misses_section(misses,
-                           "No row of this run misses its limit, and every reading has a value.")
-    text += ["", "Written by tools/range_record.py from the logs of the runs; `make range` "
-             "rewrites it and keeps the section Reading.", ""]
-    return "\n".join(text), misses
+    footer = ("Written by tools/range_record.py from the logs of the runs; `make range` "
+              "rewrites it and keeps the section Reading.")
+    none_text = "No row of this run misses its limit, and every reading has a value."
+    return compose(blocks, misses, none_text, footer), misses
 
 
-def main():
-    args = record_arguments(__doc__, ROOT / "design" / "range.toml",
-                            ROOT / "doc" / "range.md").parse_args()
-    try:
-        corners, _ = read_config(args.config)
-        runs = read_run(args.run, corners)
-        config = args.config.resolve()
-        shown = config.relative_to(ROOT) if config.is_relative_to(ROOT) else config
-        previous = args.out.read_text() if args.out.is_file() else ""
-        text, misses = render(config, runs, f"signoff sim {shown} {BENCH}", args.tree,
-                              args.date, args.version, previous)
-    except RecordError as error:
-        print(f"range_record: {error}", file=sys.stderr)
-        return 1
-    args.out.write_text(text)
-    print(f"{args.out}: {len(misses)} misses")
-    return 0
+def build(args):
+    corners, benches = read_config(args.config)
+    runs = read_run(args.run, corners, benches)
+    previous = args.out.read_text() if args.out.is_file() else ""
+    command = " ".join(["signoff sim", str(shown_path(args.config)), *runs])
+    return render(args.config.resolve(), runs, command, args.tree, args.date, args.version,
+                  previous)
+
+
+def main(argv=None):
+    return write_record("range_record", __doc__, ROOT / "design" / "range.toml",
+                        ROOT / "doc" / "range.md", build, argv)
 
 
 if __name__ == "__main__":
