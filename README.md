@@ -144,7 +144,10 @@ at tt on the extracted core and prints its bit errors, eye opening and supply cu
 writes the eye diagram to build/eye.png. `make test` runs the measurement package's pytest
 suite, `make layout`, then `signoff run` whole on each configuration in signoff/ (rx_core.toml,
 the drawn core alone, and henfiber_rx.toml, the receiver). CI (.ci/run) runs `make` and then
-`make test`, and fails when either fails. `make layout-png` redraws doc/rx_core_layout.png. `make tables` sweeps the gm/ID and inverter
+`make test`, and fails when either fails. `build/venv/bin/python tools/bench_cpu.py
+build/signoff/henfiber_rx` prints the runs and CPU seconds of each bench in a finished run.
+signoff keeps no times, so a run's seconds are those from the creation of its run.log to its
+last write, which equal its CPU time on a machine that is not oversubscribed. `make layout-png` redraws doc/rx_core_layout.png. `make tables` sweeps the gm/ID and inverter
 delay decks of design/ at the four corners through `signoff sim design/tables.toml`, and
 tools/tables.py turns that run into tables in build/tables/. `make crossings` runs the short
 benches at the corner crossings through `signoff sim design/crossings.toml` and records them
