@@ -25,7 +25,7 @@ xload dout ld vdd vss rx_bench_loads
 .control
 set num_threads=1
 save v(dout) i(vsup)
-tran 33p 3.76u 0 33p
+tran 33p 3.76u 0 66p
 let idd = -i(vsup)
 set wr_singlescale
 set wr_vecnames
