@@ -12,16 +12,17 @@ sys.path.insert(0, str(ROOT / "tools"))
 from bench_cpu import CpuError, bench_table, find_runs, run_seconds  # noqa: E402
 
 
-def write_run(folder, seconds, log_text="No. of Data Rows : 2013\n"):
-    """A finished run whose run.log was last written `seconds` after run.log.cmd. The log is
-    given a last write in the future, so that its creation time, now, also starts the run."""
+def write_run(folder, seconds, log_text="No. of Data Rows : 2013\n", command=False):
+    """A finished run whose log was last written `seconds` after its .cmd file. The log is given
+    a last write in the future, so that its creation time, now, also starts the run."""
     folder.mkdir(parents=True)
-    (folder / "run.sp").write_text("* run\n.end\n")
+    marker, log = ("header.spice", "command.log") if command else ("run.sp", "run.log")
+    (folder / marker).write_text("* run\n")
     start = time.time()
-    (folder / "run.log.cmd").write_text("cd here && ngspice -b run.sp\n")
-    (folder / "run.log").write_text(log_text)
-    os.utime(folder / "run.log.cmd", (start, start))
-    os.utime(folder / "run.log", (start + seconds, start + seconds))
+    (folder / f"{log}.cmd").write_text("cd here && ngspice -b run.sp\n")
+    (folder / log).write_text(log_text)
+    os.utime(folder / f"{log}.cmd", (start, start))
+    os.utime(folder / log, (start + seconds, start + seconds))
     return folder
 
 
@@ -105,10 +106,27 @@ def test_run_without_a_start_fails(tmp_path):
 
 def test_folder_without_runs_fails(tmp_path):
     (tmp_path / "spec" / "ber").mkdir(parents=True)
+    (tmp_path / "spec" / "ber" / "tt").mkdir()
+    (tmp_path / "spec" / "ber" / "tt" / "ber.dat").write_text("time v(dout)\n")
     with pytest.raises(CpuError, match="no spec/BENCH/RUN"):
         find_runs(tmp_path)
     with pytest.raises(CpuError, match="no such folder"):
         find_runs(tmp_path / "missing")
+
+
+def test_command_bench_is_timed_by_its_log(tmp_path):
+    write_run(tmp_path / "spec" / "model" / "tt", 400, command=True)
+    write_run(tmp_path / "spec" / "ber" / "tt", 300)
+    runs = by_run(find_runs(tmp_path))
+    assert runs["model", "tt"].seconds == pytest.approx(400, abs=1)
+    assert runs["ber", "tt"].seconds == pytest.approx(300, abs=1)
+
+
+def test_command_bench_without_its_log_fails(tmp_path):
+    run = write_run(tmp_path / "spec" / "model" / "tt", 400, command=True)
+    (run / "command.log").unlink()
+    with pytest.raises(CpuError, match="no command.log"):
+        find_runs(tmp_path)
 
 
 def test_nested_runs_keep_their_path(tmp_path):

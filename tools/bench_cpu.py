@@ -1,15 +1,16 @@
 #!/usr/bin/env python3
 """Print the CPU seconds of each bench's runs in a finished `signoff run` or `signoff sim` folder.
 
-signoff keeps no times: report.json holds figures and checks only. Each run's time is therefore
-taken, in this order of preference, from
+signoff keeps no times: report.json holds figures and checks only. A deck's run logs to run.log
+and a command bench's run to command.log, and each run's time is taken, in this order of
+preference, from
   - ngspice's own report, where a deck prints one with `rusage totalcputime`;
-  - the wall time from the creation of run.log, which signoff opens as it launches ngspice, to
-    the last write of run.log;
-  - the wall time from run.log.cmd to the last write of run.log, where the file system keeps no
-    creation time. signoff writes run.log.cmd before it waits for a free core, so this can
+  - the wall time from the creation of the log, which signoff opens as it launches the run, to
+    its last write;
+  - the wall time from the log's .cmd file to its last write, where the file system keeps no
+    creation time. signoff writes the .cmd file before it waits for a free core, so this can
     include that wait.
-A wall time equals the CPU time of the run's one ngspice thread only on a machine that is not
+A wall time equals the CPU time of a run's one ngspice thread only on a machine that is not
 oversubscribed. The post scripts and signoff's own work are not counted.
 """
 import argparse
@@ -18,6 +19,9 @@ import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+
+# the file that marks a run folder, and the log of its run
+LOGS = {"run.sp": "run.log", "header.spice": "command.log"}
 
 # ngspice 45 prints "Total CPU time (seconds) = 12.345"; older releases "Total CPU time: 12.345 seconds."
 REPORT = re.compile(r"^Total CPU time(?: \(seconds\) = (\S+)|: (\S+) seconds\.)\s*$", re.M)
@@ -68,18 +72,18 @@ def run_seconds(log, created):
     if reported is not None:
         return reported, "ngspice"
 
-    # A copy made with preserved times has run.log created after its last write.
+    # A copy made with preserved times has its log created after its last write.
     end = log.stat().st_mtime
     if created is not None and created <= end:
         start, source = created, "log"
     else:
-        command = log.with_name("run.log.cmd")
+        command = log.with_name(log.name + ".cmd")
         if not command.is_file():
-            raise CpuError(f"{log.parent}: no creation time for run.log and no run.log.cmd")
+            raise CpuError(f"{log.parent}: no creation time for {log.name} and no {command.name}")
         start, source = command.stat().st_mtime, "cmd"
     if end <= start:
-        raise CpuError(f"{log.parent}: run.log was last written {start - end:.3f} s before the "
-                       "run began, so its times are not those of the run")
+        raise CpuError(f"{log.parent}: {log.name} was last written {start - end:.3f} s before "
+                       "the run began, so its times are not those of the run")
     return end - start, source
 
 
@@ -92,19 +96,18 @@ def bench_label(folder, bench_folder):
 def find_runs(folder):
     if not folder.is_dir():
         raise CpuError(f"{folder}: no such folder")
-    run_folders = sorted({path.parent for path in folder.rglob("run.sp")
-                          if path.parent.parent.parent.name == "spec"})
-    if not run_folders:
-        raise CpuError(f"{folder}: no spec/BENCH/RUN folder with a run.sp")
-    missing = [run for run in run_folders if not (run / "run.log").is_file()]
+    logs = sorted({path.parent / name for marker, name in LOGS.items()
+                   for path in folder.rglob(marker) if path.parent.parent.parent.name == "spec"})
+    if not logs:
+        raise CpuError(f"{folder}: no spec/BENCH/RUN folder with a run.sp or a header.spice")
+    missing = [log for log in logs if not log.is_file()]
     if missing:
-        raise CpuError(f"{missing[0]}: no run.log, so the run never started")
-    created = creation_times([run / "run.log" for run in run_folders])
+        raise CpuError(f"{missing[0].parent}: no {missing[0].name}, so the run never started")
+    created = creation_times(logs)
     runs = []
-    for run in run_folders:
-        log = run / "run.log"
+    for log in logs:
         seconds, source = run_seconds(log, created.get(log))
-        runs.append(Run(bench_label(folder, run.parent), run.name, seconds, source))
+        runs.append(Run(bench_label(folder, log.parent.parent), log.parent.name, seconds, source))
     return runs
 
 
