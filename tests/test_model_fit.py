@@ -140,6 +140,8 @@ def test_run_deck_returns_what_the_deck_echoes(tmp_path, monkeypatch):
         "v1 a 0 {vdd}\nr1 a b 1k\nr2 b 0 3k\n"
         ".control\nop\nlet half = v(b)\necho \"out_v = $&half\"\n.endc\n.end\n")
     assert run_deck("divider", root, run) == pytest.approx({"out_v": 1.35})
+    name, seconds = (run / "cpu_seconds.txt").read_text().split()
+    assert name == "divider" and 0 <= float(seconds) < 60
 
 
 def test_run_deck_fails_on_an_ngspice_error(tmp_path, monkeypatch):

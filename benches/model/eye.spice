@@ -1,4 +1,4 @@
-* model eye: the whole receiver on a shorter record, settled at 10 uA before the pattern starts
+* model eye: the whole receiver on the ber bench's record, en rising at 0 with the pattern running
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/spice/henfiber_rx.spice
@@ -11,27 +11,24 @@
 vsup vsupply 0 {vdd}
 rsup vsupply vdd 1
 rgnd vss 0 1
-ven en 0 {vdd}
+ven en 0 pwl(0 0 0.5n {vdd})
 
 xrefs ibias idet rx_bench_refs
 xpat light 0 prbs7_100m
-* the pattern opens with a one (18.2 uA): lref takes 8.2 uA off it for the operating point, so the
-* loop starts settled at the 10 uA average, and falls to 0 over the first nanosecond
-vstart lref 0 pwl(0 8.2u 1n 0)
-xpd pd vss light lref photodiode
+xpd pd vss light 0 photodiode
 xdum pdref vss photodiode_dark
 xdut pd pdref ibias idet en dout ld vdd vss henfiber_rx
 xload dout ld vdd vss rx_bench_loads
 
 .control
 set num_threads=1
-save v(dout) i(vsup) v(xdut.lap) v(xdut.lan)
-tran 50p 1.6u 0 50p
+let step = 50p
+save v(dout) i(vsup)
+tran $&step 5.64u 0 $&step
 let idd = -i(vsup)
-let limiter = v(xdut.lap) - v(xdut.lan)
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-wrdata eye.dat v(dout) idd limiter
+wrdata eye.dat v(dout) idd
 .endc
 .end

@@ -1,24 +1,36 @@
-"""The model bench: block runs at the corner, the fitted parameters, the model's figures, and the
-transistors' eye on a shorter record, all in $SIGNOFF_DIR."""
+"""The model bench: block runs at the corner, the fitted parameters, the model's figures, and
+three transistor records of its own to hold them against, all in $SIGNOFF_DIR."""
 
+import argparse
 import os
+import shlex
+import tomllib
 from pathlib import Path
 
 import numpy as np
 
-from henfiber_meas.ber import measure_ber
-from henfiber_meas.data import MeasurementError, read_bits
+from henfiber_meas.cli import load_ber
+from henfiber_meas.cli import parser as meas_parser
+from henfiber_meas.data import MeasurementError
 from henfiber_meas.prbs import PERIOD, prbs7
 
-from . import fit, link
+from . import fit, link, noise
 from .decks import run_deck
 from .params import ModelError, read_params, write_params
-from .predict import AVERAGE, EDGE, UI, levels, predict
+from .predict import (AVERAGE, EDGE, UI, ber_curve, eye_at_dout, levels, predict,
+                      record_eye)
 
+CONFIGURATION = "signoff/henfiber_rx.toml"
 DRIVE_BITS = 33             # the buffer's drive, 330 ns of the pattern
 DRIVE_STEP = UI / 16
-EYE_FIRST = 30              # the transistors' eye: one period of the pattern, from a record
-EYE_LAST = 156              # that starts settled at 10 uA
+
+# records that start settled: one period of the pattern after 30 bits
+SETTLED_FIRST = 30
+SETTLED_LAST = 156
+NOISY_RECORD = 1.6e-6       # benches/model/noisy.spice's length
+NOISY_AVERAGE = 3e-6
+NOISE_STEP = 1e-9
+NOISE_TOLERANCE = 0.02
 
 
 def supply():
@@ -74,15 +86,67 @@ def buffer_parameters(run_dir, vdd):
     return threshold, rise, fall
 
 
-def transistor_eye(run_dir, root, vdd):
-    table = fit.read(run_dir / "eye.dat")
-    bits = read_bits(Path(root) / "tests" / "cases" / "prbs7.bits")
+def post_arguments(root, bench):
+    """The ber post of a bench of the sign-off configuration, parsed as henfiber_meas parses it."""
+    config = tomllib.loads((root / CONFIGURATION).read_text())
+    posts = [entry.get("post", "") for entry in config.get("bench", []) if entry.get("name") == bench]
+    if len(posts) != 1:
+        raise ModelError(f"{CONFIGURATION} has {len(posts)} benches named {bench}, one expected")
+    words = shlex.split(posts[0])
+    if words[:4] != ["python3", "-m", "henfiber_meas", "ber"]:
+        raise ModelError(f"the {bench} bench's post is not a henfiber_meas ber command")
+    return meas_parser().parse_args(words[3:])
+
+
+def transistor_eye(run_dir, root, vdd, arguments, data, first=None, last=None):
+    """measure_ber on a record of the model bench, with a ber post's arguments."""
+    arguments = argparse.Namespace(**vars(arguments))
+    arguments.data = str(Path(run_dir) / data)
+    arguments.bits = str(root / arguments.bits)
+    arguments.vdd = vdd
+    if first is not None:
+        arguments.first, arguments.last = first, last
     try:
-        result = measure_ber(table.time(), table.column("v(dout)"), table.column("idd"), bits,
-                             UI, EYE_FIRST, EYE_LAST, vdd)
+        return load_ber(arguments)[2]
     except MeasurementError as error:
         raise ModelError(str(error)) from None
-    return result
+
+
+def write_noise(root, run_dir):
+    """The noise sequence at the photodiode's terminal, sized from the front end's input-referred
+    density, and its rms as the file gives it and as a short run of the source alone gives it."""
+    table = fit.read(run_dir / "front_noise.dat")
+    count = int(np.ceil(NOISY_RECORD / NOISE_STEP))
+    values = noise.noise_sequence(table.frequency(), table.column("inoise_spectrum"),
+                                  NOISE_STEP, count)
+    noise.write_source(run_dir / "noise.spice", "noise", "inject", values, NOISE_STEP)
+    times, amperes = noise.read_source(run_dir / "noise.spice")
+    expected = noise.pwl_rms(times, amperes)
+
+    run_deck("noise_check", root, run_dir)
+    check = fit.read(run_dir / "noise_check.dat")
+    measured = noise.record_rms(check.time(), check.column("injected"), times[0], times[-1])
+    if abs(measured / expected - 1) > NOISE_TOLERANCE:
+        raise ModelError(f"the injected noise is {measured * 1e6:.4g} uA rms in the short run, "
+                         f"against {expected * 1e6:.4g} uA rms in noise.spice")
+    return (times, amperes), expected, measured
+
+
+def comparison(name, model, transistors):
+    """The model's eye, the transistors' and the magnitude of their difference."""
+    return [(f"{name}_model_ui", model.eye_ui),
+            (f"{name}_transistor_ui", transistors.eye_ui),
+            (f"{name}_error_ui", abs(model.eye_ui - transistors.eye_ui))]
+
+
+def worst_error(figures):
+    """The largest of the comparisons' eye errors."""
+    errors = [value for name, value in figures if name.endswith("_error_ui")]
+    if not errors:
+        raise ModelError("no eye was compared")
+    if not all(np.isfinite(errors)):
+        raise ModelError("an eye error is not finite")
+    return max(errors)
 
 
 def run(root, run_dir):
@@ -113,15 +177,48 @@ def run(root, run_dir):
                  f"fitted by the model bench at {os.environ.get('SIGNOFF_CORNER', 'its corner')}")
     p = read_params(params_path)
     model = predict(p)
+    bits = prbs7(PERIOD)
+    injected, sequence_rms, check_rms = write_noise(root, run_dir)
 
+    # 100 Mb/s, the ber bench's window from en rising
+    ber = post_arguments(root, "ber")
     run_deck("eye", root, run_dir)
-    transistors = transistor_eye(run_dir, root, vdd)
+    window = transistor_eye(run_dir, root, vdd, ber, "eye.dat")
 
-    return [
-        ("eye_ui", model.eye_ui),
-        ("eye_transistor_ui", transistors.eye_ui),
-        ("eye_error_ui", abs(model.eye_ui - transistors.eye_ui)),
-        ("transistor_errors", transistors.errors),
+    # 150 Mb/s from a settled start, the model on the same record
+    ber150 = post_arguments(root, "ber150")
+    record_150 = record_eye(p, bits, ber150.ui, AVERAGE, SETTLED_FIRST, SETTLED_LAST, vdd)
+    run_deck("eye150", root, run_dir)
+    transistors_150 = transistor_eye(run_dir, root, vdd, ber150, "eye150.dat",
+                                     SETTLED_FIRST, SETTLED_LAST)
+
+    # 3 uA with the receiver's own noise at its input
+    noisy = record_eye(p, bits, UI, NOISY_AVERAGE, SETTLED_FIRST, SETTLED_LAST, vdd,
+                       noise=injected, end=NOISY_RECORD)
+    run_deck("noisy", root, run_dir)
+    record = fit.read(run_dir / "noisy.dat")
+    record_rms = noise.record_rms(record.time(), record.column("injected"),
+                                  injected[0][0], injected[0][-1])
+    if abs(record_rms / sequence_rms - 1) > NOISE_TOLERANCE:
+        raise ModelError(f"the receiver's record carries {record_rms * 1e6:.4g} uA rms of noise, "
+                         f"against {sequence_rms * 1e6:.4g} uA rms in noise.spice")
+    transistors_noisy = transistor_eye(run_dir, root, vdd, ber, "noisy.dat",
+                                       SETTLED_FIRST, SETTLED_LAST)
+
+    compared = (comparison("eye_100m", model, window)
+                + comparison("eye_150m", record_150, transistors_150)
+                + comparison("eye_noisy", noisy, transistors_noisy))
+    return compared + [
+        ("eye_error_ui", worst_error(compared)),
+        ("transistor_errors", window.errors),
+        ("transistor_errors_150m", transistors_150.errors),
+        ("eye_150m_ui", eye_at_dout(p, ber150.ui)),
+        ("model_errors_noisy", noisy.errors),
+        ("transistor_errors_noisy", transistors_noisy.errors),
+        ("noise_sequence_ua", sequence_rms * 1e6),
+        ("noise_injected_ua", check_rms * 1e6),
+        ("noise_record_ua", record_rms * 1e6),
+        ("log10_ber_3ua", np.log10(max(ber_curve(p, [NOISY_AVERAGE])[0], 1e-300))),
         ("sens_1e9_ua", model.sens_a * 1e6),
         ("sens_1e9_offset_limit_ua", model.sens_offset_limit_a * 1e6),
         ("log10_ber_10ua", np.log10(max(model.ber_at_average, 1e-300))),

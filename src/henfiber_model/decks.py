@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -29,6 +30,11 @@ def expand(text, root):
     return re.sub(r"\$([A-Z_]+)", lambda m: names.get(m.group(1), m.group(0)), text)
 
 
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def run_deck(name, root, run_dir):
     """Run benches/model/NAME.spice once; return the figures it echoed as name = number."""
     template = Path(root) / "benches" / "model" / f"{name}.spice"
@@ -39,9 +45,12 @@ def run_deck(name, root, run_dir):
     deck.write_text(title + "\n" + expand(body, Path(root).resolve()))
 
     log = Path(run_dir) / f"{name}.log"
+    before = child_cpu_seconds()
     with open(log, "w") as out:
         status = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, stdout=out,
                                 stderr=subprocess.STDOUT).returncode
+    with open(Path(run_dir) / "cpu_seconds.txt", "a") as out:
+        out.write(f"{name} {child_cpu_seconds() - before:.1f}\n")
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines() if FAILURE.search(line)]
     if status != 0 or bad:

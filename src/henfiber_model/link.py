@@ -68,14 +68,28 @@ def pattern_current(bits, ui, samples_per_ui, low, high, edge):
     return time, previous + (level - previous) * ramp
 
 
-def periodic_response(signal, dt, transfer):
-    """Steady-state response of a repeating signal through transfer(frequency)."""
-    frequency = np.fft.rfftfreq(len(signal), dt)
-    spectrum = np.fft.rfft(signal)
+def gains(frequency, transfer):
+    """transfer(frequency) on an FFT's bins, its DC value taken just above zero."""
     gain = np.zeros(len(frequency), dtype=complex)
     gain[1:] = transfer(frequency[1:])
     gain[0] = transfer(np.array([1e-30]))[0].real
-    return np.fft.irfft(spectrum * gain, len(signal))
+    return gain
+
+
+def periodic_response(signal, dt, transfer):
+    """Steady-state response of a repeating signal through transfer(frequency)."""
+    frequency = np.fft.rfftfreq(len(signal), dt)
+    return np.fft.irfft(np.fft.rfft(signal) * gains(frequency, transfer), len(signal))
+
+
+def causal_response(signal, dt, transfer, settle):
+    """Response of a signal that is zero before its first sample, from rest.
+
+    The record is padded with `settle` seconds of zeros so that the response's tail does not wrap
+    round onto its start."""
+    total = 1 << int(np.ceil(np.log2(len(signal) + settle / dt)))
+    frequency = np.fft.rfftfreq(total, dt)
+    return np.fft.irfft(np.fft.rfft(signal, total) * gains(frequency, transfer), total)[:len(signal)]
 
 
 def limiter_waveform(bits, ui, p, low, high, edge, samples_per_ui=128):
@@ -114,10 +128,38 @@ def highpass_droop(run_bits, ui, f_low_hz):
 
 # output buffer and the horizontal eye
 
-def buffer_edges(time, waveform, threshold, delay_rise_s, delay_fall_s):
-    """dout's crossing times: the limiter's crossings of the threshold, each delayed by its edge."""
+def buffer_output(time, waveform, threshold, delay_rise_s, delay_fall_s):
+    """dout's edges and their directions: the limiter's crossings of the threshold, each delayed
+    by its edge. A pulse shorter than the two delays' difference is swallowed, as in the buffer."""
     times, directions = crossings(time, waveform, threshold)
-    return times + np.where(directions > 0, delay_rise_s, delay_fall_s)
+    delayed = times + np.where(directions > 0, delay_rise_s, delay_fall_s)
+    kept = []
+    for when, direction in zip(delayed, directions):
+        if kept and when <= kept[-1][0]:
+            kept.pop()
+            continue
+        kept.append((when, direction))
+    if not kept:
+        return np.array([]), np.array([], dtype=int)
+    edges, senses = zip(*kept)
+    return np.array(edges), np.array(senses, dtype=int)
+
+
+def buffer_edges(time, waveform, threshold, delay_rise_s, delay_fall_s):
+    return buffer_output(time, waveform, threshold, delay_rise_s, delay_fall_s)[0]
+
+
+def logic_waveform(edges, directions, start_high, end, vdd, rise=1e-12):
+    """A CMOS output that switches at each edge, as (time, volts) that cross vdd/2 exactly there."""
+    times = [0.0]
+    volts = [vdd if start_high else 0.0]
+    for when, direction in zip(edges, directions):
+        before = 0.0 if direction > 0 else vdd
+        times += [when - rise / 2, when + rise / 2]
+        volts += [before, vdd - before]
+    times.append(max(end, times[-1] + rise))
+    volts.append(volts[-1])
+    return np.array(times), np.array(volts)
 
 
 def horizontal_eye(edge_times, ui):

@@ -5,6 +5,8 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import brentq
 
+from henfiber_meas.ber import measure_ber
+from henfiber_meas.data import MeasurementError
 from henfiber_meas.prbs import PERIOD, prbs7
 
 from . import link
@@ -116,3 +118,37 @@ def ber_curve(p, currents_a, ui=UI):
     samples_a, sent, bandwidth = decision(p, ui)
     return np.array([error_rate_at(p, current, samples_a, sent, bandwidth)
                      for current in currents_a])
+
+
+def record_waveform(p, bits, ui, average_a, end, noise=None, samples_per_ui=128):
+    """Limiter output about its settled value for a record that starts settled at average_a, as
+    the transistor records do, with a noise current (times, amperes) at the photodiode's
+    terminal. The pattern goes through the whole channel and the noise through the front end."""
+    low, high = levels(average_a)
+    count = int(np.ceil(end / ui))
+    sent = np.resize(np.asarray(bits), count)
+    time, current = link.pattern_current(sent, ui, samples_per_ui, low, high, EDGE)
+    dt = time[1] - time[0]
+    settle = min(20 / (2 * np.pi * p["f_low_hz"]), 50 * end)
+    waveform = link.causal_response(current - average_a, dt, lambda f: link.channel(f, p), settle)
+    if noise is not None:
+        injected = np.interp(time, *noise)
+        waveform = waveform + link.causal_response(injected, dt,
+                                                   lambda f: link.front_end(f, p), settle)
+    return time, waveform
+
+
+def record_eye(p, bits, ui, average_a, first, last, vdd, noise=None, end=None):
+    """The model's dout for such a record, measured as the transistors' dout is: bits first to
+    last, the errors, and the eye, which is zero where there are errors."""
+    end = (last + 12) * ui if end is None else end
+    time, waveform = record_waveform(p, bits, ui, average_a, end, noise)
+    edges, directions = link.buffer_output(time, waveform, p["offset_v"], p["delay_rise_s"],
+                                           p["delay_fall_s"])
+    out_time, dout = link.logic_waveform(edges, directions, waveform[0] > p["offset_v"],
+                                         time[-1], vdd)
+    try:
+        return measure_ber(out_time, dout, np.ones_like(dout), np.resize(bits, int(np.ceil(end / ui))),
+                           ui, first, last, vdd)
+    except MeasurementError as error:
+        raise ModelError(str(error)) from None
