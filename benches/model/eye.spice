@@ -22,7 +22,7 @@ xload dout ld vdd vss rx_bench_loads
 
 .control
 set num_threads=1
-let step = 50p
+let step = 100p
 save v(dout) i(vsup)
 tran $&step 5.64u 0 $&step
 let idd = -i(vsup)

@@ -26,7 +26,7 @@ xload dout ld vdd vss rx_bench_loads
 * bits 30 to 156 and ten bits of latency
 .control
 set num_threads=1
-let step = 33p
+let step = 66p
 save v(dout) i(vsup)
 tran $&step 1.12u 0 $&step
 let idd = -i(vsup)

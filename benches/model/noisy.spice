@@ -31,7 +31,7 @@ vsense sense vss 0
 
 .control
 set num_threads=1
-let step = 50p
+let step = 100p
 save v(dout) i(vsup) i(vsense)
 tran $&step 1.6u 0 $&step
 let idd = -i(vsup)
