@@ -1,4 +1,4 @@
-* ber63: PRBS7 at 100 Mb/s, 63 uA average, en rising at 0 with the pattern running
+* ber63: PRBS7 at 100 Mb/s, 63 uA average at 6 dB extinction, en rising at 0 with the pattern running
 .include spice/henfiber_rx.spice
 .include spice/rx_la.spice
 .include spice/rx_ldet.spice
@@ -15,10 +15,10 @@ rgnd vss 0 1
 * enable low for the operating point
 ven en 0 pwl(0 0 0.5n {vdd})
 
-* the 10 uA pattern scaled to 63 uA average (11.3 and 114.7 uA)
+* the pattern's 1.8 and 18.2 uA moved to 25.2 and 100.8 uA
 xrefs ibias idet rx_bench_refs
 xpat pattern 0 prbs7_100m
-elight light 0 pattern 0 6.3
+blight light 0 v = 25.2u + (v(pattern) - 1.8u) * 75.6 / 16.4
 xpd pd vss light 0 photodiode
 xdum pdref vss photodiode_dark
 xdut pd pdref ibias idet en dout ld vdd vss henfiber_rx

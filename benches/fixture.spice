@@ -10,6 +10,18 @@ rid idet 0 10meg
 cid idet 0 1p
 .ends rx_bench_refs
 
+* The same references from a supply that ramps (supply): each is at its full current from {vdd}
+* up, in proportion to the supply below that, and gives out as its pin comes within 0.2 V of the
+* supply, as a pfet mirror would.
+.subckt rx_bench_refs_ramped ibias idet supply
+bib supply ibias i = 20u * min(1, max(0, v(supply)) / {vdd}) * min(1, max(0, v(supply) - v(ibias)) / 0.2)
+rib ibias 0 10meg
+cib ibias 0 1p
+bid supply idet i = 6u * min(1, max(0, v(supply)) / {vdd}) * min(1, max(0, v(supply) - v(idet)) / 0.2)
+rid idet 0 10meg
+cid idet 0 1p
+.ends rx_bench_refs_ramped
+
 * each output drives a kit buffer input and 20 fF
 .subckt rx_bench_loads dout ld vdd vss
 xbd dout vss vss vdd vdd doutb sky130_fd_sc_hd__buf_2

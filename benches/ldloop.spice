@@ -15,8 +15,8 @@ xcompare tap_o tap_i src_o src_i drn_o drn_i idet ib en enb pgate ld vdd vss rx_
 .subckt henfiber_rx_ldprobed pd pdref ibias idet en dout ld drn_o fb_o drn_i fb_i vdd vss
 xbias ibias en ibtia ibop ibob ibld ibrep ibped vdd vss rx_bias
 xcore pd pdref outs outr tapo tapi opinp opinn ctl ibtia ibop en enop vdd vss rx_core
-xla outs outr lap lan en vdd vss rx_la
-xocl lap lan opinp opinn ctl ctl pdref ibrep ibped en enop vdd vss rx_ocl
+xla outs outr lap lan midp midn en vdd vss rx_la
+xocl midp midn opinp opinn ctl ctl pdref ibrep ibped en enop vdd vss rx_ocl
 xobuf lap lan ibob en dout vdd vss rx_obuf
 xldet tapo tapi idet ibld en ld drn_o fb_o drn_i fb_i vdd vss rx_ldet_probed
 
@@ -25,6 +25,8 @@ cwouts outs vss 20f
 cwoutr outr vss 20f
 cwlap lap vss 30f
 cwlan lan vss 30f
+cwmidp midp vss 20f
+cwmidn midn vss 20f
 cwctl ctl vss 20f
 cwop opinp vss 10f
 cwon opinn vss 10f

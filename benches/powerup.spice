@@ -1,4 +1,4 @@
-* powerup: PRBS7 at 100 Mb/s, 10 uA average, through a 1 us supply ramp from 0 with en tied to the supply
+* powerup: PRBS7 at 100 Mb/s, 10 uA average, through a 1 us supply ramp from 0 with en and the references on the supply
 .include spice/henfiber_rx.spice
 .include spice/rx_la.spice
 .include spice/rx_ldet.spice
@@ -19,7 +19,7 @@ tdelay pattern 0 delayed 0 z0=1k td=0.9u
 rterm delayed 0 1k
 blight light 0 v = time < 0.9u ? v(pattern) : v(delayed)
 
-xrefs ibias idet rx_bench_refs
+xrefs ibias idet vsupply rx_bench_refs_ramped
 xpd pd vss light 0 photodiode
 xdum pdref vss photodiode_dark
 xdut pd pdref ibias idet vdd dout ld vdd vss henfiber_rx

@@ -6,8 +6,8 @@
 .subckt henfiber_rx_probed pd pdref ibias idet en dout ld ctl gate sump sumn opinp opinn vdd vss
 xbias ibias en ibtia ibop ibob ibld ibrep ibped vdd vss rx_bias
 xcore pd pdref outs outr tapo tapi opinp opinn ctl ibtia ibop en enop vdd vss rx_core
-xla outs outr lap lan en vdd vss rx_la
-xocl lap lan sump sumn ctl gate pdref ibrep ibped en enop vdd vss rx_ocl
+xla outs outr lap lan midp midn en vdd vss rx_la
+xocl midp midn sump sumn ctl gate pdref ibrep ibped en enop vdd vss rx_ocl
 xobuf lap lan ibob en dout vdd vss rx_obuf
 xldet tapo tapi idet ibld en ld vdd vss rx_ldet
 .ends henfiber_rx_probed

@@ -2,8 +2,8 @@
 .subckt henfiber_rx pd pdref ibias idet en dout ld vdd vss
 xbias ibias en ibtia ibop ibob ibld ibrep ibped vdd vss rx_bias
 xcore pd pdref outs outr tapo tapi opinp opinn ctl ibtia ibop en enop vdd vss rx_core
-xla outs outr lap lan en vdd vss rx_la
-xocl lap lan opinp opinn ctl ctl pdref ibrep ibped en enop vdd vss rx_ocl
+xla outs outr lap lan midp midn en vdd vss rx_la
+xocl midp midn opinp opinn ctl ctl pdref ibrep ibped en enop vdd vss rx_ocl
 xobuf lap lan ibob en dout vdd vss rx_obuf
 xldet tapo tapi idet ibld en ld vdd vss rx_ldet
 
@@ -12,6 +12,8 @@ cwouts outs vss 20f
 cwoutr outr vss 20f
 cwlap lap vss 30f
 cwlan lan vss 30f
+cwmidp midp vss 20f
+cwmidn midn vss 20f
 cwctl ctl vss 20f
 cwop opinp vss 10f
 cwon opinn vss 10f

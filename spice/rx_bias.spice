@@ -16,8 +16,8 @@ xmp1 ibtia pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=2 ad=2.61 as=2.61 pd=18.
 xmp3 ibop pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp4 ibob pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp5 ibld pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp6 ibrep pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 20 uA for the replica sink
+xmp6 ibrep pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.6 l=2 ad=2.78 as=2.78 pd=19.78 ps=19.78
+* 24 uA for the replica sink: the 10 uA operating point plus the 14 uA pedestal
 
 * sunk output, 10 uA for the pedestal
 xmn2 ibped ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -40,6 +40,9 @@ xcopyo copy_o drn_o vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=2 ad=5.8 as=5.8
 xcopyi copy_i drn_i vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xcopycaso flip_o tap_o copy_o src_o sky130_fd_pr__nfet_01v8_lvt w=44 l=5 nf=4 ad=12.76 as=12.76 pd=90.32 ps=90.32
 xcopycasi flip_i tap_i copy_i src_i sky130_fd_pr__nfet_01v8_lvt w=76 l=3.3 nf=6 ad=22.04 as=22.04 pd=155.48 ps=155.48
+* The two sides carry the followers' 4 uA less and plus R_V's current (2.6 and 5.5 uA at 6 uA of
+* light), so each cascode is sized to run at the follower input's V_GS at its own current. Each
+* copy's drain then sits within 3 mV of its feedback sink's at every corner.
 
 * flipped into the comparator
 xflipdiodeo flip_o flip_o vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16

@@ -1,25 +1,29 @@
 * rx_ocl: integrator network, input sink, pedestal and start-up preset of the offset loop
-.subckt rx_ocl lap lan inp inn ctl gate pdref ibrep ibped en enop vdd vss
+.subckt rx_ocl midp midn inp inn ctl gate pdref ibrep ibped en enop vdd vss
 
-* integrator, R_int C_int = 4.1 us
-xrip lap inp vss sky130_fd_pr__res_high_po w=0.35 l=900
-xrin lan inn vss sky130_fd_pr__res_high_po w=0.35 l=900
-* 0.9 MOhm each
+* The integrator takes LA2's output, which is still linear at 63 uA average, so that the loop
+* nulls the average photocurrent there. LA3 is fully switched at that level and would null its
+* duty cycle, which left the slicing level at 20 % of the swing.
+* integrator, R_int C_int = 1.3 us
+xrip midp inp vss sky130_fd_pr__res_high_po w=0.35 l=285
+xrin midn inn vss sky130_fd_pr__res_high_po w=0.35 l=285
+* 0.29 MOhm each: f_L goes with the gain up to the tap, which is one stage (about 10 dB) short
 xcip inp vss sky130_fd_pr__cap_mim_m3_1 w=48 l=48
 xcin ctl inn sky130_fd_pr__cap_mim_m3_1 w=48 l=48
 * 4.6 pF each, which centres f_L between the slow-hot and fast-cold corners
 
 * sink at the reference input, degenerated
-xms pdref gate ns vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 20 uA at gm/ID 14, 75 uA still in saturation with ctl under 1.2 V
+xms pdref gate ns vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* 24 uA at the 10 uA point, and 77 uA (63 uA and the pedestal) in saturation with ctl under 1.2 V
+* at ss_cold; at w=16 ctl reached 1.19 V there with the loop still 2 uA short
 xrs ns nsw vss sky130_fd_pr__res_high_po w=1.41 l=14
 * R_S 3.5 kOhm: 0.3 V at 75 uA and the high resistor corner
 xsw nsw en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * opens the sink with en low, where its gate keeps whatever C_int held; about 0.2 kOhm when on,
 * repeated in the replica
 
-* replica of the sink, diode connected, fed the 20 uA of the 10 uA operating point
-xmr ibrep ibrep nr vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* replica of the sink, diode connected, fed the 24 uA of the 10 uA operating point
+xmr ibrep ibrep nr vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xrr nr nrw vss sky130_fd_pr__res_high_po w=1.41 l=14
 xrw nrw en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -1,0 +1,46 @@
+* ber3: PRBS7 at 100 Mb/s, 3 uA average at 10 dB extinction, en rising at 0 with the pattern running
+.include spice/henfiber_rx.spice
+.include spice/rx_la.spice
+.include spice/rx_ldet.spice
+.include spice/rx_core.spice
+.include benches/photodiode.spice
+.include benches/fixture.spice
+.include tests/cases/prbs7_100m.spice
+
+* supply and ground through 1 Ohm each
+vsup vsupply 0 {vdd}
+rsup vsupply vdd 1
+rgnd vss 0 1
+
+* enable low for the operating point
+ven en 0 pwl(0 0 0.5n {vdd})
+
+* the pattern's 1.8 and 18.2 uA moved to 0.545 and 5.45 uA
+xrefs ibias idet rx_bench_refs
+xpat pattern 0 prbs7_100m
+blight light 0 v = 0.545u + (v(pattern) - 1.8u) * 4.905 / 16.4
+xpd pd vss light 0 photodiode
+xdum pdref vss photodiode_dark
+xdut pd pdref ibias idet en dout ld vdd vss henfiber_rx
+xload dout ld vdd vss rx_bench_loads
+
+.control
+set num_threads=1
+save v(dout) i(vsup) v(xdut.lap) v(xdut.lan)
+save @m.xdut.xocl.xms.msky130_fd_pr__nfet_01v8[id]
+tran 50p 5.64u 0 50p
+let idd = -i(vsup)
+let limiter = v(xdut.lap) - v(xdut.lan)
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+wrdata ber.dat v(dout) idd limiter
+
+* The preset leaves the sink at the 10 uA point, about 24 uA, and the loop must pull it down
+* to 3 uA and the pedestal before bit 300.
+let sink_ua = @m.xdut.xocl.xms.msky130_fd_pr__nfet_01v8[id] * 1e6
+meas tran sink_preset_ua avg sink_ua from=0.3u to=0.45u
+meas tran sink_first_ua avg sink_ua from=3u to=3.2u
+meas tran sink_last_ua avg sink_ua from=5.34u to=5.54u
+.endc
+.end

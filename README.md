@@ -7,11 +7,11 @@ patient monitor. The current of an N-well/P-substrate photodiode goes in, and a 
 capacitors only.
 
 ```
-  pd ───►┌─────────┐ out  ┌─────┐  ┌─────┐  ┌─────┐ lap/lan  ┌──────────────┐
-    │    │ TIA sig ├─────►│ LA1 ├─►│ LA2 ├─►│ LA3 ├───┬─────►│ preamp, OTA, ├──► dout
-    │    └──┬──────┘  ┌──►└─────┘  └─────┘  └─────┘   │      │ NAND, inv    │
-    │  taps │ R_F     │      constant-gm bias         │      └──────────────┘
-    │  ┌────┴──────┐  │                               ▼
+  pd ───►┌─────────┐ out  ┌─────┐  ┌─────┐ mid ┌─────┐ lap/lan  ┌──────────────┐
+    │    │ TIA sig ├─────►│ LA1 ├─►│ LA2 ├──┬─►│ LA3 ├─────────►│ preamp, OTA, ├──► dout
+    │    └──┬──────┘  ┌──►└─────┘  └─────┘  │  └─────┘          │ NAND, inv    │
+    │  taps │ R_F     │   constant-gm bias  │                   └──────────────┘
+    │  ┌────┴──────┐  │                     ▼
     └─►│ light     ├──┼──► ld          R_int, C_int, op-amp (integrator) ──► ctl
  idet─►│ detect    │  │           preset for 0.5 us once bias is good ─────►│
        └───────────┘  │                                                       │
@@ -25,8 +25,9 @@ Two identical shunt-feedback TIAs (1 kOhm of res_high_po) see the photodiode and
 of equal capacitance, and take their load and follower bias from one shared reference, so that
 its mismatch and noise are common to both. Three resistively loaded stages, biased by a constant-gm cell so that
 their gain holds over corners, amplify the difference by about 31 dB, and the output buffer
-turns it into a CMOS bit. The offset loop integrates LA3's output and steers a degenerated
-sink at the reference input, so both inputs carry the average photocurrent. Light detect
+turns it into a CMOS bit. The offset loop integrates LA2's output, which stays linear up to the
+link's strongest signal, and steers a degenerated sink at the reference input, so both inputs
+carry the average photocurrent. Light detect
 reads the DC voltage across the signal TIA's feedback resistor, which carries exactly the
 average photocurrent, through megohm taps that start at the resistor's own contacts, and
 weighs a copy of it against idet with idet/4 of hysteresis. The core (both TIAs, their bias
