@@ -5,7 +5,8 @@ This is the project's table for the findings of "Design review of the henfiber-r
 rows). Each row gives the failing case, its severity, the fix and the bench or run that covers
 it. Rows 11 to 13 came from the first-cut simulations and change the plan, so they carry the
 same fields. Rows C1 and C2 are further cases against the plan, each answered by its own row.
-Rows R1 to R8 are the findings of the section "Review of the first cut" of the same document.
+Rows R1 to R8 are the findings of the section "Review of the first cut" of the same document,
+and rows F2 to F5 those of its section "Review of the finished receiver".
 Figures in the failing cases of rows 11 to 13 come from first-cut runs of the benches before
 their fixes; the figures after the fixes are those of the sign-off run in README.md, Results.
 
@@ -187,3 +188,33 @@ their fixes; the figures after the fixes are those of the sign-off run in README
      - None needed. ld peaks at 0.7 to 2.4 uV at the four corners (bench ldenable,
        doc/crossings.md); no mismatch run was made.
      - ldenable at the four corners, in `make crossings`
+   * - F2
+     - 63 uA average at 6 dB extinction. LA3 is fully switched, so the loop nulled its duty
+       cycle and the sink settled at 51 to 64 uA instead of about 76 uA. The eye was 0.753,
+       0.613, 0.633 and 0.826 UI at tt, ss_cold, ss_hot and ff_cold, with no errors.
+     - serious
+     - The integrator takes LA2's output, which is still linear there. R_int fell from 0.9 to
+       0.29 MOhm for the stage of gain left out, and the sink and its replica grew from 8 to
+       24 um so that ctl stays under 1.2 V at 77 uA
+       (doc/failures/strong-light-duty-cycle.md). LA3's and the output buffer's offsets now
+       count, so the offset row's sigma rose from 0.07 to 0.13 uA to 0.23 to 0.36 uA.
+     - rows ber63 and eye63 (at least 0.8 UI) at every corner; ber63_10db in `make range`
+   * - F3
+     - The preset's replica was fed 20 uA, but at the 10 uA point the sink also carries the
+       14 uA pedestal, so the loop started 6 uA off.
+     - minor
+     - The replica is fed 24 uA (doc/failures/replica-without-pedestal.md).
+     - row ber3 (bench ber3, 3 uA average at 10 dB extinction) at every corner
+   * - F4
+     - The powerup bench fed ibias and idet from fixed sources while the supply ramped.
+     - minor
+     - The bench's references ramp with the supply and give out as their pins near it.
+     - row powerup_ber at every corner
+   * - F5
+     - The copy cascodes of light detect differ in size with no reason given.
+     - minor
+     - None needed. At 6 uA the two sides carry 2.4 to 2.7 and 5.3 to 5.6 uA, and each
+       cascode is sized for the follower input's V_GS at its own current, so each copy's drain
+       sits within 3 mV of its feedback sink's at the four corners. The reason stands beside
+       the devices.
+     - `signoff sim design/ldet_op.toml ldet_op` at the four corners

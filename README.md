@@ -109,27 +109,43 @@ doc/rx_core_layout.png shows it, written by tools/layout_png.py.
 
 ![rx_core layout](doc/rx_core_layout.png)
 
-Four faults are planted, each a patch that the run applies to a copy, and all four were caught in
-that run: tests/faults/la3_outputs_swapped.patch (the last limiter stage's outputs swapped, so
-the offset loop has positive feedback) fails loop_pm, tests/faults/gmbias_no_startup.patch (the
-constant-gm bias without its start-up pull-down) fails startup_settled,
+Four faults are planted, each a patch that the run applies to a copy, and all four were caught
+in that run: tests/faults/la3_outputs_swapped.patch (the last limiter stage's outputs swapped,
+so the offset loop has positive feedback) fails loop_pm, tests/faults/gmbias_no_startup.patch
+(the constant-gm bias without its start-up pull-down) fails startup_settled,
 tests/faults/int_cap_quarter.patch (C_int drawn a quarter of its size) fails loop_flow, and
 tests/faults/layout_output_via_on_wrong_bar.patch (a via of the layout script on the wrong load
-bar, which shorts outs to outr) fails the LVS of rx_core. With C_int a quarter of its size the
-model's f_L rises from 199 to 770 kHz and its eye at tt falls from 0.973 to 0.920 UI (the
-transistors' from 0.971 to 0.932 UI), from `signoff sim signoff/henfiber_rx.toml model --corner
-tt` on a copy of the working tree that became commit e630244, with the patch applied.
+bar, which shorts outs to outr) fails the LVS of rx_core. Since the offset loop integrates LA2's
+output, the first fault is tests/faults/la2_outputs_swapped.patch, which swaps the middle
+stage's outputs. On a patched copy of commit 8f73154, `signoff sim signoff/henfiber_rx.toml loop
+--corner tt` gives -93.9 deg for loop_pm with it, and 599 kHz for loop_flow with
+int_cap_quarter.patch. With C_int a quarter of its size the model's f_L rises from 199 to 770
+kHz and its eye at tt falls from 0.973 to 0.920 UI (the transistors' from 0.971 to 0.932 UI),
+from `signoff sim signoff/henfiber_rx.toml model --corner tt` on a copy of the working tree that
+became commit e630244, with the patch applied.
 
 The TIA bias (ibtia) is 22.5 uA. At 20 uA the TIA peaked by 1.064 dB at the ss crossing with
 low passives (doc/attempts/tia-peaking-crossing.md). The corner crossings (ss with low passives,
 ff with high passives, ff at 70 C at 1.98 V and at 1.62 V) are recorded in doc/crossings.md from
 one `make crossings` run on commit e630244, and every row is met there. The offset loop's low
-cutoff at 0 and 3 uA at ss_hot (111 and 119.5 kHz) and at 63 uA at ff_cold (312 kHz) falls
+cutoff moves with the sink's current. With the loop on LA2's output, `signoff sim
+signoff/henfiber_rx.toml loop --at light=...` on commit 8f73154 gives 118.2 kHz at 0 uA and
+127.5 kHz at 3 uA at ss_hot, and 320.5 kHz at 63 uA at ff_cold, so the first and the last fall
 outside 120 to 300 kHz. The specification sets that row at 10 uA, so this is recorded there and in
 doc/design_review.rst (row R4), and is not gated.
 
-doc/range.md records the whole receiver at 63 uA average, the link's strongest signal, from one
-`make range` run outside CI: no errors and an eye of 0.67 to 0.79 UI at the four corners. Light
+At the link's strongest signal, 63 uA average, LA3 is fully switched, so the offset loop
+integrates LA2's output, which is still linear there and keeps the slicing level near the middle
+of the eye. The rows ber63 and eye63 (6 dB extinction, 25.2 and 100.8 uA, eye at least 0.8 UI)
+and ber3 (3 uA average at 10 dB extinction, where the preset starts the loop above the '1'
+level) are the project's own. `signoff sim signoff/henfiber_rx.toml ber63 ber3 powerup --corner
+tt,ss_cold,ss_hot,ff_cold -j 3` on commit 8f73154 gave no errors in any of the three benches,
+and an eye at 63 uA of 0.955, 0.892, 0.905 and 0.969 UI at tt, ss_cold, ss_hot and ff_cold,
+where the loop on LA3's output gave 0.753, 0.613, 0.633 and 0.826 UI
+(doc/failures/strong-light-duty-cycle.md). The powerup bench now ramps ibias and idet with the
+supply. `signoff sim design/range.toml ber63_10db` on the same commit gave no errors and an eye
+of 0.935, 0.862, 0.878 and 0.964 UI at 10 dB extinction (11.45 and 114.5 uA). doc/range.md still
+holds the `make range` run of commit e630244, made while the loop integrated LA3's output. Light
 detect asserts 6.6 to 9.6 us after 10 uA of light arrives and releases 5.8 to 8.6 us after it
 goes (`make ldtime` on commit f86f295, in doc/datasheet.md).
 
