@@ -28,7 +28,7 @@ xload dout ld vdd vss rx_bench_loads
 set num_threads=1
 save v(dout) i(vsup) v(xdut.lap) v(xdut.lan)
 save @m.xdut.xocl.xms.msky130_fd_pr__nfet_01v8[id]
-tran 50p 5.64u 0 50p
+tran 50p 5.64u 0 100p
 let idd = -i(vsup)
 let limiter = v(xdut.lap) - v(xdut.lan)
 set wr_singlescale

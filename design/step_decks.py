@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-BENCHES = ["ber", "ber150", "powerup", "acquire", "startup", "offset", "ld", "ber63"]
+BENCHES = ["ber", "ber150", "powerup", "acquire", "startup", "offset", "ld", "ber63", "ber3"]
 
 TRAN = re.compile(r"^(tran\s+)(\S+)(\s+)(\S+)(.*)$")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}

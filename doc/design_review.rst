@@ -6,7 +6,7 @@ rows). Each row gives the failing case, its severity, the fix and the bench or r
 it. Rows 11 to 13 came from the first-cut simulations and change the plan, so they carry the
 same fields. Rows C1 and C2 are further cases against the plan, each answered by its own row.
 Rows R1 to R8 are the findings of the section "Review of the first cut" of the same document,
-and rows F2 to F5 those of its section "Review of the finished receiver".
+and rows F1 to F5 those of its section "Review of the finished receiver".
 Figures in the failing cases of rows 11 to 13 come from first-cut runs of the benches before
 their fixes; the figures after the fixes are those of the sign-off run in README.md, Results.
 
@@ -188,6 +188,19 @@ their fixes; the figures after the fixes are those of the sign-off run in README
      - None needed. ld peaks at 0.7 to 2.4 uV at the four corners (bench ldenable,
        doc/crossings.md); no mismatch run was made.
      - ldenable at the four corners, in `make crossings`
+   * - F1
+     - model_eye could not fail. The transistors' record was noiseless and settled, so its eye
+       was about 0.97 UI from deterministic jitter alone, and a model that predicted 1.0 UI at
+       every corner would have erred by 0.03 UI. The record was the model bench's own bits 30
+       to 156, not the ber bench's window (0.972 against 0.964 UI at ss_hot), and no
+       transistor run stood against the model's sensitivity.
+     - serious
+     - The model bench compares the model with three transistor records of its own: the ber
+       bench's record from en rising (bits 300 to 553), 150 Mb/s, and 3 uA average with a
+       seeded noise current sized from the front end's .noise, fed through the model as the
+       same sequence. model_eye takes the worst of the three (doc/model.md). A planted slip,
+       the photodiode's pole taken in rad/s, gave eye_error_ui 0.964 at tt on the bench.
+     - model_eye at every corner; the fault tests/faults/model_pole_in_rad.patch aimed at it
    * - F2
      - 63 uA average at 6 dB extinction. LA3 is fully switched, so the loop nulled its duty
        cycle and the sink settled at 51 to 64 uA instead of about 76 uA. The eye was 0.753,
@@ -197,7 +210,9 @@ their fixes; the figures after the fixes are those of the sign-off run in README
        0.29 MOhm for the stage of gain left out, and the sink and its replica grew from 8 to
        24 um so that ctl stays under 1.2 V at 77 uA
        (doc/failures/strong-light-duty-cycle.md). LA3's and the output buffer's offsets now
-       count, so the offset row's sigma rose from 0.07 to 0.13 uA to 0.23 to 0.36 uA.
+       count, so the offset's sigma over its four conditions rose from between 0.07 and 0.13 uA to
+       between 0.23 and 0.36 uA, and 198 of 200 samples stay within 1 uA at ff, 70 C, where
+       196 are needed.
      - rows ber63 and eye63 (at least 0.8 UI) at every corner; ber63_10db in `make range`
    * - F3
      - The preset's replica was fed 20 uA, but at the 10 uA point the sink also carries the

@@ -32,6 +32,13 @@ PARAMS = {
 }
 
 
+# what the model bench prints at each corner, in part; unequal so that a swapped corner shows
+MODEL_PRINTED = {
+    corner: (f"eye_100m_model_ui = {0.971 + 0.001 * k}\neye_150m_ui = {0.961 + 0.001 * k}\n"
+             f"eye_noisy_transistor_ui = {0.931 + 0.001 * k}\ntransistor_errors_noisy = {k % 2}\n")
+    for k, corner in enumerate(CORNERS)}
+
+
 def write_values(path, lines):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -400,6 +407,7 @@ def small_run(run, eyes=(0.974, 0.973, 0.963, 0.974)):
                                                  "inoise_spectrum": np.full_like(frequency, 1e-11)})
         (model / "model.params").write_text(
             "".join(f"{name} = {number!r}\n" for name, number in PARAMS.items()))
+        (model / "command.log").write_text(MODEL_PRINTED[corner])
     conditions = [f"{corner}_temp_{temp}_vdd_1.62" for corner in ("ss_cold", "ff_cold")
                   for temp in (0, 70)]
     write_offsets(spec / "offset", conditions, 200)
@@ -433,7 +441,12 @@ def test_datasheet_first_line_and_contents(written):
     assert "| model_sensitivity (stretch) |" in text
     assert "| 0.600, 0.600 | 0.600, 0.600 | 0.600, 0.600 | 0.600, 0.600 | extracted core | rx_core |" in text
     assert "highest at ff_cold, 2.94 uA" in text
-    assert "This run holds no whole-receiver run at 63 uA" in text
+    assert "The transistor run that bounds this figure is the model bench's record at 3 uA" in text
+    assert "| tt | 0.974 UI | 0 UI | 0 of 254 bits | 0.971 UI | 0.961 UI |" in text
+    assert "| ss_cold | 0.973 UI | 0 UI | 0 of 254 bits | 0.972 UI | 0.962 UI |" in text
+    assert ("| ss_cold | 2.70 uA | 1 of 127 bits wrong, eye 0.932 UI | 0 of 254 bits wrong "
+            "| 0 of 254 bits wrong | 0 of 254 bits wrong | 0 of 254 bits wrong "
+            "| 0 of 254 bits wrong, eye 0 UI |") in text
     assert "at ss_hot, the corner with the narrowest eye" in text
     assert "| tt | 640 ns | 640 ns | 640 ns | 5.50 us | 4.25 us |" in text
     assert "not in this run" not in text
@@ -473,6 +486,8 @@ def test_ber_record_without_the_limiter_fails(tmp_path):
     ("no figure", "no figure for row noise at ss_hot"),
     ("no name", "needs a name"),
     ("no ldtime", "make ldtime"),
+    ("no model log", "model/ff_cold/command.log: no such file"),
+    ("no model figure", "model bench at ff_cold: no eye_150m_ui printed"),
 ])
 def test_missing_inputs_fail(tmp_path, fault, message):
     spec = small_run(tmp_path / "run")
@@ -486,6 +501,11 @@ def test_missing_inputs_fail(tmp_path, fault, message):
         (model / "front_noise.dat").write_text(text.replace("inoise_spectrum", "inoise"))
     elif fault == "no params":
         (model / "model.params").unlink()
+    elif fault == "no model log":
+        (model / "command.log").unlink()
+    elif fault == "no model figure":
+        text = (model / "command.log").read_text()
+        (model / "command.log").write_text(text.replace("eye_150m_ui", "eye_150m"))
     elif fault == "no ldtime":
         shutil.rmtree(tmp_path / "run" / "ldtime")
     elif fault == "no figure":
@@ -525,7 +545,8 @@ def test_transistor_errors_are_reported(tmp_path):
     render(tmp_path / "run", "test run", tmp_path / "run" / "ldtime", "test ldtime run",
            tmp_path / "doc")
     text = (tmp_path / "doc" / "datasheet.md").read_text()
-    assert "it made errors in 254 bits (2 in ber at ff_cold, 3 in acquire_ber at ss_cold)" in text
+    assert "They made errors in 254 bits (2 in ber at ff_cold, 3 in acquire_ber at ss_cold)" in text
     assert "no error" not in text
-    assert "| ff_cold | 2.94 uA | 2 of 254 bits wrong | 0 of 254 bits wrong | 0 of 254 bits wrong |" in text
+    assert ("| ff_cold | 2.94 uA | 1 of 127 bits wrong, eye 0.934 UI | 0 of 254 bits wrong "
+            "| 2 of 254 bits wrong | 0 of 254 bits wrong | 0 of 254 bits wrong |") in text
     assert "| acquire_ber | " in text and "| missed at ss_cold |" in text

@@ -232,7 +232,8 @@ def run_command(run, out, config=CONFIG, tree="commit 0000000 with uncommitted c
 @pytest.mark.parametrize("case", ["one", "misses"])
 def test_record_is_unchanged_from_the_case(tmp_path, case):
     """Each case's record was written from its run folder, over previous.md, by the writer as it
-    stood before it shared the crossings record's code, so a change to any byte shows here."""
+    stood before it shared the crossings record's code, with its description of the benches
+    changed since for the 6 dB ber63 bench, so a change to any other byte shows here."""
     out = tmp_path / "range.md"
     shutil.copy(CASES / "previous.md", out)
     done = run_command(CASES / case, out, CASE_CONFIG, "commit 0000000")

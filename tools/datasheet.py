@@ -22,6 +22,7 @@ HEADER = ["row", "where", "value", "unit", "netlist"]
 
 UI = 10e-9
 BER_WINDOW = (300, 553)         # as in the ber bench's post
+NOISY_WINDOW = (30, 156)        # the model bench's noisy record at 3 uA
 OFFSET_LIMIT_UA = 1.0
 PLOT_SIZE = (6.4, 4.2)          # 640 by 420 px at 100 dpi
 PLOT_BYTES = 80_000
@@ -472,28 +473,30 @@ def ber_curves(run, corners, currents):
     return curves
 
 
-def plot_ber(run, corners, out, stamp, compared_bits, errors):
-    """errors: the ber bench's wrong bits at 10 uA, by corner."""
+def plot_ber(run, corners, out, stamp, points):
+    """points: (average photocurrent in uA, bits compared, run, {corner: wrong bits}) of each
+    transistor run; a run with no error at any corner is drawn as a bound at one bit."""
     currents = np.logspace(np.log10(0.5e-6), np.log10(10e-6), 80)
     plt = plotting()
     figure, axes = plt.subplots(figsize=PLOT_SIZE)
     for corner, rates in ber_curves(run, corners, currents).items():
         axes.semilogy(currents * 1e6, np.maximum(rates, 1e-300), label=f"model, {corner}")
     axes.axhline(1e-9, color="grey", linewidth=0.8, linestyle="--")
-    if not any(errors.values()):
-        axes.plot([10], [1 / compared_bits], marker="v", markersize=9, color="black",
-                  linestyle="none", label=f"transistors, 0 in {compared_bits} bits (bound)")
-    else:
+    for (current, bits, name, errors), marker in zip(points, "v^<>"):
+        if not any(errors.values()):
+            axes.plot([current], [1 / bits], marker=marker, markersize=9, color="black",
+                      linestyle="none", label=f"{name}, 0 in {bits} bits (bound)")
+            continue
         for corner, count in errors.items():
-            axes.plot([10], [max(count, 0.5) / compared_bits], marker="o", linestyle="none",
-                      label=f"transistors, {corner}, {number(count)} in {compared_bits} bits")
+            axes.plot([current], [max(count, 0.5) / bits], marker="o", linestyle="none",
+                      label=f"{name}, {corner}, {number(count)} in {bits} bits")
     axes.set_ylim(1e-15, 1)
     axes.set_xlim(0.5, 10.5)
     axes.set_xlabel("average photocurrent (uA)")
     axes.set_ylabel("bit error rate")
     axes.set_title("Bit error rate at 100 Mb/s, PRBS7, 10 dB extinction", fontsize=10)
     axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=8, loc="center right")
+    axes.legend(fontsize=7, loc="center right")
     save(figure, out, stamp)
 
 
@@ -546,6 +549,54 @@ def plot_ld(run, vdd, assert_ua, release_ua, out, stamp):
     save(figure, out, stamp)
     top = len(up_x) - 1
     return up_x[-1] * 1e6, (up_x[-1] - up_x[0]) / (time[top] - time[0]) * 1e3
+
+
+def model_printed(run, corner):
+    """The figures that the model bench printed at a corner."""
+    return read_printed(run / "henfiber_rx" / "spec" / "model" / corner / "command.log")
+
+
+def printed(figures, name, where):
+    if name not in figures:
+        raise DatasheetError(f"{where}: no {name} printed")
+    return figures[name]
+
+
+def rate_table(receiver, model, corners):
+    """The same circuit at both data rates, on transistors and in the model."""
+    lines = ["| Corner | Eye at 100 Mb/s | Eye at 150 Mb/s | Errors at 150 Mb/s "
+             "| Model's eye at 100 Mb/s | Model's eye at 150 Mb/s |",
+             "|---|---|---|---|---|---|"]
+    for corner in corners:
+        where = f"model bench at {corner}"
+        lines.append(
+            f"| {corner} | {number(lookup(receiver, 'eye', corner))} UI "
+            f"| {number(lookup(receiver, 'eye150', corner))} UI "
+            f"| {number(lookup(receiver, 'ber150_corners', corner))} of 254 bits "
+            f"| {number(printed(model[corner], 'eye_100m_model_ui', where))} UI "
+            f"| {number(printed(model[corner], 'eye_150m_ui', where))} UI |")
+    return lines
+
+
+def range_table(receiver, model, sensitivity, corners, compared):
+    """Bit errors on transistors from 3 to 63 uA average, against the model's sensitivity."""
+    noisy_bits = NOISY_WINDOW[1] - NOISY_WINDOW[0] + 1
+    lines = ["| Corner | Model, error rate of 1e-9 at | 3 uA with the input noise, model bench "
+             "| 3 uA, ber3 | 10 uA, ber | 10 uA, powerup_ber | 10 uA, acquire_ber "
+             "| 63 uA at 6 dB, ber63 |",
+             "|---|---|---|---|---|---|---|---|"]
+    for corner in corners:
+        where = f"model bench at {corner}"
+        noisy = printed(model[corner], "transistor_errors_noisy", where)
+        cells = [f"{number(sensitivity[corner])} uA",
+                 f"{number(noisy)} of {noisy_bits} bits wrong, eye "
+                 f"{number(printed(model[corner], 'eye_noisy_transistor_ui', where))} UI"]
+        cells += [f"{number(lookup(receiver, name, corner))} of {compared} bits wrong"
+                  for name in ("ber3", "ber", "powerup_ber", "acquire_ber")]
+        cells.append(f"{number(lookup(receiver, 'ber63', corner))} of {compared} bits wrong, eye "
+                     f"{number(lookup(receiver, 'eye63', corner))} UI")
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    return lines
 
 
 # the document
@@ -659,13 +710,11 @@ def write_datasheet(run, run_name, ldtime_run, ldtime_name, out_dir, root):
     plot_transimpedance(run, corner_names, plots / "transimpedance.png", stamp)
     plot_noise(run, corner_names, plots / "noise.png", stamp)
     compared = BER_WINDOW[1] - BER_WINDOW[0] + 1
-    transistor_rows = ["ber", "powerup_ber", "acquire_ber"]
+    transistor_rows = ["ber3", "ber", "powerup_ber", "acquire_ber", "ber63"]
     errors = {(name, corner): lookup(receiver, name, corner)
               for name in transistor_rows for corner in corner_names}
     wrong = [f"{number(count)} in {name} at {corner}"
              for (name, corner), count in errors.items() if count]
-    plot_ber(run, corner_names, plots / "ber.png", stamp, compared,
-             {corner: errors["ber", corner] for corner in corner_names})
     offset_row = rows["offset"]
     samples = offset_samples(run / "henfiber_rx" / "spec" / "offset", offset_row["samples"],
                              offset_conditions(offset_row, corners))
@@ -679,15 +728,17 @@ def write_datasheet(run, run_name, ldtime_run, ldtime_name, out_dir, root):
     sensitivity = {corner: lookup(receiver, sensitivity_row, corner) for corner in corner_names}
     weakest = max(corner_names, key=lambda corner: (sensitivity[corner], -corner_names.index(corner)))
     acquisition_lines = acquisition_table(run, ldtime_run, corner_names)
-    range_lines = ["| Corner | Model, error rate of 1e-9 at | " + " | ".join(
-        f"{name} at 10 uA" for name in transistor_rows) + " |",
-        "|---|---|" + "---|" * len(transistor_rows)]
-    for corner in corner_names:
-        range_lines.append(
-            f"| {corner} | {number(sensitivity[corner])} uA | "
-            + " | ".join(f"{number(lookup(receiver, name, corner))} of {compared} bits wrong"
-                         for name in transistor_rows) + " |")
-
+    model = {corner: model_printed(run, corner) for corner in corner_names}
+    rate_lines = rate_table(receiver, model, corner_names)
+    range_lines = range_table(receiver, model, sensitivity, corner_names, compared)
+    noisy_bits = NOISY_WINDOW[1] - NOISY_WINDOW[0] + 1
+    plot_ber(run, corner_names, plots / "ber.png", stamp, [
+        (3, noisy_bits, "3 uA with input noise",
+         {corner: printed(model[corner], "transistor_errors_noisy", f"model bench at {corner}")
+          for corner in corner_names}),
+        (3, compared, "ber3, noiseless", {corner: errors["ber3", corner] for corner in corner_names}),
+        (10, compared, "ber, noiseless", {corner: errors["ber", corner] for corner in corner_names}),
+    ])
     text = [
         f"<!-- {stamp} -->",
         "# henfiber-rx datasheet",
@@ -716,7 +767,7 @@ def write_datasheet(run, run_name, ldtime_run, ldtime_name, out_dir, root):
         "|---|---|",
         "| Supply | 1.62 to 1.98 V, 1.8 V typical |",
         "| Temperature | 0 to 70 C |",
-        "| Data | PRBS7 at 100 Mb/s, NRZ, 0.5 ns optical edges |",
+        "| Data | PRBS7 at 100 Mb/s, NRZ, 0.5 ns optical edges (150 Mb/s in the ber150 bench) |",
         "| Photocurrent | 10 uA average at 10 dB extinction (18.2 uA for a one, 1.8 uA for a zero) |",
         "| Photodiode | bench model of 7.6 pF, 0.1 A/W and a 113 MHz pole, with a matched dark dummy at pdref |",
         "| ibias | 20 uA into the pin, from a source with 10 MOhm and 1 pF to ground |",
@@ -748,18 +799,32 @@ def write_datasheet(run, run_name, ldtime_run, ldtime_name, out_dir, root):
         "(" + ", ".join(f"{name}: {order}" for name, order in SEVERAL.items()) + "). The offset "
         "figure is the share of samples within its limit at each temperature.",
         "",
+        "## Data rates",
+        "",
+        "The same circuit carries 100 and 150 Mb/s, with no rate pin. The ber150 bench is the "
+        "ber bench with the pattern at 150 Mb/s, and both compare bits "
+        f"{BER_WINDOW[0]} to {BER_WINDOW[1]} after en rises. The model's eyes are its periodic "
+        "predictions at each rate from the parameters that the model bench fitted at the corner. "
+        f"Every figure is from {run_name}.",
+        "",
+        *rate_lines,
+        "",
         "## Photocurrent range",
         "",
         f"The low end of the range is where the model predicts a bit error rate of 1e-9. It is "
         f"highest at {weakest}, {number(sensitivity[weakest])} uA, against the specification's "
-        f"stretch goal of at most {rows[sensitivity_row]['max']:g} uA. The whole receiver on "
-        f"transistors ran only at 10 uA average (rows ber, powerup_ber and acquire_ber), where "
-        + (f"it made no error in {compared} bits at every corner. " if not wrong else
-           f"it made errors in {compared} bits ({', '.join(wrong)}). ")
-        + "This run holds no whole-receiver run at 63 uA, the link's strongest signal, so the "
-        "top of the range is not shown on transistors here. That run is recorded outside CI "
-        "in doc/range.md (\"Receiver at the link's strongest signal\"), with the tree that it "
-        "names.",
+        f"stretch goal of at most {rows[sensitivity_row]['max']:g} uA. The transistor run that "
+        "bounds this figure is the model bench's record at 3 uA average with the receiver's own "
+        "input-referred noise injected at pd as a seeded current, sized from the front end's "
+        f".noise at the corner. It compares bits {NOISY_WINDOW[0]} to {NOISY_WINDOW[1]}, so it "
+        "can only show that the error rate at 3 uA is not far above 1e-2, and the model's 1e-9 "
+        "rests on the model's noise. The ber3, ber, powerup and acquire benches run noiseless "
+        "devices at 3 and 10 uA, and ber63 runs the link's strongest signal, 63 uA at 6 dB "
+        "extinction (25.2 and 100.8 uA). "
+        + (f"None of them made an error in {compared} bits at any corner. " if not wrong else
+           f"They made errors in {compared} bits ({', '.join(wrong)}). ")
+        + "The same 63 uA at 10 dB extinction is recorded outside CI in doc/range.md "
+        "(\"Receiver at the link's strongest signal\"), with the tree that it names.",
         "",
         *range_lines,
         "",
@@ -814,12 +879,11 @@ def write_datasheet(run, run_name, ldtime_run, ldtime_name, out_dir, root):
         "![bit error rate against average photocurrent](plots/ber.png)",
         "",
         "The curves are the model's at each corner, from the parameters that the model bench "
-        f"fitted (model.params) in {run_name}. "
-        + (f"The ber bench's transistor runs at 10 uA gave no error in {compared} bits with "
-           f"noiseless devices, so the marker at 1/{compared} is an upper bound and not a "
-           "measured rate." if not any(errors["ber", corner] for corner in corner_names) else
-           f"The markers at 10 uA are the ber bench's wrong bits in {compared}, with noiseless "
-           "devices, and a corner with none is drawn at half a bit."),
+        f"fitted (model.params) in {run_name}. The markers are transistor runs of the same "
+        "run: the model bench's 3 uA record with the input noise injected "
+        f"({noisy_bits} bits), and the noiseless ber3 and ber benches ({compared} bits). A run "
+        "with no wrong bit at any corner is drawn at one bit as an upper bound, not a measured "
+        "rate, and a corner with errors is drawn at its count.",
         "",
         "### Offset",
         "",
@@ -847,8 +911,8 @@ def write_datasheet(run, run_name, ldtime_run, ldtime_name, out_dir, root):
         "",
         "## Not measured",
         "",
-        "- Bit errors of the whole receiver at any average photocurrent other than 10 uA, "
-        "63 uA included, in this run.",
+        "- Bit errors of the whole receiver at average photocurrents other than 3, 10 and 63 uA, "
+        "and at 10 dB extinction above 10 uA, in this run.",
         f"- Bit error rates below 1/{compared} on transistors, whose devices are silent in transient.",
     ]
     (out_dir / "datasheet.md").write_text("\n".join(text) + "\n")

@@ -165,8 +165,9 @@ def render(config_path, runs, run, tree, date, version, previous=""):
          "headroom are sized for it (\"henfiber-rx architecture\", section Budgets, Range), "
          "and finding 8 of \"Design review of the henfiber-rx plan\" (row 8 of "
          "doc/design_review.rst) asks whether the TIA's load leaves saturation on a one at "
-         "ss_cold. The ber63 bench is the ber bench with the photodiode's light scaled 6.3 "
-         "times, so the PRBS7 pattern swings between 11.3 and 114.7 uA. en rises at 0 with the "
+         "ss_cold. The ber63 bench is the ber bench with the photodiode's light at 63 uA average "
+         "and 6 dB of extinction, so the PRBS7 pattern swings between 25.2 and 100.8 uA, and "
+         "ber63_10db is the same at 10 dB, between 11.45 and 114.5 uA. en rises at 0 with the "
          "pattern running, and the measurement code compares bits 300 to 553 as in the "
          "sign-off."],
         [provenance("range", run, version, date, tree) + " No mismatch samples were drawn, and "

@@ -180,10 +180,34 @@ the second sample at tt by 0.015 uA, against a tolerance of 0.01 uA.
 | ss_hot_sample_3 | 1 us | 6.1078 | 4.38 | 1.7278 | 1 | 1 | 7 |
 | ss_hot_sample_3 | 2 us | 6.1156 | 4.38 | 1.7356 | 1 | 1 | 6 |
 
+## Benches on the changed offset loop
+
+ber63 at 6 dB of extinction (the CI bench, 25.2 and 100.8 uA) and ber3 (3 uA average) came with
+the offset loop that integrates LA2's output, after the runs above. Both were compared in the same
+way on the tree of commit 6755cc3, with benches/ber63.spice at its 50 ps step for the first set
+(`python3 design/step_decks.py --out build/steps`, which takes the working tree's decks, then the
+same `signoff sim design/steps.toml` commands for ber3_step and ber63_step at tt and ss_hot, eight
+runs side by side on 8 cores). Both take the doubled step.
+
+| Bench, run | Largest step | errors | eye_ui | CPU s |
+|---|---|---|---|---|
+| ber3, tt | 50 ps | 0 | 0.9779 | 323 |
+| ber3, tt | 100 ps | 0 | 0.979 | 172 |
+| ber3, ss_hot | 50 ps | 0 | 0.97787 | 340 |
+| ber3, ss_hot | 100 ps | 0 | 0.97818 | 180 |
+| ber63, tt | 50 ps | 0 | 0.95461 | 327 |
+| ber63, tt | 100 ps | 0 | 0.95573 | 180 |
+| ber63, ss_hot | 50 ps | 0 | 0.90457 | 342 |
+| ber63, ss_hot | 100 ps | 0 | 0.90382 | 186 |
+
+The model bench's three transistor records (benches/model/eye.spice, eye150.spice and noisy.spice)
+were compared by the model bench itself at tt and ss_hot, and doc/model.md, section CPU, holds
+that table. No transistor eye moved by more than 0.002 UI, every error count stayed at 0, and the
+decks take 100 ps (66 ps at 150 Mb/s). ber63_10db, which only `make range` runs, keeps 50 ps.
+
 ## Not covered
 
 The study was run at tt and ss_hot only. The offset row's own points (ss and ff at 1.62 V, 0 and
-70 C) were not run, though ss_hot is ss at 1.62 V and 70 C. Benches added after commit
-e880f9e were not part of this study, in particular ber63 at 6 dB of extinction in CI, ber3 at
-3 uA average and the model bench's decks (benches/model/), and ber63 here is the deck of that
-commit, at 10 dB of extinction.
+70 C) were not run, though ss_hot is ss at 1.62 V and 70 C. The runs of the first sections were
+made on the circuit of commit e880f9e, before the offset loop moved to LA2's output, and were not
+repeated on the changed loop. ber63 there is the deck of that commit, at 10 dB of extinction.

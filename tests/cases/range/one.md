@@ -1,7 +1,7 @@
 <!-- Written by tools/range_record.py (make range), all but the section Reading, which is kept from the file it replaces. -->
 # Receiver at the link's strongest signal
 
-The strongest signal that the link delivers is 63 uA average, the LED's 0 dBm less 2 dB of connectors at 0.1 A/W. The sink, R_S, the op-amp's output range and the TIAs' headroom are sized for it ("henfiber-rx architecture", section Budgets, Range), and finding 8 of "Design review of the henfiber-rx plan" (row 8 of doc/design_review.rst) asks whether the TIA's load leaves saturation on a one at ss_cold. The ber63 bench is the ber bench with the photodiode's light scaled 6.3 times, so the PRBS7 pattern swings between 11.3 and 114.7 uA. en rises at 0 with the pattern running, and the measurement code compares bits 300 to 553 as in the sign-off.
+The strongest signal that the link delivers is 63 uA average, the LED's 0 dBm less 2 dB of connectors at 0.1 A/W. The sink, R_S, the op-amp's output range and the TIAs' headroom are sized for it ("henfiber-rx architecture", section Budgets, Range), and finding 8 of "Design review of the henfiber-rx plan" (row 8 of doc/design_review.rst) asks whether the TIA's load leaves saturation on a one at ss_cold. The ber63 bench is the ber bench with the photodiode's light at 63 uA average and 6 dB of extinction, so the PRBS7 pattern swings between 25.2 and 100.8 uA, and ber63_10db is the same at 10 dB, between 11.45 and 114.5 uA. en rises at 0 with the pattern running, and the measurement code compares bits 300 to 553 as in the sign-off.
 
 Every figure here is from one `make range` run (signoff sim tests/cases/range/range.toml ber63, signoff 0) made on 2000-01-01 on the tree of commit 0000000. The drawn core (rx_core) is simulated as extracted from its layout and every other block as its schematic. No mismatch samples were drawn, and the corner crossings were not run.
 
