@@ -53,6 +53,15 @@ and its plots, and `make datasheet` writes it.
 
 ## Results
 
+The tables below and doc/datasheet.md are from the CI run of commit 824d162, before the offset
+loop moved to LA2's output, the replica's feed to 24 uA and the bit-error benches to a 100 ps
+largest step (doc/step-study.md). No sign-off run has been made on the tree since then, so the
+rows added since (ber150_corners and eye150 at every corner, ber63, eye63 and ber3, and the
+model bench's three comparisons in model_eye) have figures only from the single-bench runs that
+this README, doc/model.md, doc/step-study.md and doc/design_review.rst (rows F1 to F5) name.
+signoff/pending holds the five rows of the sleep controller, which is not built yet, so the
+best verdict of a run on this tree is SIGNOFF OPEN.
+
 Every figure below is from the CI run of commit 824d162 (`HOME=$(mktemp -d) bash .ci/run` in a
 fresh clone, signoff 1.6c, 2026-12-23): `signoff run signoff/henfiber_rx.toml` and `signoff run
 signoff/rx_core.toml` both ended in SIGNOFF PASS, and signoff/pending is empty. The whole CI took
@@ -109,20 +118,20 @@ doc/rx_core_layout.png shows it, written by tools/layout_png.py.
 
 ![rx_core layout](doc/rx_core_layout.png)
 
-Four faults are planted, each a patch that the run applies to a copy, and all four were caught
-in that run: tests/faults/la3_outputs_swapped.patch (the last limiter stage's outputs swapped,
-so the offset loop has positive feedback) fails loop_pm, tests/faults/gmbias_no_startup.patch
-(the constant-gm bias without its start-up pull-down) fails startup_settled,
-tests/faults/int_cap_quarter.patch (C_int drawn a quarter of its size) fails loop_flow, and
+Five faults are planted, each a patch that signoff applies to a copy. In the run of commit
+824d162 four were caught: the last limiter stage's outputs swapped (then the loop's input),
+which failed loop_pm, tests/faults/gmbias_no_startup.patch (the constant-gm bias without its
+start-up pull-down), which failed startup_settled, tests/faults/int_cap_quarter.patch (C_int
+drawn a quarter of its size), which failed loop_flow, and
 tests/faults/layout_output_via_on_wrong_bar.patch (a via of the layout script on the wrong load
-bar, which shorts outs to outr) fails the LVS of rx_core. Since the offset loop integrates LA2's
-output, the first fault is tests/faults/la2_outputs_swapped.patch, which swaps the middle
-stage's outputs. On a patched copy of commit 8f73154, `signoff sim signoff/henfiber_rx.toml loop
---corner tt` gives -93.9 deg for loop_pm with it, and 599 kHz for loop_flow with
-int_cap_quarter.patch. With C_int a quarter of its size the model's f_L rises from 199 to 770
-kHz and its eye at tt falls from 0.973 to 0.920 UI (the transistors' from 0.971 to 0.932 UI),
-from `signoff sim signoff/henfiber_rx.toml model --corner tt` on a copy of the working tree that
-became commit e630244, with the patch applied.
+bar, which shorts outs to outr), which failed the LVS of rx_core. Since the offset loop
+integrates LA2's output, the first is tests/faults/la2_outputs_swapped.patch, which swaps the
+middle stage's outputs. On a patched copy of commit 8f73154, `signoff sim
+signoff/henfiber_rx.toml loop --corner tt` gives -93.9 deg for loop_pm with it, and 599 kHz for
+loop_flow with int_cap_quarter.patch. The fifth, tests/faults/model_pole_in_rad.patch, takes the
+photodiode's pole in rad/s in the link model and is aimed at model_eye. On a patched copy of
+commit 032de9e the model bench at tt gave an eye error of 0.964 UI (doc/model.md). None of the
+three has yet been through a whole `signoff run`.
 
 The TIA bias (ibtia) is 22.5 uA. At 20 uA the TIA peaked by 1.064 dB at the ss crossing with
 low passives (doc/attempts/tia-peaking-crossing.md). The corner crossings (ss with low passives,
