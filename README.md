@@ -59,7 +59,7 @@ largest step (doc/step-study.md). No sign-off run has been made on the tree sinc
 rows added since (ber150_corners and eye150 at every corner, ber63, eye63 and ber3, and the
 model bench's three comparisons in model_eye) have figures only from the single-bench runs that
 this README, doc/model.md, doc/step-study.md and doc/design_review.rst (rows F1 to F5) name.
-On the tree of commit 34d1bb6, `signoff sim signoff/henfiber_rx.toml model --corner tt,ss_hot` gave eye_error_ui 0.0138 and 0.0186 UI and sens_1e9_ua 2.68 and 2.51 uA, `ber150 --corner ss_cold,ss_hot` no errors and an eye of 0.951 and 0.938 UI, and `ber ber63 --corner ss_cold` no errors with eyes of 0.977 and 0.893 UI.
+On the tree of commit 11a397a, `signoff sim signoff/henfiber_rx.toml model --corner tt,ss_hot` gave eye_error_ui 0.0138 and 0.0186 UI and sens_1e9_ua 2.68 and 2.51 uA, `ber150 --corner ss_cold,ss_hot` no errors and an eye of 0.951 and 0.938 UI, and `ber ber63 --corner ss_cold` no errors with eyes of 0.977 and 0.893 UI.
 signoff/pending holds the five rows of the sleep controller, which is not built yet, so the
 best verdict of a run on this tree is SIGNOFF OPEN.
 
