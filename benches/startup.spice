@@ -34,9 +34,18 @@ let bias = v(vdd) - (v(xdut.lap) + v(xdut.lan)) / 2
 wrdata ramp.dat v(vdd) v(en) bias
 alterparam mode=2
 reset
+save v(vdd) v(en) v(xdut.lap) v(xdut.lan) v(xdut.xocl.preset) v(xdut.xcore.xop_tail)
 tran 2n 4u 0 2n
 let bias = v(vdd) - (v(xdut.lap) + v(xdut.lan)) / 2
 wrdata enable.dat v(vdd) v(en) bias
+
+* op-amp tail during the preset after en rises
+* xop_tail is the tail node as Magic names it; the schematic calls it xop.tail
+meas tran preset_start when v(xdut.xocl.preset)={vdd / 2} rise=1
+meas tran preset_end when v(xdut.xocl.preset)={vdd / 2} fall=1
+let preset_us = (preset_end - preset_start) * 1e6
+meas tran opamp_tail_vds_min min v(xdut.xcore.xop_tail) from=$&preset_start to=$&preset_end
+echo "preset_us = $&preset_us"
 alterparam mode=3
 reset
 tran 2n 2u 0 2n
