@@ -543,20 +543,13 @@ R nwell -71.0 [expr {$yD2 - 7.0}] 9.0 [expr {$yD2 + 7.6}]
 tap n -70.0 [expr {$yD2 + 6.6}] 8.0 [expr {$yD2 + 7.1}]
 to_track -69.5 [expr {$yD2 + 6.85}] vdd
 
-set x -66.0
+set x -68.0
 set x [row_device p sky130_fd_pr__pfet_01v8_lvt 10 0.5 1 $x {pb vdd} pb]
 set x [expr {$x + 1.0}]
 set x [row_device p sky130_fd_pr__pfet_01v8 1 0.15 1 $x {pb vdd} en]
 set x [expr {$x + 1.0}]
 set x [row_device p sky130_fd_pr__pfet_01v8 0.84 0.15 1 $x {enbb vdd} en]
 set x [expr {$x + 3.0}]
-# mirror ABBA with dummies
-set x [row_dummy p sky130_fd_pr__pfet_01v8_lvt 4 1 $x vdd]
-set x [expr {$x + 1.5}]
-set x [row_device p sky130_fd_pr__pfet_01v8_lvt 4 1 4 $x {d1 vdd d2 vdd d1} d1]
-set x [expr {$x + 1.2}]
-set x [row_dummy p sky130_fd_pr__pfet_01v8_lvt 4 1 $x vdd]
-set x [expr {$x + 2.5}]
 # second stage and its switch
 set x [row_device p sky130_fd_pr__pfet_01v8_lvt 8 1 8 $x {s5 ctl s5 ctl s5 ctl s5 ctl s5} d2]
 set x [expr {$x + 1.0}]
@@ -567,6 +560,15 @@ set x [expr {$x + 1.0}]
 set x [row_device p sky130_fd_pr__pfet_01v8 0.42 0.15 1 $x {d2 vdd} en]
 set x [expr {$x + 1.0}]
 set x [row_device p sky130_fd_pr__pfet_01v8 0.84 0.15 1 $x {enbo vdd} en]
+set x [expr {$x + 1.0}]
+# The long mirror sits at the row's end: ahead of the second stage it pushed that stage's
+# columns past the nfet columns' gaps and the row past the uplinks at x = 8.2.
+# mirror ABBA with dummies
+set x [row_dummy p sky130_fd_pr__pfet_01v8_lvt 10 4 $x vdd]
+set x [expr {$x + 1.0}]
+set x [row_device p sky130_fd_pr__pfet_01v8_lvt 10 4 4 $x {d1 vdd d2 vdd d1} d1]
+set x [expr {$x + 1.0}]
+set x [row_dummy p sky130_fd_pr__pfet_01v8_lvt 10 4 $x vdd]
 puts "pfet row ends at $x"
 
 # ---------------------------------------------------------------- bias filters and compensation

@@ -68,13 +68,17 @@ xmt tail ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8
 xm1 d1 inn tail vss sky130_fd_pr__nfet_01v8 w=26 l=2 nf=2 ad=3.8 as=7.5 pd=30 ps=60
 xm2 d2 inp tail vss sky130_fd_pr__nfet_01v8 w=26 l=2 nf=2 ad=3.8 as=7.5 pd=30 ps=60
 * 52 um2 each, about 0.7 mV sigma; weak inversion, gm 0.12 mS at 5 uA
-xm3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm4 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* V_SG 0.72 V at ss_cold; at L = 4 the lvt threshold rises to 1.0 V and the pair fell into triode
+xm3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xm4 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=41.16 ps=41.16
+* L = 4 for offset: the loop on LA2 refers this mirror's threshold mismatch to the input through
+* about 10 kOhm, and at w=8 l=1 it made two thirds of the residual offset's variance. W/L 5 holds
+* V_SG at 0.78 V at ss_cold and leaves the weakly inverted pair 0.22 V. The lvt threshold rises
+* with length, so W/L must not shrink as L grows
 
 * second stage
 xm5 out d2 s5 vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.3 as=9.3 pd=80 ps=80
-* xm4's density: 40 uA, no systematic offset
+* 40 uA; its V_SG sits 30 to 64 mV under the long mirror's, which the first stage's gain turns
+* into a mean offset of 0.04 to 0.1 uA at the input
 xm6 out ib s6 vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.3 as=4.6 pd=20 ps=40
 * 40 uA sink
 
