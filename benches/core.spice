@@ -2,6 +2,7 @@
 .include spice/rx_core.spice
 .include spice/rx_la.spice
 .include spice/rx_la_stage.spice
+.include spice/rx_la_out.spice
 .include spice/rx_gmbias.spice
 .include benches/photodiode.spice
 
