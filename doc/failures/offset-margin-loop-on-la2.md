@@ -65,8 +65,14 @@ the offset and offset_sigma rows):
 | ff_cold, 0 C | 0.320 | 0.141 | 0.074 | 200 of 200 |
 | ff_cold, 70 C | 0.360 | 0.153 | 0.100 | 200 of 200 |
 
-The worst sigma is 0.153 uA, 6.5 sigma of the 1 uA limit. The mean moved from about 0.04 uA to
-0.04 to 0.10 uA because the second stage (w=64 l=1) no longer has the mirror's length, so its
+The worst sigma is 0.153 uA, 6.5 sigma of the 1 uA limit. At ff_cold and 70 C the mean moved
+from 0.036 uA (the first run of the table above) to 0.100 uA, because the second stage (w=64 l=1) no longer has the mirror's length, so its
 V_SG sits 30 to 64 mV under the mirror's and the first stage's gain refers that to the input.
 The row offset_sigma (sigma at most 0.2 uA on the offset row's samples and conditions) now holds
 the margin.
+
+The wider pair loads LA2 and the wider loads add some 7 fF to LA3's outputs, and the eyes barely
+move. `signoff sim signoff/henfiber_rx.toml ber ber63 ber150 --corner tt,ss_cold,ss_hot,ff_cold -j 3`
+on commit f0b4dda gives no errors anywhere, a worst eye63 of 0.890 UI at ss_cold (0.892 on commit
+8f73154) and a worst eye150 of 0.942 UI at ss_hot. The op-amp's phase margin is 80 to 87 degrees
+and the loop's 86 degrees at f_L of 142 to 256 kHz (`loop opamp` at the same corners and commit).
