@@ -66,10 +66,10 @@ the offset and offset_sigma rows):
 | ff_cold, 70 C | 0.360 | 0.153 | 0.100 | 200 of 200 |
 
 The worst sigma is 0.153 uA, 6.5 sigma of the 1 uA limit. At ff_cold and 70 C the mean moved
-from 0.036 uA (the first run of the Cause table, schematic) to 0.100 uA, because the second stage (w=64
-l=1) no longer has the mirror's length, so its V_SG sits 30 to 64 mV under the mirror's and the
-first stage's gain refers that to the input. The row offset_sigma (sigma at most 0.2 uA on the
-offset row's samples and conditions) now holds the margin.
+from 0.036 uA (the first run of the Cause table, schematic) to 0.100 uA, because the second
+stage (w=64 l=1) no longer has the mirror's length, so its V_SG sits 30 to 64 mV under the
+mirror's and the first stage's gain refers that to the input. The row offset_sigma (sigma at
+most 0.2 uA on the offset row's samples and conditions) now holds the margin.
 
 The wider pair loads LA2 and the wider loads add some 7 fF to LA3's outputs, and the eyes barely
 move. `signoff sim signoff/henfiber_rx.toml ber ber63 ber150 --corner tt,ss_cold,ss_hot,ff_cold -j 3`
