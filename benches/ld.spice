@@ -9,9 +9,14 @@
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
 xrefs ibias idet rx_bench_refs
-* 0 to 10 uA and back at 10 nA/us: the 3 us taps lag by 0.03 uA. A transient keeps the
-* comparator's state, which DC sweeps lost whenever a point fell back to gmin stepping
-vlight light 0 pwl(0 0 1m 10u 2m 0)
+* 0 to 10 uA and back. A transient keeps the comparator's state, which DC sweeps lost whenever
+* a point fell back to gmin stepping. The ramp runs at 10 nA/us, where the 3 us taps lag by
+* 0.03 uA, from 3.5 to 8.1 uA on the way up and from 7.5 to 1.9 uA on the way down, which holds
+* every assert inside the 4 to 8 uA window and every release of such an assert with a hysteresis
+* from 1 to 2 uA. Elsewhere it runs ten times as fast. Each slow stretch starts 0.5 uA (16 time
+* constants) ahead of the thresholds it is for, so the taps have caught up with the slower
+* rate, and an assert below 3.5 uA still reads below 4 uA.
+vlight light 0 pwl(0 0 35u 3.5u 495u 8.1u 514u 10u 539u 7.5u 1099u 1.9u 1118u 0)
 xpd pd 0 light 0 photodiode
 xdum pdref 0 photodiode_dark
 xdut pd pdref ibias idet en dout ld vdd 0 henfiber_rx
@@ -23,7 +28,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 save v(ld) v(light)
-tran 1u 2m 0 1u
+tran 1u 1118u 0 1u
 wrdata ramp.dat v(light) v(ld)
 .endc
 .end

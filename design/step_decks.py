@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the step study's decks: each whole-receiver transient bench as committed, and a copy with its largest step doubled."""
+"""Writes the step study's decks: each whole-receiver transient bench as committed, and its variants."""
 import argparse
 import re
 import subprocess
@@ -10,6 +10,10 @@ BENCHES = ["ber", "ber150", "powerup", "acquire", "startup", "offset", "ld", "be
 
 TRAN = re.compile(r"^(tran\s+)(\S+)(\s+)(\S+)(.*)$")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+# offset's triangle: the first peak and one period, as in benches/offset.spice and its post
+OFFSET_START = 12.5e-9
+OFFSET_PERIOD = 50e-9
 
 
 def parse_time(text):
@@ -47,12 +51,63 @@ def double_step(line):
     return f"{head}{step}{gap}{stop} 0 {format_time(2 * largest)}"
 
 
-def doubled_deck(text):
+def stop_at(line, stop):
+    """Returns a tran line that ends at stop, with its print step and any further fields kept.
+
+    A tran line without a largest step would take a fiftieth of the new span, so the old
+    default is written out to keep the step as it was.
+    """
+    match = TRAN.match(line)
+    if not match:
+        return line
+    head, step, gap, old_stop, rest = match.groups()
+    if not rest.split():
+        largest = min(parse_time(step), parse_time(old_stop) / 50)
+        rest = f" 0 {format_time(largest)}"
+    return f"{head}{step}{gap}{format_time(stop)}{rest}"
+
+
+def each_tran_line(text, change):
     lines = text.splitlines()
-    changed = [double_step(line) for line in lines]
+    changed = [change(line) for line in lines]
     if changed == lines:
         raise ValueError("no tran line found")
     return "\n".join(changed) + "\n"
+
+
+def doubled_deck(text):
+    return each_tran_line(text, double_step)
+
+
+def one_period_deck(text):
+    return each_tran_line(text, lambda line: stop_at(line, OFFSET_START + OFFSET_PERIOD))
+
+
+def klu_deck(text):
+    """Adds `.option klu` ahead of the control block.
+
+    KLU breaks .noise in this ngspice, so a deck with a noise analysis is refused.
+    """
+    lines = text.splitlines()
+    if any(re.match(r"^\.?noise\b", line.strip(), re.I) for line in lines):
+        raise ValueError("KLU breaks .noise, and this deck has a noise analysis")
+    if not any(re.match(r"^\.?tran\b", line.strip(), re.I) for line in lines):
+        raise ValueError("no tran line found")
+    for number, line in enumerate(lines):
+        if line.strip().lower() in (".control", ".end"):
+            return "\n".join(lines[:number] + [".option klu"] + lines[number:]) + "\n"
+    raise ValueError("no .control or .end line found")
+
+
+# every variant a set of decks of its own, written for the benches it names
+VARIANTS = {
+    "today": ([], BENCHES),
+    "doubled": ([doubled_deck], BENCHES),
+    "klu": ([klu_deck], BENCHES),
+    "doubled_klu": ([doubled_deck, klu_deck], BENCHES),
+    "one_period": ([one_period_deck], ["offset"]),
+    "one_period_klu": ([one_period_deck, klu_deck], ["offset"]),
+}
 
 
 def read_deck(revision, bench):
@@ -69,12 +124,14 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, required=True)
     args = parser.parse_args(argv)
 
-    for step in ("today", "doubled"):
-        (args.out / step).mkdir(parents=True, exist_ok=True)
-    for bench in BENCHES:
-        text = read_deck(args.revision, bench)
-        (args.out / "today" / f"{bench}.spice").write_text(text)
-        (args.out / "doubled" / f"{bench}.spice").write_text(doubled_deck(text))
+    decks = {bench: read_deck(args.revision, bench) for bench in BENCHES}
+    for variant, (changes, benches) in VARIANTS.items():
+        (args.out / variant).mkdir(parents=True, exist_ok=True)
+        for bench in benches:
+            text = decks[bench]
+            for change in changes:
+                text = change(text)
+            (args.out / variant / f"{bench}.spice").write_text(text)
     return 0
 
 

@@ -211,6 +211,43 @@ def test_thresholds_command(tmp_path):
     }
 
 
+def deck_ramp():
+    """benches/ld.spice's light current, at the deck's 1 us step."""
+    deck = (ROOT / "benches" / "ld.spice").read_text()
+    found = re.search(r"^vlight light 0 pwl\(([^)]*)\)", deck, re.M)
+    assert found, "benches/ld.spice has no pwl light source"
+    scale = {"u": 1e-6, "m": 1e-3}
+    values = [float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+              for text in found.group(1).split()]
+    corner_time, corner_current = values[0::2], values[1::2]
+    time = np.arange(0.0, corner_time[-1] + 0.5e-6, 1e-6)
+    return time, np.interp(time, corner_time, corner_current)
+
+
+@pytest.mark.parametrize("assert_ua, release_ua, within", [
+    (6.0, 4.5, (1, 1)),
+    (3.0, 1.2, (0, 1)),
+    (8.6, 7.8, (0, 0)),
+])
+def test_thresholds_on_the_deck_ramp(tmp_path, assert_ua, release_ua, within):
+    # slow and fast stretches alike: the first pair lies in the slow ones, the others in the fast
+    time, current = deck_ramp()
+    top = int(np.argmax(current))
+    ld = np.concatenate([output(current[:top + 1], [(assert_ua * 1e-6, 1)]),
+                         output(current[top + 1:], [(release_ua * 1e-6, 1)])])
+    write_table(tmp_path / "ramp.dat", {"time": time, "v(light)": current, "v(ld)": ld})
+    done = call(["thresholds", "--ramp", "ramp.dat", "--x", "v(light)", "--vdd", "1.8",
+                 "--assert-window", "4", "8", "--min-hyst", "1"], tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout) == {
+        "assert_ua": pytest.approx(assert_ua, abs=1e-5),
+        "release_ua": pytest.approx(release_ua, abs=1e-5),
+        "hyst_ua": pytest.approx(assert_ua - release_ua, abs=1e-5),
+        "assert_within": within[0],
+        "hyst_within": within[1],
+    }
+
+
 def test_settle_command(tmp_path):
     done = call(settle_case(tmp_path), tmp_path)
     assert done.returncode == 0, done.stderr

@@ -6,7 +6,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "design"))
 
-from step_decks import double_step, doubled_deck, main  # noqa: E402
+from step_decks import (double_step, doubled_deck, klu_deck, main,  # noqa: E402
+                        one_period_deck, stop_at)
 
 
 @pytest.mark.parametrize("line, doubled", [
@@ -47,3 +48,51 @@ def test_decks_of_the_working_tree(tmp_path, monkeypatch):
     doubled = (tmp_path / "doubled" / "ber.spice").read_text().splitlines()
     assert [line for line in doubled if line.startswith("tran")] == [
         next(double_step(line) for line in today.splitlines() if line.startswith("tran"))]
+
+
+@pytest.mark.parametrize("line, stop, shortened", [
+    ("tran 200p 112.5n", 62.5e-9, "tran 200p 62.5n 0 200p"),
+    ("tran 1n 200n", 62.5e-9, "tran 1n 62.5n 0 1n"),
+    ("tran 1n 10n", 62.5e-9, "tran 1n 62.5n 0 200p"),
+    ("tran 50p 5.64u 0 100p", 3e-6, "tran 50p 3u 0 100p"),
+])
+def test_stop_is_moved_and_the_step_kept(line, stop, shortened):
+    assert stop_at(line, stop) == shortened
+
+
+def test_one_period_of_the_offset_triangle():
+    deck = "* offset\n.control\nsave v(dout)\ntran 200p 112.5n\n.endc\n.end\n"
+    assert one_period_deck(deck) == deck.replace("tran 200p 112.5n", "tran 200p 62.5n 0 200p")
+    with pytest.raises(ValueError, match="no tran line"):
+        one_period_deck("* op only\n.control\nop\n.endc\n")
+
+
+def test_klu_goes_ahead_of_the_control_block():
+    deck = "* ber\nvsup vdd 0 1.8\n.control\ntran 50p 1u 0 100p\n.endc\n.end\n"
+    assert klu_deck(deck) == deck.replace(".control", ".option klu\n.control")
+    plain = "* ber\nvsup vdd 0 1.8\n.tran 50p 1u 0 100p\n.end\n"
+    assert klu_deck(plain) == plain.replace(".end", ".option klu\n.end")
+
+
+@pytest.mark.parametrize("deck, message", [
+    ("* noise\n.control\nnoise v(out) vin dec 10 1k 1g\ntran 1n 1u\n.endc\n.end\n", "noise"),
+    ("* noise\n.noise v(out) vin dec 10 1k 1g\n.control\ntran 1n 1u\n.endc\n.end\n", "noise"),
+    ("* op only\n.control\nop\n.endc\n.end\n", "no tran line"),
+    ("* no end\ntran 1n 1u\n", "no .control or .end"),
+])
+def test_klu_refused(deck, message):
+    with pytest.raises(ValueError, match=message):
+        klu_deck(deck)
+
+
+def test_every_variant_of_the_working_tree(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    assert main(["--out", str(tmp_path)]) == 0
+    today = (tmp_path / "today" / "ber3.spice").read_text()
+    both = (tmp_path / "doubled_klu" / "ber3.spice").read_text()
+    assert both == klu_deck(doubled_deck(today))
+    assert (tmp_path / "klu" / "ber3.spice").read_text() == klu_deck(today)
+    offset = (tmp_path / "today" / "offset.spice").read_text()
+    assert (tmp_path / "one_period_klu" / "offset.spice").read_text() == klu_deck(
+        one_period_deck(offset))
+    assert not (tmp_path / "one_period" / "ber.spice").exists()
