@@ -17,8 +17,8 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 from datasheet import (DatasheetError, Value, acquisition_table, check_values,  # noqa: E402
                        figure_table, limit_text, lookup, number, offset_conditions, offset_samples,
-                       read_config, read_pending, read_printed, read_values, render, source,
-                       worst_corner)
+                       rate_at, read_config, read_pending, read_printed, read_values, render,
+                       source, worst_corner)
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 VDD = {"tt": 1.8, "ss_cold": 1.62, "ss_hot": 1.62, "ff_cold": 1.98}
@@ -550,3 +550,13 @@ def test_transistor_errors_are_reported(tmp_path):
     assert ("| ff_cold | 2.94 uA | 1 of 127 bits wrong, eye 0.934 UI | 0 of 254 bits wrong "
             "| 2 of 254 bits wrong | 0 of 254 bits wrong | 0 of 254 bits wrong |") in text
     assert "| acquire_ber | " in text and "| missed at ss_cold |" in text
+
+
+def test_ramp_rate_is_the_one_across_the_level():
+    # ten times as fast below 3.5 uA and above 8.1 uA as between them, as benches/ld.spice runs
+    time = np.arange(0.0, 515e-6, 1e-6)
+    current = np.interp(time, [0, 35e-6, 495e-6, 514e-6], [0, 3.5e-6, 8.1e-6, 10e-6])
+    assert rate_at(time, current, 6.2e-6) == pytest.approx(10.0, rel=1e-9)
+    assert rate_at(time, current, 2.0e-6) == pytest.approx(100.0, rel=1e-9)
+    with pytest.raises(DatasheetError, match="does not pass 12"):
+        rate_at(time, current, 12e-6)

@@ -528,8 +528,16 @@ def split_ramp(table):
         raise DatasheetError(str(error)) from None
 
 
+def rate_at(time, current, level):
+    """The ramp's rate in nA/us between the two points on either side of level, on the way up."""
+    index = int(np.searchsorted(current, level))
+    if index == 0 or index == len(current):
+        raise DatasheetError(f"the ramp does not pass {level * 1e6:.3g} uA on its way up")
+    return (current[index] - current[index - 1]) / (time[index] - time[index - 1]) * 1e3
+
+
 def plot_ld(run, vdd, assert_ua, release_ua, out, stamp):
-    """The ramp's top in uA and its rate in nA/us come back for the text."""
+    """The ramp's top in uA and its rate across the assert in nA/us come back for the text."""
     table = read_table(run / "henfiber_rx" / "spec" / "ld" / "tt" / "ramp.dat")
     up_x, up_y, down_x, down_y = split_ramp(table)
     time = table.time()
@@ -547,8 +555,7 @@ def plot_ld(run, vdd, assert_ua, release_ua, out, stamp):
     axes.set_title("Light detect over a slow ramp, tt", fontsize=10)
     axes.legend(loc="center right")
     save(figure, out, stamp)
-    top = len(up_x) - 1
-    return up_x[-1] * 1e6, (up_x[-1] - up_x[0]) / (time[top] - time[0]) * 1e3
+    return up_x[-1] * 1e6, rate_at(time[:len(up_x)], up_x, assert_ua * 1e-6)
 
 
 def model_printed(run, corner):
@@ -898,8 +905,8 @@ def write_datasheet(run, run_name, ldtime_run, ldtime_name, out_dir, root):
         "",
         "![ld against the average photocurrent, up and down](plots/ld.png)",
         "",
-        f"The ld bench made this ramp at tt in {run_name}, from 0 to {ramp_top:g} uA and back "
-        f"at {ramp_rate:.3g} nA/us. ld asserts at {ld_assert:.2f} uA and releases at "
+        f"The ld bench made this ramp at tt in {run_name}, from 0 to {ramp_top:g} uA and back, "
+        f"at {ramp_rate:.3g} nA/us across the thresholds. ld asserts at {ld_assert:.2f} uA and releases at "
         f"{ld_release:.2f} uA.",
         "",
         "### Layout",
