@@ -22,10 +22,11 @@ xdum pdref vss photodiode_dark
 xdut pd pdref ibias idet en dout ld vdd vss henfiber_rx
 xload dout ld vdd vss rx_bench_loads
 
+.option klu
 .control
 set num_threads=1
 save v(dout) i(vsup)
-tran 33p 3.76u 0 66p
+tran 33p 3.76u 0 132p
 let idd = -i(vsup)
 set wr_singlescale
 set wr_vecnames
