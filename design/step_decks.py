@@ -69,10 +69,9 @@ def stop_at(line, stop):
 
 def each_tran_line(text, change):
     lines = text.splitlines()
-    changed = [change(line) for line in lines]
-    if changed == lines:
+    if not any(TRAN.match(line) for line in lines):
         raise ValueError("no tran line found")
-    return "\n".join(changed) + "\n"
+    return "\n".join(change(line) for line in lines) + "\n"
 
 
 def doubled_deck(text):

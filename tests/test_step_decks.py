@@ -62,7 +62,9 @@ def test_stop_is_moved_and_the_step_kept(line, stop, shortened):
 
 def test_one_period_of_the_offset_triangle():
     deck = "* offset\n.control\nsave v(dout)\ntran 200p 112.5n\n.endc\n.end\n"
-    assert one_period_deck(deck) == deck.replace("tran 200p 112.5n", "tran 200p 62.5n 0 200p")
+    shortened = deck.replace("tran 200p 112.5n", "tran 200p 62.5n 0 200p")
+    assert one_period_deck(deck) == shortened
+    assert one_period_deck(shortened) == shortened
     with pytest.raises(ValueError, match="no tran line"):
         one_period_deck("* op only\n.control\nop\n.endc\n")
 
