@@ -22,6 +22,7 @@ xdum pdref vss photodiode_dark
 xdut pd pdref ibias idet en dout ld vdd vss henfiber_rx
 xload dout ld vdd vss rx_bench_loads
 
+.option klu
 .control
 set num_threads=1
 save v(dout) i(vsup) v(xdut.lap) v(xdut.lan)

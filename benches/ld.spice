@@ -22,6 +22,7 @@ xdum pdref 0 photodiode_dark
 xdut pd pdref ibias idet en dout ld vdd 0 henfiber_rx
 xload dout ld vdd 0 rx_bench_loads
 
+.option klu
 .control
 set num_threads=1
 set wr_singlescale

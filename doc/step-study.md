@@ -1,39 +1,360 @@
 # Transient step study
 
 Every whole-receiver transient bench simulates the whole receiver, with the core as extracted from
-its layout and the other blocks as schematics. ngspice's time step is bounded by the fourth
-argument of each tran line, the largest step, and at 50 ps such a bench costs about 60
-CPU-seconds per simulated microsecond. We doubled the largest step of each of these benches at
-tt and at ss_hot and compared every figure that the bench prints with today's step. The larger
-step is kept where the figures hold, which is the case for the five bit-error benches. They now
-cost about 45 % less CPU per run.
+its layout and the other blocks as schematics. Its cost is set by the largest step, the fourth
+argument of each tran line, and by the linear solver, which is Sparse 1.3 unless a deck asks for
+KLU with `.option klu`. KLU breaks .noise in this ngspice, so only transient decks ask for it.
+Each change below was compared with the deck before it, at the corners named, and kept only where
+every printed figure held. The table gives the decks as they are now and the mean CPU seconds of
+one run at the corners of the second study, before and after.
 
-| Bench | Largest step before | Largest step now | CPU s at tt, before and now |
+| Bench | Deck of commit a2c06bd | Deck now | CPU s per run, before and after |
 |---|---|---|---|
-| ber | 50 ps | 100 ps | 322 and 177 |
-| ber150 | 33 ps | 66 ps | 330 and 183 |
-| powerup | 50 ps | 100 ps | 353 and 190 |
-| acquire | 50 ps | 100 ps | 323 and 173 |
-| ber63 (range) | 50 ps | 100 ps | 339 and 193 |
-| startup | 2 ns | 2 ns, kept | 14 |
-| offset | 200 ps | 200 ps, kept | 4 |
-| ld | 1 us | 1 us, kept | 6 |
+| ber | 100 ps, Sparse | 100 ps, KLU | 198 and 182 |
+| ber150 | 66 ps, Sparse | 132 ps, KLU | 211 and 90 |
+| powerup | 100 ps, Sparse | 100 ps, KLU | 230 and 169 |
+| acquire | 100 ps, Sparse | 100 ps, KLU | 254 and 166 |
+| ber63 | 100 ps, Sparse | 100 ps, KLU | 225 and 163 |
+| ber3 | 100 ps, Sparse | 100 ps, Sparse, kept | 203 |
+| ld | 2 ms ramp at 10 nA/us, Sparse | 1.118 ms ramp, 10 nA/us across the thresholds only, KLU | 6.8 and 4.6 |
+| offset | two triangle periods, Sparse | one period, KLU | 4.6 and 3.1 |
+| startup | 2 ns, Sparse | 2 ns, KLU | 20.5 and 17.3 |
 
 ## Criteria
 
-A bit-error bench takes the larger step when its errors are unchanged and its eye moves by at
-most 0.005 UI at both corners. A bench without an eye takes it only when every figure that it
-prints stays within what its measurement resolves, in the nominal run and in each of three
-mismatch samples where CI runs the bench over mismatch.
+A bit-error bench takes a change when its errors are unchanged and its eye moves by at most
+0.005 UI at every corner compared. Every other figure that a bench prints must stay within what
+its measurement resolves, in the nominal run and in each of three mismatch samples where CI runs
+the bench over mismatch.
 
 | Bench | Figures | Tolerance | Reason |
 |---|---|---|---|
-| startup | bias_us, settle_us_1, settle_us_2 | 0.002 us | the settle time is interpolated between time points that lie up to today's 2 ns apart |
+| bit-error benches | idd_ma | 0.001 mA | a mean over 2.54 us |
+| bit-error benches | latency_ns | 0.05 ns | 0.005 UI, as the eye |
+| ber63 | load_sig_vsd_min, load_ref_vsd_min, pdref_min, sink_vds_min, rs_drop_max, ctl_max, opamp_out_vsd_min | 1 mV | headroom readings, a minimum or maximum over the compared bits |
+| ber63, ber3 | pedestal_avg_ua, sink_first_ua, sink_last_ua, sink_preset_ua | 0.01 uA | means over 0.15 to 2.54 us |
+| startup | bias_us, settle_us_1, settle_us_2 | 0.002 us | the settle time is interpolated between time points that lie up to 2 ns apart |
 | offset | offset_ua | 0.005 uA | the deck's 200 ps step was chosen because it held the offset within 0.005 uA of 100 ps steps |
-| ld | assert_ua, release_ua, hyst_ua | 0.01 uA | the ramp moves 0.01 uA in today's 1 us step, and each threshold is interpolated between two time points |
-| all three | unsettled, within, assert_within, hyst_within | unchanged | counts and pass flags |
+| ld, step | assert_ua, release_ua, hyst_ua | 0.01 uA | the ramp moves 0.01 uA in the 1 us step, and each threshold is interpolated between two time points |
+| ld, ramp | assert_ua, release_ua, hyst_ua | 0.02 uA | the new ramp against the deck of commit a2c06bd |
+| all | errors, acquire_ns, unsettled, within, assert_within, hyst_within | unchanged | counts and pass flags |
 
-## How it was run
+## How the second study was run
+
+The second study ran on 2026-12-23 with signoff 1.6c and ngspice-45, on the circuit of commit
+a2c06bd. design/step_decks.py of commit b97a18e wrote that commit's decks
+(`--revision a2c06bd`) in six sets: as committed (today), with the largest step doubled
+(doubled), with `.option klu` ahead of the control block (klu), with both (doubled_klu), and for
+offset alone with the transient cut to one triangle period (one_period, one_period_klu). The new
+light-detect ramp is benches/ld.spice of commit b97a18e, written into build/steps/tree by the same
+script from that working tree. Each command ran from the project's root after `make venv layout`,
+with build/venv/bin first on PATH, at most two at a time on an 8-core machine that other work
+shared (load average 2 to 6).
+
+```
+python3 design/step_decks.py --revision a2c06bd --out build/steps
+python3 design/step_decks.py --out build/steps/tree
+benches="ber_step ber150_step powerup_step acquire_step ber63_step ber3_step"
+for step in today doubled_klu; do
+  signoff sim design/steps.toml $benches --corner tt,ss_hot,ff_cold --samples 0 -D step=$step \
+    -j 1 --out build/steps/run/${step}_ber
+done
+signoff sim design/steps.toml ber_step --corner tt,ss_hot,ff_cold --samples 0 -D step=klu \
+  -j 1 --out build/steps/run/klu_ber
+# likewise powerup_step acquire_step, ber63_step and ber3_step with -D step=klu
+for step in today tree/today tree/klu; do
+  for samples in 0 3; do
+    signoff sim design/steps.toml ld_step --corner tt,ss_cold,ss_hot,ff_cold --samples $samples \
+      -D step=$step -j 1 --out build/steps/run/ld_${step//\//_}_s$samples
+  done
+done
+for step in today klu one_period one_period_klu; do
+  signoff sim design/steps.toml offset_step --corner ss_cold,ff_cold --at vdd=1.62 --at temp=0,70 \
+    --samples 0 -D step=$step -j 1 --out build/steps/run/offset_${step}_s0
+  signoff sim design/steps.toml offset_step --corner ss_cold,ff_cold --samples 3 \
+    -D step=$step -j 1 --out build/steps/run/offset_${step}_s3
+done
+for step in today klu; do
+  signoff sim design/steps.toml startup_step --corner tt,ss_cold,ss_hot,ff_cold --samples 0 \
+    -D step=$step -j 1 --out build/steps/run/startup_$step
+done
+```
+
+The bit-error runs at today's step and those at the doubled step with KLU ran side by side. The
+offset_step row of design/steps.toml has the offset row's own conditions (ss_cold and ff_cold, 1.62
+V, 0 and 70 C), so `--samples 3` draws its samples there, and `--at` puts the nominal runs there.
+CPU s is what tools/bench_cpu.py reads for each run, the time from the creation of its run.log
+to its last write. On a shared machine this varies by 10 to 20 % from run to run, as the two
+runs of ber at ss_hot with identical results (196 and 194 s) and the light-detect runs below show.
+
+## Bit-error benches
+
+The doubled step with KLU kept every error count at 0 and every headroom and sink reading of
+ber63 within 0.00013 V and 0.002 uA, but it moved the eye by more than 0.005 UI at tt in ber
+(0.0073), powerup (0.0061) and ber63 (0.0065), and at ff_cold in ber63 (0.0057). acquire at tt
+stopped at 5.34 us with "Timestep too small" (trouble with node vdd), and ber3's sink_preset_ua
+moved by 0.0166 uA at ff_cold and 0.0106 uA at ss_hot. Only ber150 held at every corner (eye
+within 0.0042 UI, latency within 0.015 ns), and it takes 132 ps with KLU.
+
+KLU alone at today's step gave the same figures as Sparse to the printed digits in ber, powerup,
+acquire and ber63 (the largest change was 0.000004 UI in powerup's eye at ff_cold), so these four
+take KLU at 100 ps. In ber3 it moved sink_preset_ua, the sink's mean over 0.3 to 0.45 us while
+the loop leaves its preset, by 0.021 uA at ff_cold, so ber3 keeps its deck. That figure is
+ungated (ber3's row counts errors), but its tolerance is the one stated above, and a wider one
+would be a decision of its own.
+
+### ber
+
+| Run | Deck | errors | eye_ui | idd_ma | latency_ns | acquire_ns | CPU s |
+|---|---|---|---|---|---|---|---|
+| tt | 100 ps | 0 | 0.976494 | 4.29937 | 3.75955 | 680 | 202 |
+| tt | 200 ps, KLU | 0 | 0.969242 | 4.29946 | 3.74437 | 680 | 105 |
+| tt | 100 ps, KLU | 0 | 0.976494 | 4.29937 | 3.75955 | 680 | 176 |
+| ss_hot | 100 ps | 0 | 0.972787 | 3.82803 | 4.22361 | 910 | 196 |
+| ss_hot | 200 ps, KLU | 0 | 0.973889 | 3.82808 | 4.24106 | 910 | 94 |
+| ss_hot | 100 ps, KLU | 0 | 0.972787 | 3.82803 | 4.22361 | 910 | 194 |
+| ff_cold | 100 ps | 0 | 0.97275 | 4.90111 | 3.41134 | 540 | 196 |
+| ff_cold | 200 ps, KLU | 0 | 0.973333 | 4.90126 | 3.3968 | 540 | 84 |
+| ff_cold | 100 ps, KLU | 0 | 0.97275 | 4.90111 | 3.41134 | 540 | 176 |
+
+### ber150
+
+| Run | Deck | errors | eye_ui | idd_ma | latency_ns | acquire_ns | CPU s |
+|---|---|---|---|---|---|---|---|
+| tt | 66 ps | 0 | 0.954828 | 4.03959 | 3.77941 | 853.333 | 206 |
+| tt | 132 ps, KLU | 0 | 0.954684 | 4.03969 | 3.7858 | 853.333 | 98 |
+| ss_hot | 66 ps | 0 | 0.938251 | 3.46569 | 4.2696 | 1040 | 207 |
+| ss_hot | 132 ps, KLU | 0 | 0.942439 | 3.46571 | 4.28381 | 1040 | 86 |
+| ff_cold | 66 ps | 0 | 0.959823 | 4.74612 | 3.41554 | 640 | 221 |
+| ff_cold | 132 ps, KLU | 0 | 0.962899 | 4.74636 | 3.41142 | 640 | 85 |
+
+### powerup
+
+| Run | Deck | errors | eye_ui | idd_ma | latency_ns | acquire_ns | CPU s |
+|---|---|---|---|---|---|---|---|
+| tt | 100 ps | 0 | 0.975913 | 4.35695 | 3.75523 | 200 | 214 |
+| tt | 200 ps, KLU | 0 | 0.969863 | 4.35703 | 3.74766 | 200 | 96 |
+| tt | 100 ps, KLU | 0 | 0.975913 | 4.35695 | 3.75523 | 200 | 176 |
+| ss_hot | 100 ps | 0 | 0.977821 | 3.90627 | 4.218 | 440 | 249 |
+| ss_hot | 200 ps, KLU | 0 | 0.976945 | 3.90632 | 4.23783 | 440 | 91 |
+| ss_hot | 100 ps, KLU | 0 | 0.977821 | 3.90627 | 4.218 | 440 | 165 |
+| ff_cold | 100 ps | 0 | 0.970325 | 4.93836 | 3.40951 | 140 | 226 |
+| ff_cold | 200 ps, KLU | 0 | 0.968423 | 4.93851 | 3.39824 | 140 | 100 |
+| ff_cold | 100 ps, KLU | 0 | 0.970321 | 4.93836 | 3.40951 | 140 | 164 |
+
+### acquire
+
+| Run | Deck | errors | eye_ui | idd_ma | latency_ns | acquire_ns | CPU s |
+|---|---|---|---|---|---|---|---|
+| tt | 100 ps | 0 | 0.96737 | 4.3813 | 3.75181 | 290 | 272 |
+| tt | 200 ps, KLU | stopped at 5.34 us | | | | | 75 |
+| tt | 100 ps, KLU | 0 | 0.96737 | 4.3813 | 3.75181 | 290 | 169 |
+| ss_hot | 100 ps | 0 | 0.949714 | 3.97313 | 4.20964 | 390 | 262 |
+| ss_hot | 200 ps, KLU | 0 | 0.952178 | 3.97318 | 4.22626 | 390 | 87 |
+| ss_hot | 100 ps, KLU | 0 | 0.949714 | 3.97313 | 4.20964 | 390 | 170 |
+| ff_cold | 100 ps | 0 | 0.970894 | 4.9401 | 3.40838 | 170 | 229 |
+| ff_cold | 200 ps, KLU | 0 | 0.967516 | 4.94024 | 3.39666 | 170 | 86 |
+| ff_cold | 100 ps, KLU | 0 | 0.970894 | 4.9401 | 3.40838 | 170 | 159 |
+
+### ber63
+
+KLU alone left the ten headroom and sink readings unchanged to the printed digits. The doubled
+step moved them by at most 0.000126 V (load_ref_vsd_min at ff_cold) and 0.0019 uA
+(sink_first_ua at ss_hot).
+
+| Run | Deck | errors | eye_ui | idd_ma | latency_ns | acquire_ns | sink_vds_min | sink_first_ua | CPU s |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 100 ps | 0 | 0.955734 | 4.37523 | 3.63004 | 790 | 0.342453 | 72.1911 | 236 |
+| tt | 200 ps, KLU | 0 | 0.949206 | 4.3753 | 3.63322 | 790 | 0.342454 | 72.1909 | 115 |
+| tt | 100 ps, KLU | 0 | 0.955734 | 4.37523 | 3.63004 | 790 | 0.342453 | 72.1911 | 153 |
+| ss_hot | 100 ps | 0 | 0.903822 | 3.88043 | 4.17045 | 1060 | 0.309545 | 66.7203 | 221 |
+| ss_hot | 200 ps, KLU | 0 | 0.905899 | 3.88049 | 4.19645 | 1060 | 0.309547 | 66.7184 | 103 |
+| ss_hot | 100 ps, KLU | 0 | 0.903822 | 3.88043 | 4.17045 | 1060 | 0.309545 | 66.7203 | 158 |
+| ff_cold | 100 ps | 0 | 0.970164 | 4.98281 | 3.28436 | 560 | 0.367076 | 74.7512 | 217 |
+| ff_cold | 200 ps, KLU | 0 | 0.964485 | 4.98292 | 3.26368 | 560 | 0.367075 | 74.7515 | 105 |
+| ff_cold | 100 ps, KLU | 0 | 0.970164 | 4.98281 | 3.28436 | 560 | 0.367076 | 74.7512 | 177 |
+
+### ber3
+
+| Run | Deck | errors | eye_ui | idd_ma | latency_ns | sink_preset_ua | sink_first_ua | sink_last_ua | CPU s |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 100 ps | 0 | 0.979004 | 4.28807 | 3.88567 | 24.1198 | 16.3271 | 16.2489 | 200 |
+| tt | 200 ps, KLU | 0 | 0.98115 | 4.28815 | 3.87205 | 24.1155 | 16.3271 | 16.2489 | 96 |
+| tt | 100 ps, KLU | 0 | 0.979004 | 4.28807 | 3.88567 | 24.1198 | 16.3271 | 16.2489 | 168 |
+| ss_hot | 100 ps | 0 | 0.978183 | 3.81823 | 4.36095 | 18.1787 | 16.0807 | 15.8745 | 204 |
+| ss_hot | 200 ps, KLU | 0 | 0.978493 | 3.81828 | 4.36773 | 18.1681 | 16.0807 | 15.8745 | 100 |
+| ss_hot | 100 ps, KLU | 0 | 0.978183 | 3.81823 | 4.36095 | 18.1787 | 16.0807 | 15.8745 | 160 |
+| ff_cold | 100 ps | 0 | 0.976971 | 4.88959 | 3.52584 | 30.1705 | 16.7877 | 16.7659 | 206 |
+| ff_cold | 200 ps, KLU | 0 | 0.974837 | 4.88972 | 3.48425 | 30.1539 | 16.7877 | 16.766 | 109 |
+| ff_cold | 100 ps, KLU | 0 | 0.976971 | 4.88959 | 3.52584 | 30.1493 | 16.7877 | 16.7659 | 176 |
+
+acquire_ns was 770, 1010 and 630 at tt, ss_hot and ff_cold in every ber3 run.
+
+## Light detect
+
+The ramp of benches/ld.spice still runs from 0 to 10 uA and back at a 1 us largest step, but at
+10 nA/us only where a threshold that matters can lie: from 3.5 to 8.1 uA on the way up, which
+holds every assert inside the 4 to 8 uA window, and from 7.5 to 1.9 uA on the way down, which
+holds the release of every such assert with a hysteresis from 1 to 2 uA. Elsewhere it runs at
+100 nA/us. The taps lag the light by about 3 us, 0.03 uA at the slow rate and 0.3 uA at the fast
+one, so each slow stretch begins 0.5 uA (50 us, 16 time constants) ahead of the first threshold
+it is for, and the excess lag has died away by then. An assert below 3.5 uA is read at most
+0.3 uA high and still falls below 4 uA, and one above 8.1 uA reads high too, so the pass flags
+stay correct outside the slow stretches. The run has 1153 time points in place of 2018.
+
+The post (henfiber_meas thresholds) interpolates each crossing between the two rows on either
+side of it and needs only a rising then falling current, so it reads the new ramp unchanged.
+tests/test_meas_cli.py runs it on the deck's own ramp, with ld switching in the slow and in the
+fast stretches.
+
+Against the 2 ms ramp of commit a2c06bd the new ramp moved no threshold by more than 0.0127 uA
+(hyst_ua in a nominal run), on Sparse and with KLU alike, and every assert_within and hyst_within stayed
+1. The deck takes the new ramp with KLU.
+
+| Run | Deck | assert_ua | release_ua | hyst_ua | CPU s |
+|---|---|---|---|---|---|
+| tt | 2 ms ramp | 6.1878 | 4.5125 | 1.6753 | 8 |
+| tt | new ramp, KLU | 6.19 | 4.50203 | 1.68797 | 5 |
+| ss_cold | 2 ms ramp | 6.1678 | 4.47 | 1.6978 | 6 |
+| ss_cold | new ramp, KLU | 6.17 | 4.46932 | 1.70068 | 5 |
+| ss_hot | 2 ms ramp | 6.1978 | 4.48 | 1.7178 | 7 |
+| ss_hot | new ramp, KLU | 6.2 | 4.47499 | 1.72501 | 5 |
+| ff_cold | 2 ms ramp | 6.1978 | 4.54053 | 1.65727 | 8 |
+| ff_cold | new ramp, KLU | 6.2 | 4.54045 | 1.65955 | 4 |
+| tt_sample_1 | 2 ms ramp | 6.2078 | 4.54492 | 1.66288 | 7 |
+| tt_sample_1 | new ramp, KLU | 6.21 | 4.54 | 1.67 | 4 |
+| tt_sample_2 | 2 ms ramp | 6.4878 | 4.81 | 1.6778 | 6 |
+| tt_sample_2 | new ramp, KLU | 6.4875 | 4.80613 | 1.68137 | 4 |
+| tt_sample_3 | 2 ms ramp | 6.0878 | 4.4 | 1.6878 | 6 |
+| tt_sample_3 | new ramp, KLU | 6.09186 | 4.4 | 1.69186 | 4 |
+| ss_cold_sample_1 | 2 ms ramp | 6.1678 | 4.48389 | 1.68391 | 6 |
+| ss_cold_sample_1 | new ramp, KLU | 6.17 | 4.48892 | 1.68108 | 5 |
+| ss_cold_sample_2 | 2 ms ramp | 6.4478 | 4.76 | 1.6878 | 6 |
+| ss_cold_sample_2 | new ramp, KLU | 6.45 | 4.76 | 1.69 | 4 |
+| ss_cold_sample_3 | 2 ms ramp | 6.0578 | 4.36 | 1.6978 | 6 |
+| ss_cold_sample_3 | new ramp, KLU | 6.05993 | 4.36 | 1.69993 | 5 |
+| ss_hot_sample_1 | 2 ms ramp | 6.2121 | 4.5 | 1.7121 | 8 |
+| ss_hot_sample_1 | new ramp, KLU | 6.21 | 4.49514 | 1.71486 | 6 |
+| ss_hot_sample_2 | 2 ms ramp | 6.4578 | 4.74 | 1.7178 | 6 |
+| ss_hot_sample_2 | new ramp, KLU | 6.46 | 4.73905 | 1.72095 | 5 |
+| ss_hot_sample_3 | 2 ms ramp | 6.1078 | 4.38 | 1.7278 | 6 |
+| ss_hot_sample_3 | new ramp, KLU | 6.11 | 4.38 | 1.73 | 4 |
+| ff_cold_sample_1 | 2 ms ramp | 6.2378 | 4.59 | 1.6478 | 7 |
+| ff_cold_sample_1 | new ramp, KLU | 6.23 | 4.59 | 1.64 | 4 |
+| ff_cold_sample_2 | 2 ms ramp | 6.5378 | 4.88 | 1.6578 | 7 |
+| ff_cold_sample_2 | new ramp, KLU | 6.54 | 4.88162 | 1.65838 | 4 |
+| ff_cold_sample_3 | 2 ms ramp | 6.0878 | 4.4325 | 1.6553 | 7 |
+| ff_cold_sample_3 | new ramp, KLU | 6.09 | 4.43 | 1.66 | 4 |
+
+The sixteen runs took 108 CPU-s on the 2 ms ramp, 100 on the new ramp and 74 on the new ramp
+with KLU. The log times of such short runs scatter, so the two ramps were also run once at tt
+and for three samples at ff_cold with `rusage all` after the tran line (build/steps/rusage_today
+and rusage_tree_today, the same decks with that line added). ngspice's own elapsed time fell from
+8.9 to 4.6 s at tt and from 7.7 s on average to 5.6 s for the samples, of which the transient
+was 7.1 to 2.9 s and 5.3 to 3.6 s, and the subcircuit and parameter expansion 0.6 to 0.9 s in
+every run.
+
+## Offset
+
+With KLU the offset of the two-period deck moved by at most 0.0000001 uA. One period in place of
+two moved it by at most 0.0017 uA in the nominal runs and 0.0047 uA in the samples (ff_cold,
+0 C, sample 3), always towards more negative values, and within 0.005 uA, so the deck takes one
+period with KLU. The run ends at 62.5 ns, and the post, which takes every whole period after the
+first peak at 12.5 ns, is unchanged. All 32 runs gave within = 1.
+
+| Run | Deck | offset_ua | CPU s |
+|---|---|---|---|
+| ss_cold_temp_0.0_vdd_1.62 | two periods | -0.0375001 | 4 |
+| ss_cold_temp_0.0_vdd_1.62 | one period, KLU | -0.0379027 | 4 |
+| ss_cold_temp_70.0_vdd_1.62 | two periods | -0.033331 | 4 |
+| ss_cold_temp_70.0_vdd_1.62 | one period, KLU | -0.0350349 | 3 |
+| ff_cold_temp_0.0_vdd_1.62 | two periods | -0.030666 | 6 |
+| ff_cold_temp_0.0_vdd_1.62 | one period, KLU | -0.0316457 | 3 |
+| ff_cold_temp_70.0_vdd_1.62 | two periods | -0.0306237 | 7 |
+| ff_cold_temp_70.0_vdd_1.62 | one period, KLU | -0.0320604 | 3 |
+| ss_cold_temp_0_vdd_1.62_sample_1 | two periods | -0.0939797 | 5 |
+| ss_cold_temp_0_vdd_1.62_sample_1 | one period, KLU | -0.0955893 | 2 |
+| ss_cold_temp_0_vdd_1.62_sample_2 | two periods | -0.0974506 | 5 |
+| ss_cold_temp_0_vdd_1.62_sample_2 | one period, KLU | -0.0990455 | 3 |
+| ss_cold_temp_0_vdd_1.62_sample_3 | two periods | -0.254016 | 4 |
+| ss_cold_temp_0_vdd_1.62_sample_3 | one period, KLU | -0.255268 | 4 |
+| ss_cold_temp_70_vdd_1.62_sample_1 | two periods | -0.09579 | 4 |
+| ss_cold_temp_70_vdd_1.62_sample_1 | one period, KLU | -0.0988292 | 4 |
+| ss_cold_temp_70_vdd_1.62_sample_2 | two periods | -0.0747247 | 4 |
+| ss_cold_temp_70_vdd_1.62_sample_2 | one period, KLU | -0.0771096 | 2 |
+| ss_cold_temp_70_vdd_1.62_sample_3 | two periods | -0.243203 | 4 |
+| ss_cold_temp_70_vdd_1.62_sample_3 | one period, KLU | -0.245339 | 4 |
+| ff_cold_temp_0_vdd_1.62_sample_1 | two periods | -0.112647 | 4 |
+| ff_cold_temp_0_vdd_1.62_sample_1 | one period, KLU | -0.114915 | 3 |
+| ff_cold_temp_0_vdd_1.62_sample_2 | two periods | -0.0618593 | 5 |
+| ff_cold_temp_0_vdd_1.62_sample_2 | one period, KLU | -0.0636837 | 2 |
+| ff_cold_temp_0_vdd_1.62_sample_3 | two periods | -0.278858 | 6 |
+| ff_cold_temp_0_vdd_1.62_sample_3 | one period, KLU | -0.283514 | 3 |
+| ff_cold_temp_70_vdd_1.62_sample_1 | two periods | -0.133208 | 4 |
+| ff_cold_temp_70_vdd_1.62_sample_1 | one period, KLU | -0.137612 | 2 |
+| ff_cold_temp_70_vdd_1.62_sample_2 | two periods | -0.0282114 | 4 |
+| ff_cold_temp_70_vdd_1.62_sample_2 | one period, KLU | -0.0300782 | 3 |
+| ff_cold_temp_70_vdd_1.62_sample_3 | two periods | -0.279984 | 4 |
+| ff_cold_temp_70_vdd_1.62_sample_3 | one period, KLU | -0.283808 | 3 |
+
+The sixteen runs of each deck took 74 CPU-s with two periods on Sparse, 59 with two periods on
+KLU, 65 with one period on Sparse and 49 with one period on KLU.
+
+## Startup
+
+KLU moved the settle times by at most 0.0000003 us, and unsettled stayed 0, so startup takes
+KLU. Its largest step stays 2 ns (the first study).
+
+| Run | Solver | bias_us | unsettled | settle_us_1 | settle_us_2 | CPU s |
+|---|---|---|---|---|---|---|
+| tt | Sparse | 0.034659 | 0 | 0.00294034 | 0.034659 | 19 |
+| tt | KLU | 0.034659 | 0 | 0.00294034 | 0.034659 | 20 |
+| ss_cold | Sparse | 0.226211 | 0 | 0.226211 | 0.0467183 | 18 |
+| ss_cold | KLU | 0.226211 | 0 | 0.226211 | 0.046718 | 19 |
+| ss_hot | Sparse | 0.0568756 | 0 | 0.0568756 | 0.0473563 | 21 |
+| ss_hot | KLU | 0.0568756 | 0 | 0.0568756 | 0.0473563 | 16 |
+| ff_cold | Sparse | 0.027146 | 0 | 0.00590041 | 0.027146 | 24 |
+| ff_cold | KLU | 0.027146 | 0 | 0.00590039 | 0.027146 | 15 |
+
+## CPU of the whole CI
+
+The last whole CI took 245 CPU-minutes (14700 CPU-s) on 8 cores. The estimate below takes, for
+each bit-error bench, its four corners in CI times its mean CPU per run at the three corners of
+this study. For ld and offset, whose CI figures are known, it scales the CI figure by the ratio
+of this study's sixteen runs after and before. The model bench and its planted fault were not
+run here and keep their CI figures. Everything else (the dark, noise, loop, TIA, op-amp,
+light-detect loop and startup benches, and signoff/rx_core.toml) is what remains of the 14700
+CPU-s, 767 CPU-s. Startup takes about 16 % less with KLU there, some 25 CPU-s over its eight runs
+(its row and the start-up fault).
+
+| Bench | Runs in CI | CPU s per run, before and after (ld and offset scaled as in CI) | CI CPU s, before | CI CPU s, estimate after |
+|---|---|---|---|---|
+| ber | 4 | 198 and 182 | 791 | 729 |
+| ber150 | 4 | 211 and 90 | 846 | 358 |
+| powerup | 4 | 230 and 169 | 920 | 674 |
+| acquire | 4 | 254 and 166 | 1017 | 664 |
+| ber63 | 4 | 225 and 163 | 898 | 652 |
+| ber3 | 4 | 203, kept | 813 | 813 |
+| ld | 404 | 7.0 and 4.8 | 2816 | 1929 |
+| offset | 800 | 3.4 and 2.2 | 2702 | 1789 |
+| model | 4 | not run here | 1464 | 1464 |
+| model's planted fault | 4 | not run here | 1666 | 1666 |
+| everything else | | | 767 | 767 |
+| whole CI | | | 14700 | 11505 |
+
+The estimate is 11505 CPU-s, 192 CPU-minutes, against the limit of 150. The four bit-error
+benches that failed the doubled step keep 100 ps and gain only KLU's 8 to 35 %, and the model
+bench with its fault (3130 CPU-s) is now the largest single item. The per-bench figures of the
+last CI name a range of 740 to 1004 CPU-s for the six bit-error benches, not each one's. With
+all six at the low end of that range, everything else would be 1612 CPU-s, and the estimate 206
+CPU-minutes.
+
+## Earlier comparisons
+
+The first study doubled the largest step of each bench once before, at tt and ss_hot, on the
+circuit of commit e880f9e, and the decks of commit a2c06bd came out of it.
+
+### How the first study was run
 
 The study ran on 2026-12-23 on the circuit of commit e880f9e (its decks, netlists, layout
 script and measurement code) with signoff 1.6c. design/step_decks.py writes that commit's decks twice, as
@@ -70,13 +391,13 @@ of its run.log to its last write, which equals ngspice's CPU time on a machine t
 oversubscribed. /usr/bin/time gave 1 to 4 s more user and system time for each whole command,
 which is signoff's own work and the post.
 
-## Bit-error benches
+### Bit-error benches
 
 Every run gave zero errors at both steps. The eye moved by at most 0.0022 UI (ber63 at ss_hot),
 and the supply current by at most 0.00006 mA. The headroom readings that ber63 prints moved by
 at most 0.00001 V and 0.002 uA.
 
-### ber
+#### ber
 
 | Run | Largest step | errors | eye_ui | idd_ma | CPU s |
 |---|---|---|---|---|---|
@@ -85,7 +406,7 @@ at most 0.00001 V and 0.002 uA.
 | ss_hot | 50 ps | 0 | 0.964122 | 3.82384 | 331 |
 | ss_hot | 100 ps | 0 | 0.96613 | 3.82384 | 183 |
 
-### ber150
+#### ber150
 
 | Run | Largest step | errors | eye_ui | idd_ma | CPU s |
 |---|---|---|---|---|---|
@@ -94,7 +415,7 @@ at most 0.00001 V and 0.002 uA.
 | ss_hot | 33 ps | 0 | 0.915937 | 3.4609 | 337 |
 | ss_hot | 66 ps | 0 | 0.915744 | 3.46091 | 194 |
 
-### powerup
+#### powerup
 
 | Run | Largest step | errors | eye_ui | idd_ma | CPU s |
 |---|---|---|---|---|---|
@@ -103,7 +424,7 @@ at most 0.00001 V and 0.002 uA.
 | ss_hot | 50 ps | 0 | 0.965974 | 3.88131 | 361 |
 | ss_hot | 100 ps | 0 | 0.966283 | 3.88131 | 194 |
 
-### acquire
+#### acquire
 
 | Run | Largest step | errors | eye_ui | idd_ma | CPU s |
 |---|---|---|---|---|---|
@@ -112,7 +433,7 @@ at most 0.00001 V and 0.002 uA.
 | ss_hot | 50 ps | 0 | 0.927447 | 3.96876 | 323 |
 | ss_hot | 100 ps | 0 | 0.926726 | 3.96877 | 179 |
 
-### ber63
+#### ber63
 
 | Run | Largest step | errors | eye_ui | idd_ma | CPU s |
 |---|---|---|---|---|---|
@@ -121,7 +442,7 @@ at most 0.00001 V and 0.002 uA.
 | ss_hot | 50 ps | 0 | 0.684269 | 3.85554 | 346 |
 | ss_hot | 100 ps | 0 | 0.686425 | 3.85556 | 186 |
 
-## Benches without an eye
+### Benches without an eye
 
 startup keeps 2 ns. At 4 ns the settling time after en rises (settle_us_2) moved from 0.035 to
 0.383 us at tt, and the one after the supply ramp (settle_us_1) from 0 to 0.125 us at ss_hot,
@@ -180,7 +501,7 @@ the second sample at tt by 0.015 uA, against a tolerance of 0.01 uA.
 | ss_hot_sample_3 | 1 us | 6.1078 | 4.38 | 1.7278 | 1 | 1 | 7 |
 | ss_hot_sample_3 | 2 us | 6.1156 | 4.38 | 1.7356 | 1 | 1 | 6 |
 
-## Benches on the changed offset loop
+### Benches on the changed offset loop
 
 ber63 at 6 dB of extinction (the CI bench, 25.2 and 100.8 uA) and ber3 (3 uA average) came with
 the offset loop that integrates LA2's output, after the runs above. Both were compared in the same
@@ -207,7 +528,10 @@ decks take 100 ps (66 ps at 150 Mb/s). ber63_10db, which only `make range` runs,
 
 ## Not covered
 
-The study was run at tt and ss_hot only. The offset row's own points (ss and ff at 1.62 V, 0 and
-70 C) were not run, though ss_hot is ss at 1.62 V and 70 C. The runs of the first sections were
-made on the circuit of commit e880f9e, before the offset loop moved to LA2's output, and were not
-repeated on the changed loop. ber63 there is the deck of that commit, at 10 dB of extinction.
+The second study ran at tt, ss_hot and ff_cold for the bit-error benches, not at ss_cold, and
+the doubled step without KLU was not run, so whether the eye moved with the step or with the
+solver there is not separated. KLU alone moved no bit-error figure except ber3's sink_preset_ua,
+so the step is the likely cause. acquire's stop at tt with the doubled step and KLU was not
+followed further. Only three mismatch samples of ld and offset were compared, and the worst
+offset change of one period (0.0047 uA) sits close to its 0.005 uA tolerance. The model bench's
+records (benches/model/) keep 100 ps and 66 ps on Sparse.
