@@ -1,4 +1,4 @@
-* model eye: the whole receiver on the ber bench's record, en rising at 0 with the pattern running
+* model eye: the whole receiver at 100 Mb/s, settled at 10 uA before the pattern starts
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/spice/henfiber_rx.spice
@@ -11,20 +11,26 @@
 vsup vsupply 0 {vdd}
 rsup vsupply vdd 1
 rgnd vss 0 1
-ven en 0 pwl(0 0 0.5n {vdd})
+ven en 0 {vdd}
 
 xrefs ibias idet rx_bench_refs
 xpat light 0 prbs7_100m
-xpd pd vss light 0 photodiode
+* the pattern opens with a one (18.2 uA): lref takes 8.2 uA off it for the operating point, so the
+* loop starts settled at the 10 uA average, and falls to 0 over the first nanosecond
+vstart lref 0 pwl(0 8.2u 1n 0)
+xpd pd vss light lref photodiode
 xdum pdref vss photodiode_dark
 xdut pd pdref ibias idet en dout ld vdd vss henfiber_rx
 xload dout ld vdd vss rx_bench_loads
 
+.option klu
+
+* bits 30 to 156 and four bits of latency
 .control
 set num_threads=1
 let step = 100p
 save v(dout) i(vsup)
-tran $&step 5.64u 0 $&step
+tran $&step 1.6u 0 $&step
 let idd = -i(vsup)
 set wr_singlescale
 set wr_vecnames

@@ -23,6 +23,8 @@ xdum pdref vss photodiode_dark
 xdut pd pdref ibias idet en dout ld vdd vss henfiber_rx
 xload dout ld vdd vss rx_bench_loads
 
+.option klu
+
 * bits 30 to 156 and ten bits of latency
 .control
 set num_threads=1

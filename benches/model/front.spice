@@ -28,12 +28,16 @@ let la_common = (v(xdut.lap) + v(xdut.lan)) / 2
 echo "la_diff_v = $&la_diff"
 echo "la_common_v = $&la_common"
 
-* front end alone, from the photodiode's terminal
+* front end alone, from the photodiode's terminal, to the limiter and to LA2
 ac dec 40 1k 2g
 let z = v(xdut.lap) - v(xdut.lan)
 let z_re = real(z)
 let z_im = imag(z)
 wrdata front_z.dat z_re z_im
+let la2 = v(xdut.midp) - v(xdut.midn)
+let la2_re = real(la2)
+let la2_im = imag(la2)
+wrdata front_la2.dat la2_re la2_im
 
 * with the photodiode's pole, from its light input
 alter iin ac = 0

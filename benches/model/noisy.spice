@@ -29,6 +29,8 @@ xload dout ld vdd vss rx_bench_loads
 gnoise pd sense inject 0 1
 vsense sense vss 0
 
+.option klu
+
 .control
 set num_threads=1
 let step = 100p

@@ -1,5 +1,5 @@
 """The model bench: block runs at the corner, the fitted parameters, the model's figures, and
-three transistor records of its own to hold them against, all in $SIGNOFF_DIR."""
+three short transistor records of its own to hold them against, all in $SIGNOFF_DIR."""
 
 import argparse
 import os
@@ -27,7 +27,7 @@ DRIVE_STEP = UI / 16
 # records that start settled: one period of the pattern after 30 bits
 SETTLED_FIRST = 30
 SETTLED_LAST = 156
-NOISY_RECORD = 1.6e-6       # benches/model/noisy.spice's length
+RECORD = 1.6e-6             # the length of benches/model/eye.spice and noisy.spice
 NOISY_AVERAGE = 3e-6
 NOISE_STEP = 1e-9
 NOISE_TOLERANCE = 0.02
@@ -116,7 +116,7 @@ def write_noise(root, run_dir):
     """The noise sequence at the photodiode's terminal, sized from the front end's input-referred
     density, and its rms as the file gives it and as a short run of the source alone gives it."""
     table = fit.read(run_dir / "front_noise.dat")
-    count = int(np.ceil(NOISY_RECORD / NOISE_STEP))
+    count = int(np.ceil(RECORD / NOISE_STEP))
     values = noise.noise_sequence(table.frequency(), table.column("inoise_spectrum"),
                                   NOISE_STEP, count)
     noise.write_source(run_dir / "noise.spice", "noise", "inject", values, NOISE_STEP)
@@ -180,10 +180,12 @@ def run(root, run_dir):
     bits = prbs7(PERIOD)
     injected, sequence_rms, check_rms = write_noise(root, run_dir)
 
-    # 100 Mb/s, the ber bench's window from en rising
+    # 100 Mb/s from a settled start, the model on the same record
     ber = post_arguments(root, "ber")
+    record_100 = record_eye(p, bits, UI, AVERAGE, SETTLED_FIRST, SETTLED_LAST, vdd, end=RECORD)
     run_deck("eye", root, run_dir)
-    window = transistor_eye(run_dir, root, vdd, ber, "eye.dat")
+    transistors_100 = transistor_eye(run_dir, root, vdd, ber, "eye.dat",
+                                     SETTLED_FIRST, SETTLED_LAST)
 
     # 150 Mb/s from a settled start, the model on the same record
     ber150 = post_arguments(root, "ber150")
@@ -194,7 +196,7 @@ def run(root, run_dir):
 
     # 3 uA with the receiver's own noise at its input
     noisy = record_eye(p, bits, UI, NOISY_AVERAGE, SETTLED_FIRST, SETTLED_LAST, vdd,
-                       noise=injected, end=NOISY_RECORD)
+                       noise=injected, end=RECORD)
     run_deck("noisy", root, run_dir)
     record = fit.read(run_dir / "noisy.dat")
     record_rms = noise.record_rms(record.time(), record.column("injected"),
@@ -205,13 +207,14 @@ def run(root, run_dir):
     transistors_noisy = transistor_eye(run_dir, root, vdd, ber, "noisy.dat",
                                        SETTLED_FIRST, SETTLED_LAST)
 
-    compared = (comparison("eye_100m", model, window)
+    compared = (comparison("eye_100m", record_100, transistors_100)
                 + comparison("eye_150m", record_150, transistors_150)
                 + comparison("eye_noisy", noisy, transistors_noisy))
     return compared + [
         ("eye_error_ui", worst_error(compared)),
-        ("transistor_errors", window.errors),
+        ("transistor_errors", transistors_100.errors),
         ("transistor_errors_150m", transistors_150.errors),
+        ("eye_100m_ui", model.eye_ui),
         ("eye_150m_ui", eye_at_dout(p, ber150.ui)),
         ("model_errors_noisy", noisy.errors),
         ("transistor_errors_noisy", transistors_noisy.errors),

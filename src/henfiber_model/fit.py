@@ -68,11 +68,23 @@ def fit_front_end(frequency, z):
     }, float(worst)
 
 
-def output_noise(frequency, density):
-    """rms of a noise density in V/sqrt(Hz) over the swept band."""
-    if np.any(~np.isfinite(density)) or np.any(density < 0):
+def output_noise(frequency, density, band=None):
+    """rms of a noise density in V/sqrt(Hz) over the swept band, or over band = (low, high)
+    inside it, the squared density interpolated linearly at the two ends."""
+    frequency = np.asarray(frequency, dtype=float)
+    power = np.asarray(density, dtype=float) ** 2
+    if np.any(~np.isfinite(power)) or np.any(np.asarray(density) < 0):
         raise ModelError("the noise density has negative or non-finite points")
-    return float(np.sqrt(np.trapezoid(density ** 2, frequency)))
+    if band is not None:
+        low, high = band
+        if not frequency[0] <= low < high <= frequency[-1]:
+            raise ModelError(f"the band from {low:g} to {high:g} Hz is not inside the swept "
+                             f"{frequency[0]:g} to {frequency[-1]:g} Hz")
+        inside = (frequency > low) & (frequency < high)
+        power = np.concatenate([[np.interp(low, frequency, power)], power[inside],
+                                [np.interp(high, frequency, power)]])
+        frequency = np.concatenate([[low], frequency[inside], [high]])
+    return float(np.sqrt(np.trapezoid(power, frequency)))
 
 
 def buffer_threshold(sweep, output, vdd):

@@ -13,9 +13,12 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SOURCE = re.compile(rf"^v(\w+)\s+(\w+)\s+0\s+pwl\((.*)\)\s*$", re.IGNORECASE)
 
 
-def noise_sequence(frequency, density, step, count, seed=SEED):
+def noise_sequence(frequency, density, step, count, seed=SEED, exact=False):
     """count samples, step seconds apart, whose linear interpolation is Gaussian noise with the
-    one-sided density density(frequency) in A/sqrt(Hz) up to the Nyquist frequency, without DC."""
+    one-sided density density(frequency) in A/sqrt(Hz) up to the Nyquist frequency, without DC.
+
+    With exact, every bin takes its expected amplitude and only its phase is random, so the
+    sequence's rms and its rms through any filter carry no sampling spread."""
     frequency = np.asarray(frequency, dtype=float)
     density = np.asarray(density, dtype=float)
     if len(frequency) < 2 or len(frequency) != len(density):
@@ -28,7 +31,13 @@ def noise_sequence(frequency, density, step, count, seed=SEED):
         raise ModelError(f"{count} noise samples {step} s apart are not a sequence")
 
     # white, unit variance per sample, is 2 step per Hz one-sided
-    white = np.random.default_rng(seed).standard_normal(count)
+    generator = np.random.default_rng(seed)
+    if exact:
+        white = np.sqrt(count) * np.exp(2j * np.pi * generator.random(count // 2 + 1))
+        if count % 2 == 0:
+            white[-1] = np.sqrt(count)
+    else:
+        white = np.fft.rfft(generator.standard_normal(count))
     bins = np.fft.rfftfreq(count, step)
     gain = np.sqrt(np.interp(bins, frequency, density ** 2) / (2 * step))
     gain[0] = 0.0
@@ -36,7 +45,13 @@ def noise_sequence(frequency, density, step, count, seed=SEED):
     # The PWL source interpolates linearly between samples, which filters them by sinc^2, so
     # lift each bin by as much to keep the density up to the Nyquist frequency.
     gain /= np.sinc(bins * step) ** 2
-    return np.fft.irfft(np.fft.rfft(white) * gain, count)
+    return np.fft.irfft(white * gain, count)
+
+
+def sequence_band(step, count):
+    """The frequencies that a sequence of count samples step seconds apart carries: its first
+    bin above DC to the Nyquist frequency."""
+    return 1 / (count * step), 1 / (2 * step)
 
 
 def source_times(count, step):
