@@ -16,6 +16,7 @@ LA2_OHM = 12e3
 DENSITY_V = 1e-6            # the limiter's output noise, V/sqrt(Hz)
 # as the tables print them, so that a table read back gives the same frequencies
 FREQUENCY = np.array([float(f"{f:.15g}") for f in np.logspace(3, np.log10(2e9), 254)])
+NOISE_FREQUENCY = np.logspace(3, np.log10(2e9), 301)     # .noise takes points of its own
 
 
 def write_table(path, columns):
@@ -143,9 +144,10 @@ def fake_decks(noise_scale=1.0, twin_noise=0.0):
             write_complex(run_dir / "front_la2.dat", "la2",
                           link.front_end(FREQUENCY, dict(GOOD, z_mid_ohm=LA2_OHM)))
             write_table(run_dir / "front_noise.dat",
-                        {"frequency": FREQUENCY,
-                         "onoise_spectrum": np.full(len(FREQUENCY), DENSITY_V),
-                         "inoise_spectrum": DENSITY_V / np.abs(z)})
+                        {"frequency": NOISE_FREQUENCY,
+                         "onoise_spectrum": np.full(len(NOISE_FREQUENCY), DENSITY_V),
+                         "inoise_spectrum": DENSITY_V / np.abs(link.front_end(NOISE_FREQUENCY,
+                                                                              GOOD))})
             return {}
         times, amperes = noise.read_source(run_dir / "noise.spice")
         time = np.linspace(0, noise_bench.RECORD, 12001)

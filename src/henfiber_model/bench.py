@@ -27,7 +27,13 @@ DRIVE_STEP = UI / 16
 # records that start settled: one period of the pattern after 30 bits
 SETTLED_FIRST = 30
 SETTLED_LAST = 156
-RECORD = 1.6e-6             # the length of benches/model/eye.spice and noisy.spice
+NOISY_RECORD = 1.6e-6       # benches/model/noisy.spice's length
+
+# The 100 Mb/s record stands in for the ber bench's window, so it skips the loop's first 60 bits
+# from its operating point, which cost 0.004 to 0.011 UI of eye in bits 30 to 156.
+EYE_FIRST = 60
+EYE_LAST = 186
+EYE_RECORD = 1.9e-6         # benches/model/eye.spice's length
 NOISY_AVERAGE = 3e-6
 NOISE_STEP = 1e-9
 NOISE_TOLERANCE = 0.02
@@ -116,7 +122,7 @@ def write_noise(root, run_dir):
     """The noise sequence at the photodiode's terminal, sized from the front end's input-referred
     density, and its rms as the file gives it and as a short run of the source alone gives it."""
     table = fit.read(run_dir / "front_noise.dat")
-    count = int(np.ceil(RECORD / NOISE_STEP))
+    count = int(np.ceil(NOISY_RECORD / NOISE_STEP))
     values = noise.noise_sequence(table.frequency(), table.column("inoise_spectrum"),
                                   NOISE_STEP, count)
     noise.write_source(run_dir / "noise.spice", "noise", "inject", values, NOISE_STEP)
@@ -182,10 +188,9 @@ def run(root, run_dir):
 
     # 100 Mb/s from a settled start, the model on the same record
     ber = post_arguments(root, "ber")
-    record_100 = record_eye(p, bits, UI, AVERAGE, SETTLED_FIRST, SETTLED_LAST, vdd, end=RECORD)
+    record_100 = record_eye(p, bits, UI, AVERAGE, EYE_FIRST, EYE_LAST, vdd, end=EYE_RECORD)
     run_deck("eye", root, run_dir)
-    transistors_100 = transistor_eye(run_dir, root, vdd, ber, "eye.dat",
-                                     SETTLED_FIRST, SETTLED_LAST)
+    transistors_100 = transistor_eye(run_dir, root, vdd, ber, "eye.dat", EYE_FIRST, EYE_LAST)
 
     # 150 Mb/s from a settled start, the model on the same record
     ber150 = post_arguments(root, "ber150")
@@ -196,7 +201,7 @@ def run(root, run_dir):
 
     # 3 uA with the receiver's own noise at its input
     noisy = record_eye(p, bits, UI, NOISY_AVERAGE, SETTLED_FIRST, SETTLED_LAST, vdd,
-                       noise=injected, end=RECORD)
+                       noise=injected, end=NOISY_RECORD)
     run_deck("noisy", root, run_dir)
     record = fit.read(run_dir / "noisy.dat")
     record_rms = noise.record_rms(record.time(), record.column("injected"),

@@ -56,9 +56,9 @@ def run(root, run_dir):
 
     run_deck("front", root, run_dir)
     values, misfit = front_end_parameters(run_dir)
+    z_la2, la2_misfit = la2_gain(run_dir, fit.read(run_dir / "front_z.dat").frequency())
     density = fit.read(run_dir / "front_noise.dat")
     frequency = density.frequency()
-    z_la2, la2_misfit = la2_gain(run_dir, frequency)
 
     # the injected noise, every bin at its expected amplitude
     count = int(round(RECORD / STEP))
