@@ -30,7 +30,7 @@ SETTLED_LAST = 156
 NOISY_RECORD = 1.6e-6       # benches/model/noisy.spice's length
 
 # The 100 Mb/s record stands in for the ber bench's window, so it skips the loop's first 60 bits
-# from its operating point, which cost 0.004 to 0.011 UI of eye in bits 30 to 156.
+# from its operating point, which cost 0.003 to 0.012 UI of eye in bits 30 to 156.
 EYE_FIRST = 60
 EYE_LAST = 186
 EYE_RECORD = 1.9e-6         # benches/model/eye.spice's length
