@@ -25,12 +25,12 @@ xload dout ld vdd vss rx_bench_loads
 
 .option klu
 
-* bits 60 to 186 and three bits of latency
+* bits 200 to 326 and three bits of latency
 .control
 set num_threads=1
 let step = 100p
 save v(dout) i(vsup)
-tran $&step 1.9u 0 $&step
+tran $&step 3.3u 0 $&step
 let idd = -i(vsup)
 set wr_singlescale
 set wr_vecnames

@@ -29,11 +29,12 @@ SETTLED_FIRST = 30
 SETTLED_LAST = 156
 NOISY_RECORD = 1.6e-6       # benches/model/noisy.spice's length
 
-# The 100 Mb/s record stands in for the ber bench's window, so it skips the loop's first 60 bits
-# from its operating point, which cost 0.003 to 0.012 UI of eye in bits 30 to 156.
-EYE_FIRST = 60
-EYE_LAST = 186
-EYE_RECORD = 1.9e-6         # benches/model/eye.spice's length
+# The 100 Mb/s record stands in for the ber bench's window, so it leaves out the loop's first
+# 200 bits from its operating point: bits 30 to 156 lost 0.003 to 0.012 UI of eye against the
+# window, and bits 60 to 186 still 0.005 at ss_cold.
+EYE_FIRST = 200
+EYE_LAST = 326
+EYE_RECORD = 3.3e-6         # benches/model/eye.spice's length
 NOISY_AVERAGE = 3e-6
 NOISE_STEP = 1e-9
 NOISE_TOLERANCE = 0.02

@@ -89,7 +89,7 @@ def run(root, run_dir):
         ("noise_ratio", noise_ratio(transistors, model)),
         ("noise_transistor_ua", transistors * 1e6),
         ("noise_model_ua", model * 1e6),
-        ("noise_model_wide_ua", values["noise_out_v"] / values["z_mid_ohm"] * 1e6),
+        ("noise_model_wide_ua", link.input_noise(values, 0.0, 1.0) * 1e6),
         ("la2_noise_mv", la2_rms * 1e3),
         ("la2_z_mid_kohm", z_la2 / 1e3),
         ("la2_fit_error", la2_misfit),
