@@ -30,7 +30,7 @@ SETTLED_LAST = 156
 NOISY_RECORD = 1.6e-6       # benches/model/noisy.spice's length
 
 # The 100 Mb/s record stands in for the ber bench's window, so it leaves out the loop's first
-# 200 bits from its operating point: bits 30 to 156 lost 0.003 to 0.012 UI of eye against the
+# 200 bits from its operating point: bits 30 to 156 lost 0.003 to 0.011 UI of eye against the
 # window, and bits 60 to 186 still 0.005 at ss_cold.
 EYE_FIRST = 200
 EYE_LAST = 326

@@ -3,8 +3,9 @@
 The link model predicts the receiver's horizontal eye at dout and its bit error rate against
 average photocurrent, from parameters that the model bench measures on the transistors at the
 same corner. It lives in src/henfiber_model (numpy and scipy), one effect a function in
-src/henfiber_model/link.py, and runs under signoff as the command bench `model` of
-signoff/henfiber_rx.toml.
+src/henfiber_model/link.py, and runs under signoff as two command benches of
+signoff/henfiber_rx.toml: `model`, which fits the parameters and holds the model's eye against
+three transistor records, and `model_noise`, which holds the model's noise against a fourth.
 
 ## The chain
 
@@ -67,28 +68,34 @@ eye_error_ui, the figure of the model_eye row, is the largest of the three error
 
 | Comparison | Transistor record | Bits compared | Model |
 |---|---|---|---|
-| eye_100m | benches/model/eye.spice, the ber bench's deck: PRBS7 at 100 Mb/s and 10 uA, en rising at 0, 5.64 us | 300 to 553 | periodic steady state |
+| eye_100m | benches/model/eye.spice, PRBS7 at 100 Mb/s and 10 uA, started settled at the average, 3.3 us | 200 to 326 | the same record, from rest |
 | eye_150m | benches/model/eye150.spice, PRBS7 at 150 Mb/s and 10 uA, started settled at the average, 1.12 us | 30 to 156 | the same record, from rest |
 | eye_noisy | benches/model/noisy.spice, PRBS7 at 100 Mb/s and 3 uA, started settled, with the receiver's input-referred noise injected at pd, 1.6 us | 30 to 156 | the same record with the same noise, from rest |
 
 The transient decks set their largest step once, in a `let step` line at the top of the control
-block (50 ps at 100 Mb/s, 33 ps at 150 Mb/s).
+block, and ask for KLU (`.option klu`). The .noise of front.spice stays on ngspice's default
+solver, because KLU breaks .noise.
 
-### 100 Mb/s, the eye row's window
+### 100 Mb/s
 
-The eye row measures bits 300 to 553 of the ber bench's record from en rising. A record that
-starts settled cannot stand in for it: bits 30 to 156 of such a record gave 0.972 UI at ss_hot
-against the ber bench's 0.964 UI, because the offset loop is still settling 3 us after en rises
-at the slow, hot corner. The bench therefore runs the ber bench's deck itself, on the netlist
-that signoff supplies, and compares the model's periodic eye with that window.
+The eye row measures bits 300 to 553 of the ber bench's 5.64 us record from en rising. The model
+bench runs a shorter record that starts at the 10 uA operating point, as the two records below do,
+and measures bits 200 to 326, one whole period of the pattern. The model's own eye on the same
+record (record_eye, described under 150 Mb/s) is compared with it, and the periodic eye is printed
+beside it as eye_100m_ui.
+
+The window is late in the record because the loop leaves its operating point slowly. Earlier
+windows of a settled record gave smaller eyes than the ber bench's window: bits 30 to 156 by 0.003
+to 0.011 UI, and bits 60 to 186 by up to 0.005 UI (at ss_cold). Bits 200 to 326 are within
+0.003 UI of the ber bench's window at every corner (section CPU).
 
 ### 150 Mb/s
 
 The model predicts the eye at 150 Mb/s (UI 6.666667 ns) with the parameters fitted at 100 Mb/s, and
 prints it as eye_150m_ui. A whole ber150 window would add 3.76 us of transient, so the transistors
 run a shorter record that starts at the 10 uA operating point (the pattern opens with a one, and a
-second source takes 8.2 uA off it for the first nanosecond). The noisy record below starts the same
-way at 3 uA. Bits 30 to 156 are one whole period of the pattern that begins 200 ns in, long after
+second source takes 8.2 uA off it for the first nanosecond). The records at 100 Mb/s and at 3 uA
+start the same way. Bits 30 to 156 are one whole period of the pattern that begins 200 ns in, long after
 the front end's poles (a few nanoseconds) have settled. The offset loop is another matter. Its time
 constant, 1/(2 pi f_L), is 0.8 us at tt and 1.1 us at ss_hot, so over these bits the loop is still
 moving from its operating point towards the pattern's periodic state. The model is therefore run on
@@ -140,67 +147,174 @@ No transistor run reaches an error rate of 1e-9, which would need some 1e10 bits
 bounds the model's sensitivity (the model_sensitivity stretch row) is the noisy record at 3 uA. It
 tests the part of the error rate that the model computes from noise: that the receiver's own noise,
 referred to the limiter through Z(f), spreads the crossings and moves the decisions as the model
-says. Where the model and the transistors agree on that eye and the transistors make no error in
-its 127 bits at 3 uA, the model's 2.2 to 2.9 uA at 1e-9 is not contradicted. The model predicts an
-error rate between 10^-9.3 and 10^-15.4 at 3 uA in the same run (log10_ber_3ua), so an error-free
+says. The size of the noise, the sigma of the Gaussian tail, is held against the transistors by
+the model_noise bench below. Where the model and the transistors agree on that eye and on that
+sigma, and the transistors make no error in its 127 bits at 3 uA, the model's 2.2 to 2.9 uA at
+1e-9 is not contradicted. The model predicts an
+error rate between 10^-9.5 and 10^-15.4 at 3 uA in the same run (log10_ber_3ua), so an error-free
 record is what it expects. The figure is still an extrapolation of a Gaussian tail. The model's
 noise is integrated to 2 GHz where the injected noise stops at 500 MHz, and its noisy eye is
 smaller than the transistors' at every corner, so the sensitivity errs on the high side.
 
-## Figures
+## The model's own noise
 
-The figures below are from `signoff sim signoff/henfiber_rx.toml model -j 2 --out build/model4`
-at commit 032de9e, at the four corners, with the core as extracted and the other blocks as
-schematics. signoff labels the rows "met on the schematic" in such a run. They stand until the
-next CI run renews them.
+The noisy record above feeds the same injected samples to the model and to the transistors, so it
+tests how noise moves the crossings but not how large the model takes the noise to be. That sigma,
+the limiter's output noise over Z_mid (input_noise in link.py), sets the error rate and the
+sensitivity and enters no eye: halving it moves the sensitivity by 3 dB and leaves model_eye
+where it was. The model_noise bench (src/henfiber_model/noise_bench.py) holds it against the
+noise that the transistors carry, in four steps.
+
+1. It runs benches/model/front.spice, which also writes the AC response from the photodiode's
+   terminal to LA2's output (midp - midn, front_la2.dat). The mid-band gain to LA2 is fitted there
+   as Z_mid is fitted to the limiter's output.
+2. It writes a noise sequence of 600 samples 1 ns apart with the front end's input-referred
+   density, as for the noisy record, but with every frequency bin at its expected amplitude and
+   only the phase drawn (seed 1). A Gaussian sequence this short would move its own rms by several
+   per cent with the seed, and the figure would carry that spread. The sequence's band runs from
+   its first bin, 1.67 MHz, to 500 MHz.
+3. benches/model/noise_record.spice runs the 3 uA record of noisy.spice for 0.6 us with that
+   noise injected, then the same circuit again with the VCCS's gain altered to zero, the
+   noiseless twin. Both records keep the noise source's breakpoints. The bench stops if the sensed
+   current of the noisy record is more than 2 % off the sequence's rms, or if the twin's exceeds
+   1 % of it.
+4. The transistors' figure (noise_transistor_ua) is the rms of the noisy record less its twin at
+   LA2's output, from 50 ns to the end, over the mid-band gain to LA2. The model's figure
+   (noise_model_ua) is input_noise with the limiter's output noise density integrated over the
+   sequence's band, at zero photocurrent, because the records carry no shot noise.
+
+The model_noise row of signoff/henfiber_rx.toml holds their ratio (noise_ratio, transistors over
+model) between 0.8 and 1.25 at every corner. The node is LA2's output, as the design review asks
+(Review of the strong-light loop, G2). The pattern's swing there is about a third of that at
+lap - lan (la2_z_mid_kohm against z_mid_kohm).
+
+The figures below are from `signoff sim signoff/henfiber_rx.toml model_noise -j 2 --out
+build/sim/model_noise_final` on a copy of commit ae777d9. The run of commit 2ffe37f in section CPU
+gave the same figures.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| eye_100m_model_ui (UI) | 0.973 | 0.971 | 0.975 | 0.969 |
-| eye_100m_transistor_ui, bits 300 to 553 from en rising (UI) | 0.974 | 0.973 | 0.964 | 0.973 |
-| eye_100m_error_ui (UI) | 0.0016 | 0.0026 | 0.0108 | 0.0046 |
-| eye_150m_ui, periodic (UI) | 0.968 | 0.964 | 0.969 | 0.966 |
-| eye_150m_model_ui, bits 30 to 156 of the record (UI) | 0.959 | 0.956 | 0.961 | 0.957 |
-| eye_150m_transistor_ui (UI) | 0.964 | 0.962 | 0.963 | 0.960 |
-| eye_150m_error_ui (UI) | 0.0051 | 0.0066 | 0.0025 | 0.0037 |
-| eye_noisy_model_ui, 3 uA (UI) | 0.920 | 0.925 | 0.924 | 0.913 |
-| eye_noisy_transistor_ui, 3 uA (UI) | 0.933 | 0.941 | 0.942 | 0.923 |
-| eye_noisy_error_ui (UI) | 0.0130 | 0.0162 | 0.0177 | 0.0092 |
-| eye_error_ui, the worst (UI) | 0.0130 | 0.0162 | 0.0177 | 0.0092 |
+| noise_ratio | 1.069 | 1.076 | 1.071 | 1.071 |
+| noise_transistor_ua, 1.67 to 500 MHz (uA) | 0.357 | 0.301 | 0.343 | 0.367 |
+| noise_model_ua, 1.67 to 500 MHz (uA) | 0.334 | 0.279 | 0.320 | 0.342 |
+| noise_model_wide_ua, the sensitivity's, 1 kHz to 2 GHz (uA) | 0.351 | 0.290 | 0.331 | 0.371 |
+| la2_noise_mv, rms at LA2 (mV) | 4.49 | 4.22 | 4.58 | 4.15 |
+| la2_z_mid_kohm, gain to LA2 (kOhm) | 12.6 | 14.0 | 13.4 | 11.3 |
+| la2_fit_error | 0.034 | 0.031 | 0.032 | 0.037 |
+| noise_sequence_ua, noise_record_ua (uA) | 0.765, 0.769 | 0.797, 0.802 | 0.930, 0.935 | 0.650, 0.654 |
+
+The transistors carry 7 to 8 % more noise than the model's sigma over the same band. The
+input-referred density climbs above the front end's band, and LA2, one stage short of the
+limiter's output, passes more of the top of the band than Z(f) does. The model's sensitivity
+takes its sigma from 1 kHz to 2 GHz, which lies between 3.6 % below and 1.1 % above the
+transistors' figure at the four corners.
+
+## Figures
+
+The figures below are from `signoff sim signoff/henfiber_rx.toml model -j 2 --out
+build/sim/model_new3` on a copy of commit ae777d9, at the four corners, with the core as extracted
+and the other blocks as schematics. signoff labels the rows "met on the schematic" in such a run.
+They stand until the next CI run renews them.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| eye_100m_ui, periodic (UI) | 0.971 | 0.969 | 0.973 | 0.967 |
+| eye_100m_model_ui, bits 200 to 326 of the record (UI) | 0.971 | 0.969 | 0.972 | 0.967 |
+| eye_100m_transistor_ui (UI) | 0.976 | 0.974 | 0.975 | 0.973 |
+| eye_100m_error_ui (UI) | 0.0055 | 0.0057 | 0.0031 | 0.0054 |
+| eye_150m_ui, periodic (UI) | 0.966 | 0.962 | 0.966 | 0.964 |
+| eye_150m_model_ui, bits 30 to 156 of the record (UI) | 0.957 | 0.953 | 0.958 | 0.955 |
+| eye_150m_transistor_ui (UI) | 0.962 | 0.959 | 0.960 | 0.959 |
+| eye_150m_error_ui (UI) | 0.0044 | 0.0061 | 0.0023 | 0.0041 |
+| eye_noisy_model_ui, 3 uA (UI) | 0.918 | 0.922 | 0.921 | 0.912 |
+| eye_noisy_transistor_ui, 3 uA (UI) | 0.932 | 0.937 | 0.939 | 0.925 |
+| eye_noisy_error_ui (UI) | 0.0138 | 0.0147 | 0.0186 | 0.0124 |
+| eye_error_ui, the worst (UI) | 0.0138 | 0.0147 | 0.0186 | 0.0124 |
 | bit errors, transistors at 100 Mb/s, 150 Mb/s and 3 uA | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
 | model_errors_noisy | 0 | 0 | 0 | 0 |
-| noise_sequence_ua, noise_injected_ua, noise_record_ua (uA) | 0.772, 0.774, 0.774 | 0.805, 0.806, 0.806 | 0.939, 0.940, 0.940 | 0.657, 0.658, 0.658 |
-| log10_ber_3ua | -10.7 | -15.4 | -12.3 | -9.3 |
-| sens_1e9_ua (uA) | 2.71 | 2.21 | 2.52 | 2.94 |
-| sens_1e9_offset_limit_ua (uA) | 4.00 | 3.50 | 3.78 | 4.26 |
-| noise_in_ua (uA) | 0.354 | 0.292 | 0.334 | 0.374 |
-| offset_in_ua (uA) | 0.013 | -0.017 | -0.005 | 0.027 |
-| Z_mid (kOhm) | 42.7 | 47.9 | 43.6 | 39.4 |
-| f_L (kHz) | 199 | 175 | 142 | 270 |
-| f_n (MHz), Q | 286, 0.97 | 256, 0.90 | 244, 0.95 | 353, 0.92 |
-| f_p (MHz) | 397 | 343 | 344 | 453 |
+| noise_sequence_ua, noise_injected_ua, noise_record_ua (uA) | 0.773, 0.774, 0.778 | 0.805, 0.807, 0.810 | 0.940, 0.941, 0.945 | 0.658, 0.659, 0.662 |
+| log10_ber_3ua | -10.9 | -15.4 | -12.3 | -9.5 |
+| sens_1e9_ua (uA) | 2.68 | 2.21 | 2.51 | 2.90 |
+| sens_1e9_offset_limit_ua (uA) | 3.99 | 3.50 | 3.78 | 4.25 |
+| noise_in_ua (uA) | 0.351 | 0.290 | 0.332 | 0.371 |
+| offset_in_ua (uA) | -0.010 | -0.047 | -0.034 | 0.009 |
+| Z_mid (kOhm) | 42.6 | 47.8 | 43.6 | 39.3 |
+| f_L (kHz) | 208 | 180 | 153 | 276 |
+| f_n (MHz), Q | 286, 0.97 | 255, 0.90 | 244, 0.95 | 353, 0.92 |
+| f_p (MHz) | 392 | 341 | 341 | 444 |
 | f_pd (MHz) | 113 | 113 | 113 | 113 |
-| buffer delay, rise and fall (ns) | 1.22, 1.36 | 1.30, 1.45 | 1.42, 1.57 | 1.12, 1.23 |
-| isi_ratio | 0.0019 | 0.0021 | 0.0019 | 0.0017 |
-| droop_7_bits | 0.084 | 0.074 | 0.061 | 0.112 |
-| fit_error | 0.050 | 0.046 | 0.050 | 0.047 |
+| buffer delay, rise and fall (ns) | 1.22, 1.36 | 1.30, 1.45 | 1.42, 1.57 | 1.11, 1.23 |
+| isi_ratio | 0.0020 | 0.0022 | 0.0020 | 0.0018 |
+| droop_7_bits | 0.087 | 0.076 | 0.065 | 0.114 |
+| fit_error | 0.049 | 0.045 | 0.049 | 0.046 |
 
 The noiseless eye is set mostly by the buffer's rise and fall delays, which differ by 0.12 to
 0.16 ns, and by the residual offset slicing the slow optical edges. The band limit's
 interference is small at 100 Mb/s, and the baseline wander over PRBS7's longest run is 6 to 11 %
-of a step. The largest noiseless error is at ss_hot, where the ber bench's window still holds
-some of the loop's settling after en rises, which the periodic model does not have. With noise
-at 3 uA the model's eye is 0.009 to 0.018 UI smaller than the transistors', so it overstates the
-jitter that the noise causes. No record had a bit error, so no error counts could be compared.
+of a step. The model's noiseless eyes are 0.002 to 0.006 UI smaller than the transistors'. With
+noise at 3 uA the model's eye is 0.012 to 0.019 UI smaller than the transistors', so it overstates
+the jitter that the noise causes. No record had a bit error, so no error counts could be compared.
 
 ## CPU
 
-Every deck writes its child CPU seconds to cpu_seconds.txt in its run folder. At the step of
-today's benches, one corner costs about 590 CPU-seconds, almost all of it in the three
-whole-receiver records. The same decks with the largest step doubled (100 ps at 100 Mb/s, 66 ps
-at 150 Mb/s), run at tt and ss_hot from a copy of commit 032de9e with the two `let step` lines
-changed (`signoff sim signoff/henfiber_rx.toml model --corner tt` and `--corner ss_hot`), gave the
-figures below.
+Every deck writes its child CPU seconds to cpu_seconds.txt in its run folder, and
+tools/bench_cpu.py reads each command bench's run from its command.log. The model bench used to
+run the ber bench's whole 5.64 us record from en rising at every corner, and its planted fault
+reruns the bench at every corner. It now runs a 3.3 us record that starts settled, and its two
+other records and both benches' transient decks use KLU.
+
+| Bench, commit of the run | tt (s) | ss_cold (s) | ss_hot (s) | ff_cold (s) | four corners (s) |
+|---|---|---|---|---|---|
+| model, a2c06bd (5.64 us record from en rising, Sparse) | 358 | 369 | 362 | 384 | 1479 |
+| model, ae777d9 (3.3 us settled record, KLU) | 238 | 220 | 225 | 226 | 913 |
+| model_noise, ae777d9 | 53 | 56 | 53 | 50 | 214 |
+
+The per-corner figures are the sums of cpu_seconds.txt, and the last column is tools/bench_cpu.py's.
+The runs were `signoff sim signoff/henfiber_rx.toml model -j 2` on copies of commit a2c06bd (out
+build/sim/model_base) and commit ae777d9 (out build/sim/model_new3), and `signoff sim
+signoff/henfiber_rx.toml model_noise -j 2` on a copy of commit ae777d9 (out
+build/sim/model_noise_final). Each ran beside other work on the 8 cores, so a deck's CPU seconds move by
+some 10 % from run to run. CI runs the model bench twice (the row and the fault
+model_pole_in_rad.patch) and model_noise twice (the row and model_sigma_halved.patch): about 37
+CPU-minutes in all, against about 49 for the model bench and its fault before.
+
+### The short record against the ber bench's window
+
+A settled record stands in for the ber bench's window only where its transistor eye is within
+0.005 UI of the window's at every corner. The window's figure is eye_100m_transistor_ui of the run
+of commit a2c06bd, which measured bits 300 to 553 of the ber bench's deck. The settled records'
+figures are from the runs of commits 3159fd3 (1.6 us, bits 30 to 156, `signoff sim
+signoff/henfiber_rx.toml model model_noise -j 2`, out build/sim/model_new), 2ffe37f (1.9 us, bits
+60 to 186, `signoff sim signoff/henfiber_rx.toml model_noise model -j 2`, out
+build/sim/model_new2) and ae777d9 (3.3 us, bits 200 to 326, above), all with KLU and a 100 ps
+step. Bits 60 to 186 of the 3.3 us record gave the same eyes as the 1.9 us record.
+
+| Corner | ber bench's window, 300 to 553 (UI) | settled, 30 to 156 (UI) | settled, 60 to 186 (UI) | settled, 200 to 326 (UI) | difference at 200 to 326 (UI) |
+|---|---|---|---|---|---|
+| tt | 0.9765 | 0.9684 | 0.9748 | 0.9761 | -0.0004 |
+| ss_cold | 0.9770 | 0.9656 | 0.9719 | 0.9743 | -0.0028 |
+| ss_hot | 0.9728 | 0.9694 | 0.9728 | 0.9752 | +0.0024 |
+| ff_cold | 0.9728 | 0.9655 | 0.9722 | 0.9728 | 0.0000 |
+
+Every record had no bit error. Bits 30 to 156 and 60 to 186 miss the 0.005 UI at three corners and
+at one (ss_cold, by 0.0002 UI), so the bench takes bits 200 to 326. The ber bench's window is not
+settled either: its halves, bits 300 to 426 and 427 to 553, differ by 0.0015 UI at ss_cold and
+0.0016 at ss_hot.
+
+### Solver and step
+
+KLU was taken in the three transient decks because it left every transistor eye and error count
+of eye150.spice and noisy.spice exactly as the Sparse runs of commit a2c06bd gave them, to the
+five digits that the bench prints, at all four corners (runs of commits a2c06bd and ae777d9
+above). Its saving did not show through the spread of these runs: eye150.spice took 55 to 65 s on
+Sparse and 45 to 68 s on KLU. eye.spice and noise_record.spice have no Sparse run of their own.
+eye.spice is covered by the comparison with the ber bench's window above, and noise_record.spice
+takes the same solver for both of its records.
+
+The step was first doubled from 50 ps and 33 ps to today's 100 ps and 66 ps, at tt and ss_hot on
+the earlier bench, whose 100 Mb/s record was the ber bench's deck from en rising. Those runs were
+`signoff sim signoff/henfiber_rx.toml model --corner tt` and `--corner ss_hot` on a copy of commit
+032de9e, with and without the two `let step` lines changed.
 
 | Corner, step | eye.spice (s) | eye150.spice (s) | noisy.spice (s) | whole bench (s) | eye_100m_transistor_ui | eye_150m_transistor_ui | eye_noisy_transistor_ui | eye_error_ui |
 |---|---|---|---|---|---|---|---|---|
@@ -209,21 +323,35 @@ figures below.
 | ss_hot, 50 and 33 ps | 337 | 99 | 127 | 584 | 0.9641 | 0.9634 | 0.9420 | 0.0177 |
 | ss_hot, 100 and 66 ps | 190 | 54 | 71 | 339 | 0.9661 | 0.9636 | 0.9418 | 0.0176 |
 
-Doubling the step moved no transistor eye by more than 0.002 UI and left every error count at 0.
-Because a [[fault]] reruns the row at every corner, CI runs the bench eight times: about 79
-CPU-minutes at today's step, or about 44 at the doubled step, against about 15 for the earlier
-bench with its one short record.
+That doubling moved no transistor eye by more than 0.002 UI and left every error count at 0.
+
+The largest step was doubled once more (200 ps at 100 Mb/s, 133 ps at 150 Mb/s) on a copy of
+commit ae777d9 with the three `let step` lines changed (`signoff sim signoff/henfiber_rx.toml
+model -j 2`, out build/sim/model_step). It cut the three records from about 200 to about 135 CPU-s
+a corner, but the 100 Mb/s eye moved by -0.0059 UI at tt and +0.0053 UI at ff_cold against the
+100 ps step, the 150 Mb/s eye by up to 0.0031 UI, and at ss_cold and ss_hot the sensed noise
+current of the noisy record was 2.0 % above the sequence's rms (0.822 against 0.805 uA, 0.959
+against 0.940 uA), just past the bench's 2 % tolerance, so the bench stopped. The decks keep
+100 ps and 66 ps.
 
 ## Planted faults
 
 tests/faults/model_pole_in_rad.patch divides the photodiode's pole by 2 pi in the model's light
 channel, as if the fitted value were in rad/s, and the sign-off aims it at model_eye. At tt
-(`signoff sim signoff/henfiber_rx.toml model --corner tt` on a copy of commit 032de9e with the
-patch applied) the model's eye at 100 Mb/s falls to 0.580 UI against the transistors' 0.974 UI,
-its records at 150 Mb/s and at 3 uA carry bit errors (eye 0), and eye_error_ui is 0.964, so the
-row is missed. The model's sensitivity rises to 8.57 uA in the same run. The bench command sets
-PYTHONPATH=src, because the venv's editable install points at the original tree and a fault's
-copy would otherwise run the unpatched model.
+(`signoff sim signoff/henfiber_rx.toml model --corner tt -j 1 --out build/sim/pole_tt` on a copy of
+commit ae777d9 with the patch applied) the model's eye at 100 Mb/s falls to 0.585 UI against the
+transistors' 0.976 UI, its records at 150 Mb/s and at 3 uA carry bit errors (eye 0), and
+eye_error_ui is 0.962, so the row is missed. The model's sensitivity rises to 8.47 uA in the same
+run. The bench commands set PYTHONPATH=src, because the venv's editable install points at the
+original tree and a fault's copy would otherwise run the unpatched model.
+
+tests/faults/model_sigma_halved.patch halves the circuit's part of the sigma in input_noise, where
+the error rate and the sensitivity take it, and the sign-off aims it at model_noise. At tt
+(`signoff sim signoff/henfiber_rx.toml model_noise model --corner tt -j 1 --out
+build/sim/sigma_tt` on a copy of commit ae777d9 with the patch applied) noise_ratio rises from
+1.069 to 2.138 and the row is missed. In the same run model_eye holds at 0.0138 UI, exactly as
+without the patch, while the sensitivity falls from 2.68 to 1.34 uA, which is why the model's
+sigma needs a row of its own.
 
 tests/faults/int_cap_quarter.patch draws C_int at a quarter of its size, and the sign-off aims it
 at loop_flow. In the earlier model bench at tt (`signoff sim signoff/henfiber_rx.toml model
@@ -288,3 +416,13 @@ pole, and short pulses swallowed by unequal delays in both orders. tests/test_mo
 checks the ber posts that the bench borrows, the transistors' eye on a synthetic record whose
 one edge is moved by +1 and -2 ns, the worst of three errors in three orders, and that a missing or
 garbled record fails.
+
+tests/test_model_noise_bench.py checks the model_noise bench: a sequence with exact amplitudes
+gives the rms of its density over its band for five seeds, the band of 600 samples 1 ns apart,
+the noise of a density whose square rises linearly in frequency over a band between grid points
+(exact under the trapezoid rule), the rms of a 50 MHz sine of 2 mV added to a record and measured
+against its twin on other time points (and with the two swapped), the fitted gain to LA2, the
+model's sigma for a flat density, the ratio in both orders, and that a missing or garbled LA2
+table, AC tables on other frequencies, a twin short of the window and non-positive figures fail.
+The bench itself runs on synthetic decks, with the .noise table on frequencies of its own as
+ngspice writes it, and must stop when the record carries half the noise or the twin a tenth of it.

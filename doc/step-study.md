@@ -203,7 +203,9 @@ runs side by side on 8 cores). Both take the doubled step.
 The model bench's three transistor records (benches/model/eye.spice, eye150.spice and noisy.spice)
 were compared by the model bench itself at tt and ss_hot, and doc/model.md, section CPU, holds
 that table. No transistor eye moved by more than 0.002 UI, every error count stayed at 0, and the
-decks take 100 ps (66 ps at 150 Mb/s). ber63_10db, which only `make range` runs, keeps 50 ps.
+decks take 100 ps (66 ps at 150 Mb/s). A second doubling of the model bench's decks, to 200 ps and
+133 ps, moved the 100 Mb/s eye by up to 0.006 UI at four corners and was not taken (the same
+section). ber63_10db, which only `make range` runs, keeps 50 ps.
 
 ## Not covered
 
