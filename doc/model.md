@@ -86,7 +86,7 @@ beside it as eye_100m_ui.
 
 The window is late in the record because the loop leaves its operating point slowly. Earlier
 windows of a settled record gave smaller eyes than the ber bench's window: bits 30 to 156 by 0.003
-to 0.011 UI, and bits 60 to 186 by up to 0.005 UI (at ss_cold). Bits 200 to 326 are within
+to 0.011 UI, and bits 60 to 186 by up to 0.0052 UI (at ss_cold). Bits 200 to 326 are within
 0.003 UI of the ber bench's window at every corner (section CPU).
 
 ### 150 Mb/s
