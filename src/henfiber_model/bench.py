@@ -1,5 +1,5 @@
 """The model bench: block runs at the corner, the fitted parameters, the model's figures, and
-three transistor records of its own to hold them against, all in $SIGNOFF_DIR."""
+three short transistor records of its own to hold them against, all in $SIGNOFF_DIR."""
 
 import argparse
 import os
@@ -28,6 +28,13 @@ DRIVE_STEP = UI / 16
 SETTLED_FIRST = 30
 SETTLED_LAST = 156
 NOISY_RECORD = 1.6e-6       # benches/model/noisy.spice's length
+
+# The 100 Mb/s record stands in for the ber bench's window, so it leaves out the loop's first
+# 200 bits from its operating point: bits 30 to 156 lost 0.003 to 0.011 UI of eye against the
+# window, and bits 60 to 186 still 0.005 at ss_cold.
+EYE_FIRST = 200
+EYE_LAST = 326
+EYE_RECORD = 3.3e-6         # benches/model/eye.spice's length
 NOISY_AVERAGE = 3e-6
 NOISE_STEP = 1e-9
 NOISE_TOLERANCE = 0.02
@@ -180,10 +187,11 @@ def run(root, run_dir):
     bits = prbs7(PERIOD)
     injected, sequence_rms, check_rms = write_noise(root, run_dir)
 
-    # 100 Mb/s, the ber bench's window from en rising
+    # 100 Mb/s from a settled start, the model on the same record
     ber = post_arguments(root, "ber")
+    record_100 = record_eye(p, bits, UI, AVERAGE, EYE_FIRST, EYE_LAST, vdd, end=EYE_RECORD)
     run_deck("eye", root, run_dir)
-    window = transistor_eye(run_dir, root, vdd, ber, "eye.dat")
+    transistors_100 = transistor_eye(run_dir, root, vdd, ber, "eye.dat", EYE_FIRST, EYE_LAST)
 
     # 150 Mb/s from a settled start, the model on the same record
     ber150 = post_arguments(root, "ber150")
@@ -205,13 +213,14 @@ def run(root, run_dir):
     transistors_noisy = transistor_eye(run_dir, root, vdd, ber, "noisy.dat",
                                        SETTLED_FIRST, SETTLED_LAST)
 
-    compared = (comparison("eye_100m", model, window)
+    compared = (comparison("eye_100m", record_100, transistors_100)
                 + comparison("eye_150m", record_150, transistors_150)
                 + comparison("eye_noisy", noisy, transistors_noisy))
     return compared + [
         ("eye_error_ui", worst_error(compared)),
-        ("transistor_errors", window.errors),
+        ("transistor_errors", transistors_100.errors),
         ("transistor_errors_150m", transistors_150.errors),
+        ("eye_100m_ui", model.eye_ui),
         ("eye_150m_ui", eye_at_dout(p, ber150.ui)),
         ("model_errors_noisy", noisy.errors),
         ("transistor_errors_noisy", transistors_noisy.errors),
