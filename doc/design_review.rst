@@ -6,7 +6,8 @@ rows). Each row gives the failing case, its severity, the fix and the bench or r
 it. Rows 11 to 13 came from the first-cut simulations and change the plan, so they carry the
 same fields. Rows C1 and C2 are further cases against the plan, each answered by its own row.
 Rows R1 to R8 are the findings of the section "Review of the first cut" of the same document,
-and rows F1 to F5 those of its section "Review of the finished receiver".
+rows F1 to F5 those of its section "Review of the finished receiver", and rows G1 to G7 those
+of its section "Review of the strong-light loop".
 Figures in the failing cases of rows 11 to 13 come from first-cut runs of the benches before
 their fixes; the figures after the fixes are those of the sign-off run in README.md, Results.
 
@@ -233,3 +234,76 @@ their fixes; the figures after the fixes are those of the sign-off run in README
        sits within 3 mV of its feedback sink's at the four corners. The reason stands beside
        the devices.
      - `signoff sim design/ldet_op.toml ldet_op` at the four corners
+   * - G1
+     - The offset row at ff_cold, 1.62 V, 70 C with the loop on LA2's output. LA3's offset, the
+       output buffer's and the op-amp's reach the input through about 10 kOhm, so the residual
+       offset's sigma was 0.231, 0.252, 0.320 and 0.360 uA at ss 0 C, ss 70 C, ff 0 C and ff
+       70 C (commit 8f73154), and 198 of 200 samples held 1 uA at ff, 70 C against 196 needed.
+       Removing one group's mismatch at a time showed the op-amp's lvt mirror (w=8 l=1) with two
+       thirds of the variance, then LA3's loads and the output buffer.
+     - serious
+     - The op-amp's mirror is w=20 l=4 (the drawn core changes with it), and LA3 is a cell of
+       its own, rx_la_out, with loads of w=5.73 l=21.7 and its pair doubled to w=72
+       (doc/failures/offset-margin-loop-on-la2.md). The sigma is 0.099, 0.105, 0.141 and
+       0.153 uA at the four conditions, with every sample within 1 uA, and the worst eye63 and
+       eye150 are 0.890 and 0.942 UI (`signoff sim signoff/henfiber_rx.toml offset ber ber63
+       ber150`, commit f0b4dda). The wider LA3 moves the startup figure, which reads LA3's
+       output common mode: after en rises it settles within 5 % only once the preset ends,
+       0.41 us at tt and 0.65 us at ss_cold against 0.035 and 0.047 us before (`signoff sim
+       signoff/henfiber_rx.toml startup`, commit b9ff50e), still inside the 1 us limit.
+     - offset, and the row offset_sigma (at most 0.2 uA) on the same 800 runs
+   * - G2
+     - The model's own noise met no transistor run. The noisy comparison fed the same injected
+       waveform to both sides, so a model whose sigma was halved passed model_eye unchanged
+       while its sensitivity moved by 3 dB.
+     - serious
+     - The bench model_noise holds the model's sigma, taken over the injected noise's band
+       (1.67 to 500 MHz, without shot noise), against the rms at LA2's output of a noisy 3 uA
+       record less its noiseless twin, referred to the input by the fitted gain to LA2
+       (doc/model.md). The ratio is 1.069, 1.076, 1.071 and 1.071 at tt, ss_cold, ss_hot and
+       ff_cold, and 2.138 at tt with the planted slip, which leaves model_eye at 0.0138 UI
+       (`signoff sim signoff/henfiber_rx.toml model_noise`, commit ae777d9 and a patched copy).
+     - row model_noise at every corner; the fault tests/faults/model_sigma_halved.patch aimed
+       at it
+   * - G3
+     - The low cutoff over light with the loop on LA2 is 118 kHz at 0 uA at ss_hot and about
+       320 kHz at 63 uA at ff_cold, outside 120 to 300 kHz, and the crossings record held the
+       old loop's figures.
+     - minor (the specification sets the row at 10 uA)
+     - Recorded, not gated. On the tree of commit f08bde3 the loop's
+       low cutoff is 118.4 kHz at 0 uA at ss_hot and 320.6 kHz at 63 uA at ff_cold, both
+       listed as misses in doc/crossings.md, and 127.7 to 229.9 kHz at 3 uA and 10 uA. At the
+       crossings it is 179 to 225 kHz. At 63 uA average there are no errors, with an eye of
+       0.890 to 0.967 UI at 6 dB extinction and 0.861 to 0.962 UI at 10 dB (doc/range.md).
+     - `make crossings` (doc/crossings.md), `make range` (doc/range.md)
+   * - G4
+     - The wider replica lowers the preset's common mode, leaving 0.1 to 0.16 V across the
+       op-amp's tail during the preset at ff_cold.
+     - minor
+     - None needed. The startup bench prints the tail's least V_DS during the preset after en
+       rises: 0.173, 0.167, 0.189 and 0.191 V at tt, ss_cold, ss_hot and ff_cold, over a preset
+       of 0.41, 0.50, 0.51 and 0.33 us (`signoff sim signoff/henfiber_rx.toml startup`, commit
+       b9ff50e).
+     - figure opamp_tail_vds_min of the startup bench at every corner
+   * - G5
+     - The step study ran at tt and ss_hot only, where dout's edges are slowest.
+     - minor
+     - ff_cold is added. With it, four of the six bit-error benches failed the doubled largest
+       step (eye moved by 0.0057 to 0.0073 UI, or acquire stopped at tt) and keep 100 ps with
+       KLU, ber150 takes 132 ps with KLU, and ber3 keeps its deck (doc/step-study.md).
+     - doc/step-study.md
+   * - G6
+     - Asleep, the op-amp is off and ctl floats toward vdd, so the sink would draw at full gate
+       drive if its switch opened with en alone.
+     - minor (sleep mode)
+     - Open: the sleep mode is not built yet. The sink's switch must open with the sleep line
+       too.
+     - the wake rows, once the sleep mode is built
+   * - G7
+     - CI took 245 CPU-minutes on 8 cores, so on a 2-core machine it would run past its 120
+       minutes.
+     - serious (process)
+     - KLU in the transient decks, ber150 at a doubled step, light detect's ramp slow only across
+       its thresholds, the offset deck over one triangle period, and the model bench on a
+       settled record (doc/step-study.md, doc/model.md). CI_FIGURES
+     - the per-bench CPU table of the CI run in README.md
