@@ -107,6 +107,8 @@ def test_sources():
     _, core_rows = read_config("signoff/rx_core.toml")
     assert source("henfiber_rx", rows["model_eye"]) == "model"
     assert source("henfiber_rx", rows["model_sensitivity"]) == "model"
+    assert source("henfiber_rx", {"figure": "model_noise.noise_ratio"}) == "model"
+    assert source("henfiber_rx", {"figure": "modelled.eye_ui"}) == "extracted core + schematic"
     assert source("henfiber_rx", rows["eye"]) == "extracted core + schematic"
     assert source("henfiber_rx", rows["dark_sink"]) == "extracted core + schematic"
     assert source("rx_core", core_rows["core_peaking"]) == "extracted core"

@@ -89,10 +89,14 @@ def row_corners(row, corners):
     return row.get("corners", list(corners))
 
 
+# benches whose figures hold the link model against the transistors
+MODEL_BENCHES = ("model", "model_noise")
+
+
 def source(config_name, row):
     if config_name == "rx_core":
         return "extracted core"
-    if row["figure"].startswith("model."):
+    if row["figure"].split(".")[0] in MODEL_BENCHES:
         return "model"
     return "extracted core + schematic"
 
