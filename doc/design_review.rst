@@ -272,8 +272,8 @@ their fixes; the figures after the fixes are those of the sign-off run in README
      - minor (the specification sets the row at 10 uA)
      - Recorded, not gated. On the tree of commit f08bde3 the loop's
        low cutoff is 118.4 kHz at 0 uA at ss_hot and 320.6 kHz at 63 uA at ff_cold, both
-       listed as misses in doc/crossings.md, and 127.7 to 229.9 kHz at 3 uA and 10 uA. At the
-       crossings it is 179 to 225 kHz. At 63 uA average there are no errors, with an eye of
+       listed as misses in doc/crossings.md, and 127.7 and 229.9 kHz at 3 uA at those corners.
+       At the crossings it is 179 to 225 kHz at 10 uA. At 63 uA average there are no errors, with an eye of
        0.890 to 0.967 UI at 6 dB extinction and 0.861 to 0.962 UI at 10 dB (doc/range.md).
      - `make crossings` (doc/crossings.md), `make range` (doc/range.md)
    * - G4
@@ -305,5 +305,8 @@ their fixes; the figures after the fixes are those of the sign-off run in README
      - serious (process)
      - KLU in the transient decks, ber150 at a doubled step, light detect's ramp slow only across
        its thresholds, the offset deck over one triangle period, and the model bench on a
-       settled record (doc/step-study.md, doc/model.md). CI_FIGURES
+       settled record (doc/step-study.md, doc/model.md). The CI run of commit 649c4fe took 186
+       CPU-minutes and 40.5 min wall on 8 cores, so the budget of 150 CPU-minutes and 30
+       minutes is not met yet. The offset and ld mismatch runs (1841 and 1747 CPU-s), the model
+       bench and its fault (914 and 896) and the bit-error benches lead.
      - the per-bench CPU table of the CI run in README.md

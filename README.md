@@ -53,111 +53,165 @@ and its plots, and `make datasheet` writes it.
 
 ## Results
 
-The tables below and doc/datasheet.md are from the CI run of commit 824d162, before the offset
-loop moved to LA2's output, the replica's feed to 24 uA and the bit-error benches to a 100 ps
-largest step (doc/step-study.md). No sign-off run has been made on the tree since then, so the
-rows added since (ber150_corners and eye150 at every corner, ber63, eye63 and ber3, and the
-model bench's three comparisons in model_eye) have figures only from the single-bench runs that
-this README, doc/model.md, doc/step-study.md and doc/design_review.rst (rows F1 to F5) name.
-On the tree of commit 11a397a, `signoff sim signoff/henfiber_rx.toml model --corner tt,ss_hot` gave eye_error_ui 0.0138 and 0.0186 UI and sens_1e9_ua 2.68 and 2.51 uA, `ber150 --corner ss_cold,ss_hot` no errors and an eye of 0.951 and 0.938 UI, and `ber ber63 --corner ss_cold` no errors with eyes of 0.977 and 0.893 UI.
-signoff/pending holds the five rows of the sleep controller, which is not built yet, so the
-best verdict of a run on this tree is SIGNOFF OPEN.
-
-Every figure below is from the CI run of commit 824d162 (`HOME=$(mktemp -d) bash .ci/run` in a
-fresh clone, signoff 1.6c, 2026-12-23): `signoff run signoff/henfiber_rx.toml` and `signoff run
-signoff/rx_core.toml` both ended in SIGNOFF PASS, and signoff/pending is empty. The whole CI took
-26.2 min wall and 185 CPU-minutes on 8 cores. In every whole-receiver bench the core (both TIAs,
-their bias and the offset op-amp) is its layout as extracted by Magic (capacitance only), and the
-other blocks are schematics with junction areas and estimated wire capacitance. signoff labels
-such rows "met on the schematic", because not every block is drawn. A dash is a corner that the
-row does not name. doc/datasheet.md holds the same figures with their plots.
+Every figure in this section is from the CI run of commit 649c4fe (`HOME=$(mktemp -d) CI=true
+bash .ci/run` in a fresh clone with nothing beside it, signoff 1.6c, 2026-12-23), unless a
+paragraph names another run. `signoff run signoff/henfiber_rx.toml` ended in SIGNOFF OPEN, with
+only the five rows of the sleep controller open (it is not built yet), and `signoff run
+signoff/rx_core.toml` in SIGNOFF PASS. The run exited 0 and took 40.5 min wall and 186
+CPU-minutes (179 user, 7 system) on 8 cores, over the budget of 150 CPU-minutes and 30 minutes
+(see CPU below). The commits after it change only documents, the datasheet generator's
+source label and its test. In every whole-receiver bench the core (both TIAs, their bias and the offset
+op-amp) is its layout as extracted by Magic (capacitance only), and the other blocks are
+schematics with junction areas and estimated wire capacitance, so signoff labels the rows "met
+on the schematic". A dash is a corner that the row does not name. doc/datasheet.md holds the
+same figures with their plots.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
 | ber_tt | at most 0 bits | 0 | - | - | - | met, extracted core |
 | ber | at most 0 bits | 0 | 0 | 0 | 0 | met, extracted core |
-| eye | at least 0.6 UI | 0.974 | 0.973 | 0.964 | 0.973 | met, extracted core |
+| eye | at least 0.6 UI | 0.977 | 0.977 | 0.974 | 0.973 | met, extracted core |
 | idd | at most 9 mA | 4.30 | - | - | - | met, extracted core |
-| noise | at most 0.5 uA rms | 0.126 | 0.117 | 0.130 | 0.126 | met, extracted core |
+| noise | at most 0.5 uA rms | 0.125 | 0.116 | 0.129 | 0.127 | met, extracted core |
 | offset | at least 0.98 of 200 samples within 1 uA | - | 1.00 at 0 C, 1.00 at 70 C | - | 1.00 at 0 C, 1.00 at 70 C | met, extracted core, 1.62 V |
-| loop_pm | at least 55 deg | 86.2 | 86.5 | 86.5 | 85.8 | met, extracted core |
-| loop_flow | 120 to 300 kHz | 185 | 163 | 132 | 250 | met, extracted core |
-| ld_assert | 4 to 8 uA | 6.20 | 6.17 | 6.20 | 6.19 | met, extracted core |
-| ld_hyst | at least 1 uA | 1.68 | 1.70 | 1.72 | 1.65 | met, extracted core |
+| loop_pm | at least 55 deg | 86.1 | 86.4 | 86.3 | 85.8 | met, extracted core |
+| loop_flow | 120 to 300 kHz | 193 | 167 | 142 | 256 | met, extracted core |
+| ld_assert | 4 to 8 uA | 6.19 | 6.17 | 6.20 | 6.20 | met, extracted core |
+| ld_hyst | at least 1 uA | 1.68 | 1.70 | 1.72 | 1.66 | met, extracted core |
 | tia_peaking | at most 1 dB | 0.493 | 0.239 | 0.419 | 0.254 | met, extracted core |
-| opamp_pm | at least 55 deg | 90.3 | 93.3 | 90.9 | 88.4 | met, extracted core |
+| opamp_pm | at least 55 deg | 83.1 | 87.3 | 85.1 | 79.8 | met, extracted core |
 | ld_loop_pm | at least 55 deg | 77.9 | 80.8 | 81.4 | 70.8 | met, extracted core |
-| startup | at most 1 us | 0.035 | 0.270 | 0.048 | 0.027 | met, extracted core |
-| model_eye | at most 0.1 UI | 0.0013 | 0.0007 | 0.0031 | 0.0008 | met, model against the extracted core |
-| model_sensitivity (stretch) | at most 3 uA | 2.71 | 2.21 | 2.52 | 2.94 | met, model |
+| startup | at most 1 us | 0.407 | 0.649 | 0.071 | 0.027 | met, extracted core |
+| model_eye | at most 0.1 UI | 0.0078 | 0.0154 | 0.0159 | 0.0055 | met, model against the extracted core |
+| model_sensitivity (stretch) | at most 3 uA | 2.38 | 1.94 | 2.21 | 2.59 | met, model |
 | ber150 (stretch) | at most 0 bits | 0 | - | - | - | met, extracted core |
+| ctl_bench, ctl_reset, ctl_route, ctl_slack_slow, ctl_slack_fast | | - | - | - | - | pending: the sleep controller is not built yet |
 
 The project's own rows, in signoff/henfiber_rx.toml:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
+| offset_sigma | sigma of the residual offset at most 0.2 uA over the offset row's 200 samples | - | 0.099 at 0 C, 0.104 at 70 C | - | 0.141 at 0 C, 0.153 at 70 C | met, extracted core, 1.62 V |
+| model_noise | transistors' input-referred noise over the model's sigma, 0.8 to 1.25 | 1.08 | 1.09 | 1.08 | 1.07 | met, model against the extracted core |
 | ld_assert_mismatch | at least 0.98 of 200 samples with ld_assert in 4 to 8 uA | - | 1.00 | - | 1.00 | met, extracted core |
 | ld_hyst_mismatch | at least 0.98 of 200 samples with ld_hyst of at least 1 uA | - | 1.00 | - | 1.00 | met, extracted core |
-| dark_sink | sigma over mean of the dark sink current at most 0.2 over 200 samples | - | 0.166 | - | 0.187 | met, extracted core |
+| dark_sink | sigma over mean of the dark sink current at most 0.2 over 200 samples | - | 0.164 | - | 0.184 | met, extracted core |
 | startup_settled | no run that ends outside 5 % of the reference | 0 | 0 | 0 | 0 | met, extracted core |
 | powerup_ber | at most 0 bits after a 1 us supply ramp with en tied high | 0 | 0 | 0 | 0 | met, extracted core |
 | acquire_ber | at most 0 bits after light arrives on a receiver settled in the dark | 0 | 0 | 0 | 0 | met, extracted core |
+| ber150_corners | at most 0 bits at 150 Mb/s | 0 | 0 | 0 | 0 | met, extracted core |
+| eye150 | at least 0.8 UI at 150 Mb/s | 0.957 | 0.951 | 0.941 | 0.962 | met, extracted core |
+| ber63 | at most 0 bits at 63 uA average, 6 dB extinction | 0 | 0 | 0 | 0 | met, extracted core |
+| eye63 | at least 0.8 UI at 63 uA average, 6 dB extinction | 0.954 | 0.890 | 0.903 | 0.967 | met, extracted core |
+| ber3 | at most 0 bits at 3 uA average, 10 dB extinction | 0 | 0 | 0 | 0 | met, extracted core |
 
-The link model (doc/model.md) predicts an eye of 0.973, 0.971, 0.975 and 0.969 UI at tt,
-ss_cold, ss_hot and ff_cold, where the transistors' own record in the model bench gives 0.971,
-0.970, 0.972 and 0.968 UI. Its sensitivity for a bit error rate of 1e-9 is 2.21 to 2.94 uA, and
-3.50 to 4.26 uA for a die whose offset sits at the offset row's 1 uA limit. It uses 0.29 to
-0.37 uA of input noise, integrated to 2 GHz at the limiter output, and a nominal residual offset
-of -0.017 to 0.027 uA.
+### Offset
 
-The drawn core alone (signoff/rx_core.toml, same CI run) is 152 by 184 um (27968 um2). It is
-clean in Magic's DRC and the kit's KLayout deck and matches its schematic in netgen. The row
-core_peaking (at most 1 dB), with the photodiode and its dummy at the inputs, the limiter as the
-load and 22.5 uA into ibtia, gives 0.466 and 0.444 dB at tt, 0.182 and 0.217 dB at ss_cold, 0.369
-and 0.401 dB at ss_hot, and 0.249 and 0.225 dB at ff_cold (signal TIA, then reference TIA).
-doc/rx_core_layout.png shows it, written by tools/layout_png.py.
+With the offset loop on LA2's output, LA3's offset, the output buffer's and the op-amp's reach
+the input through about 10 kOhm, and the residual offset's sigma had risen to 0.23 to 0.36 uA.
+Removing one group's mismatch at a time put two thirds of the variance in the op-amp's lvt
+mirror, then LA3's loads and the buffer. The mirror is now w=20 l=4 (W/L kept at 5 for the
+pair's headroom at ss_cold), and LA3 is a cell of its own, rx_la_out, with loads of w=5.73
+l=21.7 and a pair of w=72, so LA1 and LA2 inside the loop keep their size
+(doc/failures/offset-margin-loop-on-la2.md). The sigma is now 0.099 to 0.153 uA, and the row
+offset_sigma holds it under 0.2 uA (5 sigma of the 1 uA limit) on the offset row's own 800 runs.
+The wider LA3 also moves the startup figure, which reads LA3's output common mode: after en
+rises it now settles within 5 % only once the preset ends (0.407 us at tt and 0.649 us at
+ss_cold, against 0.035 and 0.047 us on commit 824d162), inside the 1 us limit. The startup
+bench also prints the op-amp tail's least V_DS during the preset, 0.167 to 0.191 V over the four
+corners (`signoff sim signoff/henfiber_rx.toml startup`, commit b9ff50e).
+
+### Link model
+
+The link model (doc/model.md) predicts an eye of 0.972, 0.970, 0.974 and 0.968 UI at tt,
+ss_cold, ss_hot and ff_cold on a settled 100 Mb/s record (bits 200 to 326), where the
+transistors' record in the model bench gives 0.977, 0.976, 0.975 and 0.973 UI. model_eye is the
+worst of three comparisons (100 Mb/s, 150 Mb/s and 3 uA with the receiver's own noise injected).
+Its sensitivity for a bit error rate of 1e-9 is 1.94 to 2.59 uA, and 3.22 to 3.87 uA for a die
+whose offset sits at the offset row's 1 uA limit, with 0.25 to 0.32 uA of input noise and a
+nominal residual offset of 0.020 to 0.073 uA. The bench model_noise holds the sigma behind that
+sensitivity against the transistors: a 3 uA record with the input noise injected, less its
+noiseless twin, at LA2's output and referred to the input by the gain to LA2, over the model's
+sigma for the injected noise's band (1.67 to 500 MHz). The ratio is 1.07 to 1.09.
+
+### Drawn core
+
+The drawn core alone (signoff/rx_core.toml) is 152 by 184 um (27968 um2), with the op-amp's
+longer mirror at the end of its pfet row. It is clean in Magic's DRC and the kit's KLayout deck
+and matches its schematic in netgen. The row core_peaking (at most 1 dB), with the photodiode
+and its dummy at the inputs, the limiter as the load and 22.5 uA into ibtia, gives 0.468 and
+0.442 dB at tt, 0.184 and 0.215 dB at ss_cold, 0.371 and 0.400 dB at ss_hot, and 0.252 and 0.222
+dB at ff_cold (signal TIA, then reference TIA). doc/rx_core_layout.png shows it, written by
+tools/layout_png.py.
 
 ![rx_core layout](doc/rx_core_layout.png)
 
-Five faults are planted, each a patch that signoff applies to a copy. In the run of commit
-824d162 four were caught: the last limiter stage's outputs swapped (then the loop's input),
-which failed loop_pm, tests/faults/gmbias_no_startup.patch (the constant-gm bias without its
-start-up pull-down), which failed startup_settled, tests/faults/int_cap_quarter.patch (C_int
-drawn a quarter of its size), which failed loop_flow, and
-tests/faults/layout_output_via_on_wrong_bar.patch (a via of the layout script on the wrong load
-bar, which shorts outs to outr), which failed the LVS of rx_core. Since the offset loop
-integrates LA2's output, the first is tests/faults/la2_outputs_swapped.patch, which swaps the
-middle stage's outputs. On a patched copy of commit 8f73154, `signoff sim
-signoff/henfiber_rx.toml loop --corner tt` gives -93.9 deg for loop_pm with it, and 599 kHz for
-loop_flow with int_cap_quarter.patch. The fifth, tests/faults/model_pole_in_rad.patch, takes the
-photodiode's pole in rad/s in the link model and is aimed at model_eye. On a patched copy of
-commit 032de9e the model bench at tt gave an eye error of 0.964 UI (doc/model.md). None of the
-three has yet been through a whole `signoff run`.
+### Planted faults
+
+Six faults are planted, each a patch that signoff applies to a copy, and the run caught all six:
+
+| Patch | Slip | Row it failed, worst figure |
+|---|---|---|
+| tests/faults/la2_outputs_swapped.patch | the middle limiter stage's outputs swapped, so the offset loop runs as positive feedback | loop_pm, -94.2 deg at ff_cold |
+| tests/faults/gmbias_no_startup.patch | the constant-gm bias without its start-up pull-down | startup_settled, 1 run unsettled at every corner |
+| tests/faults/int_cap_quarter.patch | both C_int drawn a quarter of their size | loop_flow, 441 to 787 kHz |
+| tests/faults/model_pole_in_rad.patch | the photodiode's pole taken in rad/s in the link model | model_eye, 0.960 to 0.963 UI |
+| tests/faults/model_sigma_halved.patch | the model's circuit noise halved where the sensitivity takes it | model_noise, 2.15 to 2.17 |
+| tests/faults/layout_output_via_on_wrong_bar.patch | a via of the core's layout script on the wrong load bar, which shorts outs to outr | the LVS of rx_core |
+
+### CPU
+
+tools/bench_cpu.py on the run's folders gives the CPU seconds of each bench's runs, timed from
+each run's log on 8 busy cores. The runs add up to 10657 CPU-s (178 CPU-minutes), and the rest
+of the 186 CPU-minutes is `make`'s own ber run at tt, pytest, the posts and signoff itself.
+
+| Bench | Runs | CPU s |
+|---|---|---|
+| offset | 800 | 1841 |
+| ld | 404 | 1747 |
+| model | 4 | 914 |
+| model, fault model_pole_in_rad | 4 | 896 |
+| ber3 | 4 | 840 |
+| powerup | 4 | 766 |
+| ber63 | 4 | 726 |
+| dark | 400 | 715 |
+| acquire | 4 | 675 |
+| ber | 4 | 600 |
+| ber150 | 4 | 385 |
+| model_noise | 4 | 183 |
+| model_noise, fault model_sigma_halved | 4 | 184 |
+| startup, with its fault | 8 | 97 |
+| loop, with its two faults | 12 | 38 |
+| ldloop, noise, tia, opamp | 16 | 46 |
+| rx_core (core) | 4 | 5 |
+
+The previous CI run (commit a2c06bd) took 245 CPU-minutes and 48.4 min wall. KLU in the
+transient decks, ber150 at a doubled step, light detect's ramp slow only across its thresholds,
+the offset deck over one triangle period and the model bench on a settled record brought that
+to 186 (doc/step-study.md, doc/model.md). The doubled step failed its comparison in four of the
+six bit-error benches, and ber3 keeps Sparse because KLU moved its preset sink reading by
+0.021 uA. The wall time is set by the model's planted fault, whose four corners ran one after
+another for 15 minutes after the 21.6 minutes of the rows. The budget of 150 CPU-minutes and 30
+minutes wall on 8 cores is not met yet.
+
+### Other records
 
 The TIA bias (ibtia) is 22.5 uA. At 20 uA the TIA peaked by 1.064 dB at the ss crossing with
 low passives (doc/attempts/tia-peaking-crossing.md). The corner crossings (ss with low passives,
 ff with high passives, ff at 70 C at 1.98 V and at 1.62 V) are recorded in doc/crossings.md from
-one `make crossings` run on commit e630244, and every row is met there. The offset loop's low
-cutoff moves with the sink's current. With the loop on LA2's output, `signoff sim
-signoff/henfiber_rx.toml loop --at light=...` on commit 8f73154 gives 118.2 kHz at 0 uA and
-127.5 kHz at 3 uA at ss_hot, and 320.5 kHz at 63 uA at ff_cold, so the first and the last fall
-outside 120 to 300 kHz. The specification sets that row at 10 uA, so this is recorded there and in
-doc/design_review.rst (row R4), and is not gated.
+one `make crossings` run on commit f08bde3, and every row is met there. The offset loop's low
+cutoff moves with the sink's current: the same run gives 118.4 kHz at 0 uA at ss_hot and 320.6
+kHz at 63 uA at ff_cold, outside 120 to 300 kHz and listed as misses there. The specification
+sets that row at 10 uA, so this is recorded in doc/crossings.md and doc/design_review.rst (rows
+R4 and G3), and is not gated.
 
 At the link's strongest signal, 63 uA average, LA3 is fully switched, so the offset loop
 integrates LA2's output, which is still linear there and keeps the slicing level near the middle
-of the eye. The rows ber63 and eye63 (6 dB extinction, 25.2 and 100.8 uA, eye at least 0.8 UI)
-and ber3 (3 uA average at 10 dB extinction, where the preset starts the loop above the '1'
-level) are the project's own. `signoff sim signoff/henfiber_rx.toml ber63 ber3 powerup --corner
-tt,ss_cold,ss_hot,ff_cold -j 3` on commit 8f73154 gave no errors in any of the three benches,
-and an eye at 63 uA of 0.955, 0.892, 0.905 and 0.969 UI at tt, ss_cold, ss_hot and ff_cold,
-where the loop on LA3's output gave 0.753, 0.613, 0.633 and 0.826 UI
-(doc/failures/strong-light-duty-cycle.md). The powerup bench now ramps ibias and idet with the
-supply. `signoff sim design/range.toml ber63_10db` on the same commit gave no errors and an eye
-of 0.935, 0.862, 0.878 and 0.964 UI at 10 dB extinction (11.45 and 114.5 uA). doc/range.md still
-holds the `make range` run of commit e630244, made while the loop integrated LA3's output. Light
-detect asserts 6.6 to 9.6 us after 10 uA of light arrives and releases 5.8 to 8.6 us after it
-goes (`make ldtime` on commit f86f295, in doc/datasheet.md).
+of the eye (doc/failures/strong-light-duty-cycle.md). `make range` on commit f08bde3
+(doc/range.md) gives no errors and an eye of 0.934, 0.861, 0.876 and 0.962 UI at 10 dB
+extinction (11.45 and 114.5 uA) at tt, ss_cold, ss_hot and ff_cold, beside the CI bench ber63 at
+6 dB. Light detect asserts 6.6 to 9.6 us after 10 uA of light arrives and releases 5.8 to 8.6 us
+after it goes (`make ldtime` on commit 78f5cf8, in doc/datasheet.md).
 
 ## Using it
 
