@@ -24,7 +24,8 @@ capacitors only.
 Two identical shunt-feedback TIAs (1 kOhm of res_high_po) see the photodiode and a dark dummy
 of equal capacitance, and take their load and follower bias from one shared reference, so that
 its mismatch and noise are common to both. Three resistively loaded stages, biased by a constant-gm cell so that
-their gain holds over corners, amplify the difference by about 31 dB, and the output buffer
+their gain holds over corners, amplify the difference by about 35 dB (the model bench's mid-band
+transimpedance is 50 to 60 kOhm in the CI run), and the output buffer
 turns it into a CMOS bit. The offset loop integrates LA2's output, which stays linear up to the
 link's strongest signal, and steers a degenerated sink at the reference input, so both inputs
 carry the average photocurrent. Light detect
