@@ -1,0 +1,86 @@
+// The receiver's sleep controller. It keeps the receiver awake while light is detected and puts
+// it to sleep once ld has stayed low for a dwell of DWELL clocks; light (ld high), en low or the
+// power-on reset wake it again without a clock. valid rises VALID clocks after the receiver
+// wakes or leaves reset, once the offset loop has acquired, and falls as soon as it leaves awake.
+module rx_ctl #(
+    // 128 clocks is 4.3 us at 30 MHz, against light detect's assert at 8 uA (about 2.3 us once
+    // its taps settle in 1.5 us at 10 uA), so returning light keeps a working link awake
+    parameter int DWELL = 128,
+    // 32 clocks after the dwell counter clears: 1.1 us at 30 MHz, past the loop's 1.04 us
+    // acquisition after en at ss_cold, and 1.4 us at 25 MHz, so that valid is high by bit 300
+    // after light wakes a sleeping receiver
+    parameter int VALID = 32
+) (
+    input  logic clk,
+    input  logic por_n,
+    input  logic en,
+    input  logic ld,
+    output logic awake,
+    output logic sleep,
+    output logic valid
+);
+
+    localparam int DWELL_BITS = $clog2(DWELL);
+    localparam int VALID_BITS = $clog2(VALID);
+
+    logic reset_raw, wake_raw;
+    logic [1:0] reset_pipe, wake_pipe, wake_sync_pipe;
+    logic reset, wake_hold, wake_sync;
+    logic [DWELL_BITS-1:0] dwell_count;
+    logic [VALID_BITS-1:0] valid_count;
+    logic dwell_done, valid_done;
+    logic asleep, valid_flag;
+
+    assign reset_raw = !por_n || !en;
+    assign wake_raw = reset_raw || ld;
+
+    // reset: asserted at once, released on the second clock
+    always_ff @(posedge clk or posedge reset_raw)
+        if (reset_raw) reset_pipe <= 2'b11;
+        else reset_pipe <= {reset_pipe[0], 1'b0};
+    assign reset = reset_pipe[1];
+
+    // wake_hold clears the asleep flag with no clock, and stays high until ld has been low for
+    // two clocks, so that its release is synchronous
+    always_ff @(posedge clk or posedge wake_raw)
+        if (wake_raw) wake_pipe <= 2'b11;
+        else wake_pipe <= {wake_pipe[0], 1'b0};
+    assign wake_hold = wake_pipe[1];
+
+    // wake_hold rises between clocks, so the counters see it only through a synchroniser
+    always_ff @(posedge clk or posedge reset)
+        if (reset) wake_sync_pipe <= 2'b11;
+        else wake_sync_pipe <= {wake_sync_pipe[0], wake_hold};
+    assign wake_sync = wake_sync_pipe[1];
+
+    // dwell: counts dark clocks while awake and holds at its last count while asleep
+    assign dwell_done = &dwell_count;
+
+    always_ff @(posedge clk or posedge reset)
+        if (reset) dwell_count <= '0;
+        else if (wake_sync) dwell_count <= '0;
+        else if (!dwell_done) dwell_count <= dwell_count + 1'b1;
+
+    // asleep is set only by the clocked dwell; every clear of it is asynchronous
+    always_ff @(posedge clk or posedge wake_hold)
+        if (wake_hold) asleep <= 1'b0;
+        else asleep <= dwell_done && !wake_sync;
+
+    // valid's delay restarts whenever the dwell has run out
+    assign valid_done = &valid_count;
+
+    always_ff @(posedge clk or posedge reset)
+        if (reset) valid_count <= '0;
+        else if (dwell_done && !wake_sync) valid_count <= '0;
+        else if (!valid_done) valid_count <= valid_count + 1'b1;
+
+    always_ff @(posedge clk or posedge reset)
+        if (reset) valid_flag <= 1'b0;
+        else valid_flag <= valid_done && !(dwell_done && !wake_sync);
+
+    // outputs
+    assign awake = por_n && en && !asleep;
+    assign sleep = asleep;
+    assign valid = valid_flag && awake;
+
+endmodule
