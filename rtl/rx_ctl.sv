@@ -3,8 +3,9 @@
 // power-on reset wake it again without a clock. valid rises VALID clocks after the receiver
 // wakes or leaves reset, once the offset loop has acquired, and falls as soon as it leaves awake.
 module rx_ctl #(
-    // 128 clocks is 4.3 us at 30 MHz, against light detect's assert at 8 uA (about 2.3 us once
-    // its taps settle in 1.5 us at 10 uA), so returning light keeps a working link awake
+    // 128 clocks is 4.3 us at 30 MHz. Light detect must assert within that at 8 uA, so that
+    // returning light keeps a working link awake: the sleep mode's shorter taps are needed for
+    // it, since today's assert at 8 uA takes 7.9 to 12.0 us
     parameter int DWELL = 128,
     // 32 clocks after the dwell counter clears: 1.1 us at 30 MHz, past the loop's 1.04 us
     // acquisition after en at ss_cold, and 1.4 us at 25 MHz, so that valid is high by bit 300
