@@ -11,7 +11,14 @@ BER_RUN := build/signoff/henfiber_rx.sim.ber/spec/ber/tt
 # the ber bench simulates the drawn core as extracted, so the layout comes first
 all: venv layout
 	$(ACTIVATE) signoff sim $(CONFIG) ber --corner tt
-	$(ACTIVATE) SIGNOFF_DIR=$(BER_RUN) python -m henfiber_meas eye-plot --data ber.dat \
+	$(MAKE) eye EYE_RUN=$(BER_RUN)
+
+# the eye at dout from a finished ber run at tt, by default the sign-off's own
+EYE_RUN ?= build/signoff/henfiber_rx/spec/ber/tt
+
+.PHONY: eye
+eye: venv
+	$(ACTIVATE) SIGNOFF_DIR=$(EYE_RUN) python -m henfiber_meas eye-plot --data ber.dat \
 		--bits tests/cases/prbs7.bits --ui 10e-9 --first 300 --last 553 --vdd 1.8 \
 		--out $(CURDIR)/build/eye.png
 
