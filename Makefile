@@ -78,6 +78,11 @@ range: venv layout
 patterns:
 	$(PYTHON) tools/prbs7.py
 
+# the sleep controller's testbench and reset test in Icarus, as the ctl bench runs them
+.PHONY: ctl-bench
+ctl-bench:
+	SIGNOFF_DIR=build/ctl bash tools/ctl_bench.sh
+
 # light detect's assert and release times, which no sign-off row asks for, for the datasheet
 .PHONY: ldtime
 ldtime: venv layout
