@@ -97,3 +97,8 @@ datasheet: venv
 
 clean:
 	rm -rf build
+
+# the sleep controller through the stock OpenROAD flow, judged at the slow and fast corners
+.PHONY: ctl-flow
+ctl-flow:
+	bash flow/run.sh build/ctl_flow
