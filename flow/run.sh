@@ -7,6 +7,7 @@ out=${1:-${SIGNOFF_DIR:-build/ctl_flow}}
 mkdir -p "$out"
 out=$(cd "$out" && pwd)
 config=$PWD/flow/config.mk
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk} FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
 lib=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 slow=sky130_fd_sc_hd__ss_100C_1v60.lib
 fast=sky130_fd_sc_hd__ff_n40C_1v95.lib
