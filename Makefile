@@ -85,6 +85,11 @@ range: venv layout
 patterns:
 	$(PYTHON) tools/prbs7.py
 
+# the sleep controller: its testbench, reset test and stock flow, as the ctl and ctl_flow benches
+# run them
+.PHONY: ctl
+ctl: ctl-bench ctl-flow
+
 # the sleep controller's testbench and reset test in Icarus, as the ctl bench runs them
 .PHONY: ctl-bench
 ctl-bench:
