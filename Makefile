@@ -8,8 +8,8 @@ BER_RUN := build/signoff/henfiber_rx.sim.ber/spec/ber/tt
 
 .PHONY: all venv test pytest signoff tables patterns clean
 
-# the ber bench simulates the drawn core as extracted, so the layout comes first
-all: venv layout
+# the ber bench simulates the drawn core as extracted, so the layout and its netlist come first
+all: venv extracted
 	$(ACTIVATE) signoff sim $(CONFIG) ber --corner tt
 	$(MAKE) eye EYE_RUN=$(BER_RUN)
 
@@ -29,13 +29,13 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e '.[plot,test]'
 	touch $@
 
-test: pytest layout signoff
+test: pytest extracted signoff
 
 pytest: venv
 	$(VENV)/bin/python -m pytest -q tests
 
 # every configuration runs, and any that fails fails the target
-signoff: venv layout
+signoff: venv extracted
 	status=0; for config in $(CONFIGS); do \
 		$(ACTIVATE) signoff run $$config || status=1; \
 	done; exit $$status
@@ -51,6 +51,15 @@ layout:
 		layout/rx_core.tcl < /dev/null > build/layout.log 2>&1 || (cat build/layout.log; exit 1)
 	@test -s build/layout/rx_core.gds || (cat build/layout.log; echo "layout: no GDS written"; exit 1)
 
+# the core's netlist as signoff extracts it, then with its parallel fingers merged into
+# multi-finger devices, which every whole-receiver bench simulates (doc/step-study.md)
+.PHONY: extracted
+extracted: venv layout
+	mkdir -p build/extracted
+	$(ACTIVATE) signoff extract signoff/rx_core.toml rx_core
+	$(VENV)/bin/python tools/merge_fingers.py build/extracted/rx_core.spice \
+		--out build/extracted/rx_core_merged.spice
+
 layout-png: layout
 	$(KLAYOUT_PYTHON) tools/layout_png.py build/layout/rx_core.gds doc/rx_core_layout.png
 
@@ -64,7 +73,7 @@ tables: venv
 # each block's short bench at the corner crossings, recorded in doc/crossings.md; a missed row
 # is written down there, so the sim's exit status does not stop the record
 .PHONY: crossings
-crossings: venv layout
+crossings: venv extracted
 	$(ACTIVATE) signoff sim design/crossings.toml loop tia opamp noise startup ld ldloop ldenable \
 		-j $(JOBS) --out build/crossings || true
 	tree=$$(git rev-parse --short HEAD); \
@@ -75,7 +84,7 @@ crossings: venv layout
 # the ber benches at 63 uA average (6 and 10 dB of extinction), recorded in doc/range.md with the
 # headroom readings; two runs at a time, and a missed row is written down there as with the crossings
 .PHONY: range
-range: venv layout
+range: venv extracted
 	$(ACTIVATE) signoff sim design/range.toml ber63 ber63_10db -j 2 --out build/range || true
 	tree=$$(git rev-parse --short HEAD); \
 	if [ -n "$$(git status --porcelain)" ]; then tree="$$tree with uncommitted changes"; fi; \
@@ -97,7 +106,7 @@ ctl-bench:
 
 # light detect's assert and release times, which no sign-off row asks for, for the datasheet
 .PHONY: ldtime
-ldtime: venv layout
+ldtime: venv extracted
 	$(ACTIVATE) signoff sim design/range.toml ldtime -j $(JOBS) --out build/ldtime
 
 # doc/datasheet.md and doc/plots/ from a finished sign-off run and an ldtime run; RUN_NAME and
