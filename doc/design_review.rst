@@ -6,8 +6,11 @@ rows). Each row gives the failing case, its severity, the fix and the bench or r
 it. Rows 11 to 13 came from the first-cut simulations and change the plan, so they carry the
 same fields. Rows C1 and C2 are further cases against the plan, each answered by its own row.
 Rows R1 to R8 are the findings of the section "Review of the first cut" of the same document,
-rows F1 to F5 those of its section "Review of the finished receiver", and rows G1 to G7 those
-of its section "Review of the strong-light loop".
+rows F1 to F5 those of its section "Review of the finished receiver", rows S1 to S6 those of its
+section "Review of the sleep-mode plan", and rows G1 to G7 those of its section "Review of the
+strong-light loop". The sleep controller is built and proven on its own, and the sleep mode
+itself is not built yet, so rows S2, S3 and S5 are open and S1, S4 and S6 are covered only as
+far as the controller goes.
 Figures in the failing cases of rows 11 to 13 come from first-cut runs of the benches before
 their fixes; the figures after the fixes are those of the sign-off run in README.md, Results.
 
@@ -234,6 +237,54 @@ their fixes; the figures after the fixes are those of the sign-off run in README
        sits within 3 mV of its feedback sink's at the four corners. The reason stands beside
        the devices.
      - `signoff sim design/ldet_op.toml ldet_op` at the four corners
+   * - S1
+     - The controller left off only through en. In powerup (en tied to the ramping supply) its
+       flops never see a reset, can start asleep, and dout stays squelched until ld asserts 6.6
+       to 9.6 us later. Benches that start from an operating point with en high have no defined
+       state, and en high with no clock would hold the receiver off.
+     - serious
+     - rx_ctl takes a power-on reset (por_n) beside en. Its reset state is awake with every
+       counter cleared, the asleep flag is set only by the clocked dwell and cleared as a level
+       by en low, por_n low or ld high, and awake needs no clock. The supply detector that drives
+       por_n and the benches that use the analog level alone come with the sleep mode.
+     - rows ctl_bench (every state code started without reset) and ctl_reset; powerup_ber with
+       the controller once the sleep mode is built
+   * - S2
+     - Light detect asserts 6.6 to 9.6 us after 10 uA arrives, so a sleeping receiver wakes after
+       the 300-bit window has ended.
+     - serious
+     - Open: the sleep mode is not built yet. valid's delay (32 clocks, 1.28 us at 25 MHz) leaves
+       light detect 1.6 us from the light's arrival to bit 300.
+     - the wake row, once the sleep mode is built
+   * - S3
+     - What the plan keeps on in sleep already draws about 103 uA at tt before the signal TIA.
+     - serious
+     - Open: the sleep mode is not built yet.
+     - the sleep-current row, once the sleep mode is built
+   * - S4
+     - Whole-receiver transients cost about 60 CPU-s a simulated microsecond, and a gate-level
+       controller on transistors would add about 900 MOSFETs to every transient.
+     - serious
+     - The controller is proven in Icarus (ctl) and through the stock flow (ctl_flow), outside
+       every analog transient. Every whole-receiver bench now simulates the extracted core with
+       its parallel fingers merged, which halves a bit-error run and a mismatch run's set-up
+       (doc/step-study.md). The d_cosim controller comes with the sleep mode.
+     - the per-bench CPU table of the CI run in README.md
+   * - S5
+     - Drawing the receiver as one extracted cell would hide the nets that the loop, opamp and
+       ldloop benches open.
+     - serious
+     - Open: the receiver beyond the core is not drawn yet.
+     - the drawn-receiver configurations, once they are built
+   * - S6
+     - The dwell rule cannot be met as written, because ld's assert delay grows without bound
+       near the threshold.
+     - minor
+     - The dwell is named against 8 uA: 128 clocks, 4.27 us at 30 MHz. Light detect asserts at
+       8 uA after 9.64, 10.70, 11.97 and 7.89 us at tt, ss_cold, ss_hot and ff_cold today
+       (`signoff sim design/range.toml ldtime8` with the deck of commit 9a6c018, on the per-finger core), so the sleep mode's shorter
+       taps must bring it under 4.27 us.
+     - the ld rows with the controller acting, once the sleep mode is built
    * - G1
      - The offset row at ff_cold, 1.62 V, 70 C with the loop on LA2's output. LA3's offset, the
        output buffer's and the op-amp's reach the input through about 10 kOhm, so the residual

@@ -52,6 +52,56 @@ and its plots, and `make datasheet` writes it.
 | ld | out | CMOS | light detected |
 | vdd, vss | supply | 1.62 to 1.98 V | vss is the substrate and both photodiode anodes |
 
+## Sleep controller
+
+rx_ctl (rtl/rx_ctl.sv) is the receiver's first logic block, a small synchronous controller that
+will sequence the sleep mode from a host clock. It is built and proven on its own here, and the
+analog blocks do not use it yet. The receiver stays awake while light detect sees light, goes to
+sleep once ld has been low for a dwell of 128 clocks, and wakes at once, with no clock, when ld
+rises, when en falls or when the power-on reset is asserted. A stopped clock can therefore only
+keep the receiver awake, and the receiver never needs the clock to receive.
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| clk | in | CMOS, 20 to 30 MHz | host clock (25 MHz in the testbenches) |
+| por_n | in | CMOS, asynchronous | power-on reset from the analog side, low until the supply is good |
+| en | in | CMOS, asynchronous | the receiver's enable pin |
+| ld | in | CMOS, asynchronous | light detect |
+| awake | out | CMOS | every block on, dout live |
+| sleep | out | CMOS | asleep: the signal TIA at low bias, light detect and its bias on |
+| valid | out | CMOS | awake, and the offset loop has had its acquisition time |
+
+| State | Entered when | awake | sleep | valid |
+|---|---|---|---|---|
+| off | en low or por_n low, at once | 0 | 0 | 0 |
+| awake | en and por_n high, or ld high while asleep, at once | 1 | 0 | 1 after 32 clocks |
+| asleep | ld low for the dwell while awake, on a clock edge | 0 | 1 | 0 |
+
+The reset state is awake with every counter cleared. Only the clocked dwell sets the asleep
+flag, and en low, por_n low or ld high clear it as levels. Each asynchronous input reaches the
+counters through a two-stage synchroniser, and each asynchronous clear is released on the second
+clock edge after its cause has gone. The dwell is 128 clocks (4.3 us at 30 MHz), longer than light
+detect's assert delay at 8 uA that the sleep mode must reach, so that returning light keeps a
+working link awake. valid rises 32 clocks after the dwell counter clears (1.1 us at 30 MHz, past
+the loop's 1.04 us acquisition after en at ss_cold, and 1.3 us at 25 MHz, so that valid is high by
+bit 300 after light wakes the receiver), and falls as soon as the receiver leaves awake.
+
+A self-checking testbench (rtl/tb/rx_ctl_tb.sv) compares the controller with a behavioural
+model of its own, sample by sample every 20 ns and after every input change, under 900 random
+actions from a fixed seed: light coming and going, short ld pulses, en and por_n dropping, and
+the clock stopped for up to a few microseconds. It also starts the controller from 4096 state
+codes without reset, every code of the asleep flag and the three synchroniser pipes with the
+counters at their ends and at random codes, and requires a legal state by the eighth clock and
+never sleep while ld is high. The reset test (rtl/tb/rx_ctl_reset_tb.sv) starts every flop
+unknown and counts unknown outputs with no clock and then at every clock through a sleep and a
+wake. flow/run.sh takes the controller through the kit's stock OpenROAD flow (sky130hd, a 44 um
+core, CORNERS = slow fast) and then times the routed layout with the slow (ss, 100 C, 1.60 V)
+and the fast (ff, -40 C, 1.95 V) library one at a time, with a 5 % derate and the flow's SPEF.
+That SPEF is OpenRCX's extraction with the platform's nominal rules, so the slow corner is not
+timed at maximum wiring RC nor the fast one at minimum. `make ctl` runs all three.
+
+CONTROLLER_RESULTS
+
 ## Results
 
 Every figure in this section is from the CI run of commit 649c4fe (`HOME=$(mktemp -d) CI=true
