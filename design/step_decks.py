@@ -31,11 +31,11 @@ def format_time(seconds):
     raise ValueError(f"time too short: {seconds}")
 
 
-def double_step(line):
-    """Returns a tran line with its largest step doubled.
+def change_step(line, change):
+    """Returns a tran line whose largest step is change(largest), with its print step kept.
 
     Without a fourth argument ngspice takes the smaller of the print step and a fiftieth of the
-    span, so the doubled step is written out as the fourth argument in that case.
+    span, so the new step is written out as the fourth argument in that case.
     """
     match = TRAN.match(line)
     if not match:
@@ -43,12 +43,20 @@ def double_step(line):
     head, step, gap, stop, rest = match.groups()
     fields = rest.split()
     if len(fields) >= 2:
-        start, largest = fields[0], fields[1]
-        return f"{head}{step}{gap}{stop} {start} {format_time(2 * parse_time(largest))}"
-    if fields:
+        start, largest = fields[0], parse_time(fields[1])
+    elif fields:
         raise ValueError(f"tran line with a start but no largest step: {line}")
-    largest = min(parse_time(step), parse_time(stop) / 50)
-    return f"{head}{step}{gap}{stop} 0 {format_time(2 * largest)}"
+    else:
+        start, largest = "0", min(parse_time(step), parse_time(stop) / 50)
+    return f"{head}{step}{gap}{stop} {start} {format_time(change(largest))}"
+
+
+def double_step(line):
+    return change_step(line, lambda largest: 2 * largest)
+
+
+def set_step(line, seconds):
+    return change_step(line, lambda largest: seconds)
 
 
 def stop_at(line, stop):
@@ -78,6 +86,10 @@ def doubled_deck(text):
     return each_tran_line(text, double_step)
 
 
+def step_deck(seconds):
+    return lambda text: each_tran_line(text, lambda line: set_step(line, seconds))
+
+
 def one_period_deck(text):
     return each_tran_line(text, lambda line: stop_at(line, OFFSET_START + OFFSET_PERIOD))
 
@@ -98,6 +110,9 @@ def klu_deck(text):
     raise ValueError("no .control or .end line found")
 
 
+# the bit-error benches on KLU whose step is tried at 150 and 125 ps, their own KLU line kept
+LONGER_STEP = ["ber", "powerup", "acquire", "ber63"]
+
 # every variant a set of decks of its own, written for the benches it names
 VARIANTS = {
     "today": ([], BENCHES),
@@ -106,6 +121,8 @@ VARIANTS = {
     "doubled_klu": ([doubled_deck, klu_deck], BENCHES),
     "one_period": ([one_period_deck], ["offset"]),
     "one_period_klu": ([one_period_deck, klu_deck], ["offset"]),
+    "step150": ([step_deck(150e-12)], LONGER_STEP),
+    "step125": ([step_deck(125e-12)], LONGER_STEP),
 }
 
 

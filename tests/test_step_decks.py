@@ -6,8 +6,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "design"))
 
-from step_decks import (double_step, doubled_deck, klu_deck, main,  # noqa: E402
-                        one_period_deck, stop_at)
+from step_decks import (LONGER_STEP, double_step, doubled_deck, klu_deck,  # noqa: E402
+                        main, one_period_deck, set_step, step_deck, stop_at)
 
 
 @pytest.mark.parametrize("line, doubled", [
@@ -50,14 +50,19 @@ def test_decks_of_the_working_tree(tmp_path, monkeypatch):
         next(double_step(line) for line in today.splitlines() if line.startswith("tran"))]
 
 
-@pytest.mark.parametrize("line, stop, shortened", [
-    ("tran 200p 112.5n", 62.5e-9, "tran 200p 62.5n 0 200p"),
-    ("tran 1n 200n", 62.5e-9, "tran 1n 62.5n 0 1n"),
-    ("tran 1n 10n", 62.5e-9, "tran 1n 62.5n 0 200p"),
-    ("tran 50p 5.64u 0 100p", 3e-6, "tran 50p 3u 0 100p"),
+@pytest.mark.parametrize("change, line, value, changed", [
+    (stop_at, "tran 200p 112.5n", 62.5e-9, "tran 200p 62.5n 0 200p"),
+    (stop_at, "tran 1n 200n", 62.5e-9, "tran 1n 62.5n 0 1n"),
+    (stop_at, "tran 1n 10n", 62.5e-9, "tran 1n 62.5n 0 200p"),
+    (stop_at, "tran 50p 5.64u 0 100p", 3e-6, "tran 50p 3u 0 100p"),
+    (set_step, "tran 50p 5.64u 0 100p", 150e-12, "tran 50p 5.64u 0 150p"),
+    (set_step, "tran 50p 6.54u 0 100p", 125e-12, "tran 50p 6.54u 0 125p"),
+    (set_step, "tran 50p 5.64u 0 150p", 100e-12, "tran 50p 5.64u 0 100p"),
+    (set_step, "tran 200p 112.5n", 300e-12, "tran 200p 112.5n 0 300p"),
+    (set_step, "meas tran eye max v(x) from=3u", 150e-12, "meas tran eye max v(x) from=3u"),
 ])
-def test_stop_is_moved_and_the_step_kept(line, stop, shortened):
-    assert stop_at(line, stop) == shortened
+def test_stop_or_largest_step_is_moved(change, line, value, changed):
+    assert change(line, value) == changed
 
 
 def test_one_period_of_the_offset_triangle():
@@ -98,3 +103,30 @@ def test_every_variant_of_the_working_tree(tmp_path, monkeypatch):
     assert (tmp_path / "one_period_klu" / "offset.spice").read_text() == klu_deck(
         one_period_deck(offset))
     assert not (tmp_path / "one_period" / "ber.spice").exists()
+
+
+def test_step_of_a_klu_deck():
+    deck = ("* ber\nvsup vdd 0 1.8\n.option klu\n.control\nsave v(dout)\n"
+            "tran 50p 5.64u 0 100p\nwrdata ber.dat v(dout)\n.endc\n.end\n")
+    assert step_deck(150e-12)(deck) == deck.replace("0 100p", "0 150p")
+    with pytest.raises(ValueError, match="no tran line"):
+        step_deck(150e-12)("* op only\n.control\nop\n.endc\n")
+
+
+def test_150ps_variant_of_the_working_tree(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    assert main(["--out", str(tmp_path)]) == 0
+    for bench in LONGER_STEP:
+        today = (tmp_path / "today" / f"{bench}.spice").read_text().splitlines()
+        longer = (tmp_path / "step150" / f"{bench}.spice").read_text().splitlines()
+        assert len(longer) == len(today)
+        changed = [(old, new) for old, new in zip(today, longer) if old != new]
+        assert all(new.startswith("tran ") and new.endswith(" 0 150p") for old, new in changed)
+        assert [new.split()[:3] for _, new in changed] == [old.split()[:3] for old, _ in changed]
+        assert sum(line == ".option klu" for line in longer) == 1
+        assert any(line.startswith("tran ") and line.endswith(" 0 150p") for line in longer)
+        shorter = (tmp_path / "step125" / f"{bench}.spice").read_text().splitlines()
+        assert [line for line in shorter if line.startswith("tran ")] == [
+            set_step(line, 125e-12) for line in today if line.startswith("tran ")]
+    assert sorted(path.stem for path in (tmp_path / "step150").iterdir()) == sorted(LONGER_STEP)
+    assert not (tmp_path / "step125" / "ber150.spice").exists()
