@@ -28,7 +28,7 @@ xload dout ld vdd vss rx_bench_loads
 .control
 set num_threads=1
 save v(dout) i(vsup)
-tran 50p 5.84u 0 100p
+tran 50p 5.84u 0 150p
 let idd = -i(vsup)
 set wr_singlescale
 set wr_vecnames

@@ -26,7 +26,7 @@ xload dout ld vdd vss rx_bench_loads
 .control
 set num_threads=1
 save v(dout) i(vsup) v(xdut.lap) v(xdut.lan)
-tran 50p 5.64u 0 100p
+tran 50p 5.64u 0 150p
 let idd = -i(vsup)
 let limiter = v(xdut.lap) - v(xdut.lan)
 set wr_singlescale

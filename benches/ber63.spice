@@ -30,7 +30,7 @@ set num_threads=1
 save v(dout) i(vsup) v(vdd) v(pdref) v(xdut.outs) v(xdut.outr) v(xdut.ctl)
 save v(xdut.xocl.ns) v(xdut.xocl.nsw) v(xdut.xcore.xop_s5)
 save @m.xdut.xocl.xms.msky130_fd_pr__nfet_01v8[id] @m.xdut.xocl.xpq.msky130_fd_pr__pfet_01v8_lvt[id]
-tran 50p 5.64u 0 100p
+tran 50p 5.64u 0 150p
 let idd = -i(vsup)
 set wr_singlescale
 set wr_vecnames

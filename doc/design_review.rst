@@ -289,8 +289,9 @@ their fixes; the figures after the fixes are those of the sign-off run in README
      - The step study ran at tt and ss_hot only, where dout's edges are slowest.
      - minor
      - ff_cold is added. With it, four of the six bit-error benches failed the doubled largest
-       step (eye moved by 0.0057 to 0.0073 UI, or acquire stopped at tt) and keep 100 ps with
-       KLU, ber150 takes 132 ps with KLU, and ber3 keeps its deck (doc/step-study.md).
+       step (eye moved by 0.0057 to 0.0073 UI, or acquire stopped at tt) and stayed at 100 ps with
+       KLU, ber150 takes 132 ps with KLU, and ber3 keeps its deck (doc/step-study.md). A third
+       study at tt, ss_hot and ff_cold moved those four to 150 ps, which held.
      - doc/step-study.md
    * - G6
      - Asleep, the op-amp is off and ctl floats toward vdd, so the sink would draw at full gate

@@ -28,7 +28,7 @@ xload dout ld vdd vss rx_bench_loads
 * bits 200 to 326 and three bits of latency
 .control
 set num_threads=1
-let step = 100p
+let step = 150p
 save v(dout) i(vsup)
 tran $&step 3.3u 0 $&step
 let idd = -i(vsup)

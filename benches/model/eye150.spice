@@ -28,7 +28,7 @@ xload dout ld vdd vss rx_bench_loads
 * bits 30 to 156 and ten bits of latency
 .control
 set num_threads=1
-let step = 66p
+let step = 99p
 save v(dout) i(vsup)
 tran $&step 1.12u 0 $&step
 let idd = -i(vsup)

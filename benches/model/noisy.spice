@@ -33,7 +33,7 @@ vsense sense vss 0
 
 .control
 set num_threads=1
-let step = 100p
+let step = 150p
 save v(dout) i(vsup) i(vsense)
 tran $&step 1.6u 0 $&step
 let idd = -i(vsup)

@@ -73,8 +73,9 @@ eye_error_ui, the figure of the model_eye row, is the largest of the three error
 | eye_noisy | benches/model/noisy.spice, PRBS7 at 100 Mb/s and 3 uA, started settled, with the receiver's input-referred noise injected at pd, 1.6 us | 30 to 156 | the same record with the same noise, from rest |
 
 The transient decks set their largest step once, in a `let step` line at the top of the control
-block, and ask for KLU (`.option klu`). The .noise of front.spice stays on ngspice's default
-solver, because KLU breaks .noise.
+block (150 ps in eye.spice and noisy.spice, 99 ps in eye150.spice), and ask for KLU
+(`.option klu`). The .noise of front.spice stays on ngspice's default solver, because KLU breaks
+.noise.
 
 ### 100 Mb/s
 
@@ -331,8 +332,16 @@ model -j 2`, out build/sim/model_step). It cut the three records from about 200 
 a corner, but the 100 Mb/s eye moved by -0.0059 UI at tt and +0.0053 UI at ff_cold against the
 100 ps step, the 150 Mb/s eye by up to 0.0031 UI, and at ss_cold and ss_hot the sensed noise
 current of the noisy record was 2.0 % above the sequence's rms (0.822 against 0.805 uA, 0.959
-against 0.940 uA), just past the bench's 2 % tolerance, so the bench stopped. The decks keep
-100 ps and 66 ps.
+against 0.940 uA), just past the bench's 2 % tolerance, so the bench stopped.
+
+At 1.5 times the step (150 ps at 100 Mb/s, 99 ps at 150 Mb/s) every criterion held, and the decks
+take it: eye.spice and noisy.spice set 150p and eye150.spice 99p. Against the CI run of commit
+649c4fe, `signoff sim signoff/henfiber_rx.toml model -j 4` on the working tree of commit db9d642
+with the three `let step` lines changed (out build/steps/run/model150) moved no transistor eye by
+more than 0.0039 UI (eye_150m at tt), kept every error count at 0, and left the 100 Mb/s record
+within 0.0028 UI of the ber bench's window. The noisy record's sensed current sat 1.2 to 1.3 %
+above the sequence's rms, against 0.6 % before. The bench took 185 CPU-s a corner in place of
+215. doc/step-study.md, section Third study, holds the figures.
 
 ## Planted faults
 

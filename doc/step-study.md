@@ -6,19 +6,21 @@ argument of each tran line, and by the linear solver, which is Sparse 1.3 unless
 KLU with `.option klu`. KLU breaks .noise in this ngspice, so only transient decks ask for it.
 Each change below was compared with the deck before it, at the corners named, and kept only where
 every printed figure held. The table gives the decks as they are now and the mean CPU seconds of
-one run at the corners of the second study, before and after.
+one run before and after each study, at that study's corners, with both decks run on this
+machine.
 
-| Bench | Deck of commit a2c06bd | Deck now | CPU s per run, before and after |
-|---|---|---|---|
-| ber | 100 ps, Sparse | 100 ps, KLU | 198 and 182 |
-| ber150 | 66 ps, Sparse | 132 ps, KLU | 211 and 90 |
-| powerup | 100 ps, Sparse | 100 ps, KLU | 230 and 169 |
-| acquire | 100 ps, Sparse | 100 ps, KLU | 254 and 166 |
-| ber63 | 100 ps, Sparse | 100 ps, KLU | 225 and 163 |
-| ber3 | 100 ps, Sparse | 100 ps, Sparse, kept | 203 |
-| ld | 2 ms ramp at 10 nA/us, Sparse | 1.118 ms ramp, 10 nA/us across the thresholds only, KLU | 6.8 and 4.6 |
-| offset | two triangle periods, Sparse | one period, KLU | 4.6 and 3.1 |
-| startup | 2 ns, Sparse | 2 ns, KLU | 20.5 and 17.3 |
+| Bench | Deck of commit a2c06bd | Deck now | CPU s per run, second study | CPU s per run, third study |
+|---|---|---|---|---|
+| ber | 100 ps, Sparse | 150 ps, KLU | 198 and 182 | 166 and 110 |
+| ber150 | 66 ps, Sparse | 132 ps, KLU | 211 and 90 | not run |
+| powerup | 100 ps, Sparse | 150 ps, KLU | 230 and 169 | 171 and 125 |
+| acquire | 100 ps, Sparse | 150 ps, KLU | 254 and 166 | 156 and 110 |
+| ber63 | 100 ps, Sparse | 150 ps, KLU | 225 and 163 | 169 and 107 |
+| ber3 | 100 ps, Sparse | 100 ps, Sparse, kept | 203 | not run |
+| ld | 2 ms ramp at 10 nA/us, Sparse | 1.118 ms ramp, 10 nA/us across the thresholds only, KLU | 6.8 and 4.6 | not run |
+| offset | two triangle periods, Sparse | one period, KLU | 4.6 and 3.1 | not run |
+| startup | 2 ns, Sparse | 2 ns, KLU | 20.5 and 17.3 | not run |
+| model, its three transistor records | a 5.64 us record from en rising and two short ones, 100, 66 and 100 ps, Sparse (doc/model.md) | 150, 99 and 150 ps, KLU | not run | 215 and 185, the whole bench |
 
 ## Criteria
 
@@ -38,6 +40,197 @@ the bench over mismatch.
 | ld, step | assert_ua, release_ua, hyst_ua | 0.01 uA | the ramp moves 0.01 uA in the 1 us step, and each threshold is interpolated between two time points |
 | ld, ramp | assert_ua, release_ua, hyst_ua | 0.02 uA | the new ramp against the deck of commit a2c06bd |
 | all | errors, acquire_ns, unsettled, within, assert_within, hyst_within | unchanged | counts and pass flags |
+
+## Third study: 150 ps
+
+The four bit-error benches that failed the doubled step (ber, powerup, acquire and ber63) were
+tried at a largest step of 150 ps, half way to it, and the model bench's three transistor records
+at 1.5 times their step. All of them held, so ber.spice, powerup.spice, acquire.spice and
+ber63.spice now run `tran 50p ... 0 150p` with KLU, and benches/model/eye.spice, eye150.spice and
+noisy.spice set `let step` to 150p, 99p and 150p. The print step stays 50 ps, as in the doubled
+set, and every other line of the decks is unchanged. No bench needed the fallback of 125 ps.
+
+### How it was run
+
+The study ran on 2026-12-23 with signoff 1.6c and ngspice-45 on the working tree of commit
+db9d642, whose benches folder equals that of commit 649c4fe (`git diff 649c4fe db9d642 --
+benches` is empty). The reference is the CI run of commit 649c4fe, whose bench folders hold every
+printed figure of the committed decks. design/step_decks.py writes the sets step150 and step125,
+the four decks with their largest step set to 150 ps and 125 ps and their own `.option klu` kept.
+The committed decks were run again beside them (set today) to give CPU seconds under the same
+conditions, and they reproduced every figure of the CI run to the printed digit. The model bench
+was run with its three `let step` lines changed in the working tree, then as committed. The
+commands ran from the project's root after `make venv layout`, with build/venv/bin first on PATH,
+one after another, on an 8-core machine that other work shared (load average 0.1 to 5.3).
+
+```
+python3 design/step_decks.py --revision 649c4fe --out build/steps
+for step in step150 today; do
+  signoff sim design/steps.toml ber_step powerup_step acquire_step ber63_step \
+    --corner tt,ss_hot,ff_cold --samples 0 -D step=$step -j 4 --out build/steps/run/$step
+done
+# let step = 150p, 99p and 150p in benches/model/eye.spice, eye150.spice and noisy.spice
+signoff sim signoff/henfiber_rx.toml model -j 4 --out build/steps/run/model150
+# the decks as committed
+signoff sim signoff/henfiber_rx.toml model -j 4 --out build/steps/run/model_today
+python tools/bench_cpu.py --each build/steps/run/step150    # likewise the other folders
+python tools/bench_cpu.py --each /tmp/ci-run/build/signoff  # the CI run of commit 649c4fe
+```
+
+### Bit-error benches
+
+Every error count stayed 0 and every acquire_ns unchanged. The eye moved by at most 0.0021 UI
+(acquire at ff_cold), against 0.0057 to 0.0073 UI with the doubled step. latency_ns moved by at
+most 0.012 ns (ber63 at ss_hot), idd_ma by at most 0.00013 mA, and the sampling phase that the post
+prints beside the eye by at most 0.002 UI. ber63's headroom readings moved by at most 0.019 mV
+(load_ref_vsd_min at tt) and its sink and pedestal readings by at most 0.0008 uA (sink_first_ua at
+tt). Each deck accepted 32 % fewer time points (a ber run 39,665 in place of 58,349 at tt), and
+its run took 27 to 36 % less CPU than the committed deck's.
+
+In the tables "100 ps, CI" is the CI run of commit 649c4fe, and "100 ps, here" the same deck in
+build/steps/run/today, whose figures equal the CI run's.
+
+#### ber
+
+| Run | Deck | errors | eye_ui | idd_ma | latency_ns | acquire_ns | CPU s |
+|---|---|---|---|---|---|---|---|
+| tt | 100 ps, CI | 0 | 0.977487 | 4.30227 | 3.94951 | 680 | 152 |
+| tt | 100 ps, here | same | same | same | same | same | 166 |
+| tt | 150 ps | 0 | 0.977167 | 4.3023 | 3.94935 | 680 | 106 |
+| ss_hot | 100 ps, CI | 0 | 0.974016 | 3.8312 | 4.4377 | 910 | 149 |
+| ss_hot | 100 ps, here | same | same | same | same | same | 162 |
+| ss_hot | 150 ps | 0 | 0.975872 | 3.83124 | 4.44876 | 910 | 111 |
+| ff_cold | 100 ps, CI | 0 | 0.973302 | 4.90413 | 3.57882 | 550 | 152 |
+| ff_cold | 100 ps, here | same | same | same | same | same | 171 |
+| ff_cold | 150 ps | 0 | 0.971756 | 4.90424 | 3.56963 | 550 | 114 |
+
+#### powerup
+
+| Run | Deck | errors | eye_ui | idd_ma | latency_ns | acquire_ns | CPU s |
+|---|---|---|---|---|---|---|---|
+| tt | 100 ps, CI | 0 | 0.976675 | 4.35985 | 3.9445 | 200 | 185 |
+| tt | 100 ps, here | same | same | same | same | same | 178 |
+| tt | 150 ps | 0 | 0.976055 | 4.35987 | 3.94673 | 200 | 118 |
+| ss_hot | 100 ps, CI | 0 | 0.978574 | 3.90946 | 4.43325 | 440 | 189 |
+| ss_hot | 100 ps, here | same | same | same | same | same | 167 |
+| ss_hot | 150 ps | 0 | 0.979216 | 3.90949 | 4.4438 | 440 | 128 |
+| ff_cold | 100 ps, CI | 0 | 0.972157 | 4.9414 | 3.57843 | 140 | 195 |
+| ff_cold | 100 ps, here | same | same | same | same | same | 170 |
+| ff_cold | 150 ps | 0 | 0.970702 | 4.94153 | 3.57103 | 140 | 130 |
+
+#### acquire
+
+| Run | Deck | errors | eye_ui | idd_ma | latency_ns | acquire_ns | CPU s |
+|---|---|---|---|---|---|---|---|
+| tt | 100 ps, CI | 0 | 0.9692 | 4.38419 | 3.94164 | 290 | 168 |
+| tt | 100 ps, here | same | same | same | same | same | 148 |
+| tt | 150 ps | 0 | 0.968131 | 4.38421 | 3.94243 | 290 | 112 |
+| ss_hot | 100 ps, CI | 0 | 0.951987 | 3.97631 | 4.42475 | 390 | 169 |
+| ss_hot | 100 ps, here | same | same | same | same | same | 148 |
+| ss_hot | 150 ps | 0 | 0.951638 | 3.97634 | 4.4351 | 390 | 112 |
+| ff_cold | 100 ps, CI | 0 | 0.971956 | 4.94311 | 3.57755 | 150 | 172 |
+| ff_cold | 100 ps, here | same | same | same | same | same | 172 |
+| ff_cold | 150 ps | 0 | 0.969898 | 4.94324 | 3.56858 | 150 | 104 |
+
+#### ber63
+
+| Run | Deck | errors | eye_ui | idd_ma | latency_ns | acquire_ns | CPU s |
+|---|---|---|---|---|---|---|---|
+| tt | 100 ps, CI | 0 | 0.954002 | 4.37822 | 3.79031 | 790 | 181 |
+| tt | 100 ps, here | same | same | same | same | same | 173 |
+| tt | 150 ps | 0 | 0.953975 | 4.37825 | 3.79447 | 790 | 108 |
+| ss_hot | 100 ps, CI | 0 | 0.903114 | 3.88353 | 4.35359 | 1060 | 176 |
+| ss_hot | 100 ps, here | same | same | same | same | same | 160 |
+| ss_hot | 150 ps | 0 | 0.903918 | 3.88356 | 4.36544 | 1060 | 107 |
+| ff_cold | 100 ps, CI | 0 | 0.966522 | 4.98612 | 3.42915 | 560 | 182 |
+| ff_cold | 100 ps, here | same | same | same | same | same | 173 |
+| ff_cold | 150 ps | 0 | 0.967805 | 4.98622 | 3.41854 | 560 | 108 |
+
+#### ber63's headroom and sink readings
+
+Volts, and uA for the last three rows.
+
+| Figure | tt, 100 ps | tt, 150 ps | ss_hot, 100 ps | ss_hot, 150 ps | ff_cold, 100 ps | ff_cold, 150 ps | largest change, V or uA |
+|---|---|---|---|---|---|---|---|
+| load_sig_vsd_min | 0.470584 | 0.470584 | 0.266064 | 0.266065 | 0.692737 | 0.692735 | -1.7e-06 |
+| load_ref_vsd_min | 0.506959 | 0.50694 | 0.31013 | 0.310122 | 0.722694 | 0.722694 | -1.9e-05 |
+| pdref_min | 0.638751 | 0.638749 | 0.637989 | 0.637988 | 0.628266 | 0.628267 | -2.2e-06 |
+| sink_vds_min | 0.341911 | 0.341911 | 0.308854 | 0.308854 | 0.366594 | 0.366594 | -3e-07 |
+| rs_drop_max | 0.281203 | 0.281203 | 0.312327 | 0.312327 | 0.245881 | 0.245882 | -7e-07 |
+| ctl_max | 1.10449 | 1.10449 | 1.14561 | 1.14561 | 1.05505 | 1.05505 | +0 |
+| opamp_out_vsd_min | 0.67467 | 0.674669 | 0.45046 | 0.450461 | 0.906031 | 0.906031 | -1.2e-06 |
+| pedestal_avg_ua | 13.0486 | 13.0486 | 12.6164 | 12.6164 | 13.627 | 13.627 | +0 |
+| sink_first_ua | 72.2667 | 72.2659 | 66.8221 | 66.8223 | 74.8002 | 74.8007 | -0.00082 |
+| sink_last_ua | 74.9438 | 74.9437 | 73.9873 | 73.9871 | 74.634 | 74.634 | -0.00016 |
+
+### Model bench
+
+The model bench (signoff/henfiber_rx.toml, bench `model`) runs its transistor records through
+src/henfiber_model/bench.py, and each deck sets its largest step once, in a `let step` line that
+the tran line takes as `$&step`. The three records took about 188 of the bench's 215 CPU-s a
+corner, so the bench is step-limited. The criteria are those of doc/model.md (sections The short
+record against the ber bench's window, and Solver and step): the settled 100 Mb/s record within
+0.005 UI of the ber bench's window, every transistor eye within 0.005 UI of the committed step,
+error counts unchanged, and the noisy record's sensed current within the bench's own 2 % of the
+noise sequence.
+
+Every transistor error count stayed 0, and every figure that comes from the model or its fit
+(eye_100m_model_ui, sens_1e9_ua, z_mid_kohm and so on) was unchanged to the printed digit. The
+transistor eyes moved by at most 0.0039 UI (eye_150m at tt), and eye_error_ui, the model_eye
+row's figure, by at most 0.0008 UI. The settled record at 150 ps lies within 0.0028 UI of the
+ber bench's window of the CI run (0.976803 against 0.974016 at ss_hot), and within 0.0009 UI of
+the ber bench at 150 ps at tt, ss_hot and ff_cold. The noisy record's sensed current rose from
+0.6 % to 1.2 to 1.3 % above the sequence's rms, inside the 2 % at which the bench stops, which
+the doubled step had crossed at two corners. The model bench's runs of the committed decks gave
+the CI run's figures exactly.
+
+Each cell gives the CI run of commit 649c4fe, then build/steps/run/model150.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| eye_100m_transistor_ui | 0.9773, 0.9771 | 0.9756, 0.9773 | 0.9755, 0.9768 | 0.9733, 0.9719 |
+| eye_150m_transistor_ui | 0.9627, 0.9666 | 0.9615, 0.9603 | 0.9628, 0.9612 | 0.9599, 0.9607 |
+| eye_noisy_transistor_ui | 0.937, 0.9358 | 0.9485, 0.9487 | 0.9482, 0.9482 | 0.9252, 0.9231 |
+| eye_100m_error_ui | 0.005482, 0.005277 | 0.005764, 0.007392 | 0.001853, 0.003176 | 0.005529, 0.004058 |
+| eye_150m_error_ui | 0.003676, 0.007531 | 0.006253, 0.005092 | 0.002849, 0.001203 | 0.003931, 0.004722 |
+| eye_noisy_error_ui | 0.007756, 0.006539 | 0.01539, 0.01556 | 0.0159, 0.01582 | 0.001524, 0.0005842 |
+| eye_error_ui | 0.007756, 0.007531 | 0.01539, 0.01556 | 0.0159, 0.01582 | 0.005529, 0.004722 |
+| noise_record_ua | 0.7778, 0.783 | 0.8103, 0.8157 | 0.9454, 0.9517 | 0.6615, 0.6657 |
+
+The records took 85.8, 43.7 and 58.8 CPU-s (eye, eye150 and noisy, means over the four corners of
+cpu_seconds.txt) as committed, and 69.2, 37.7 and 48.8 at 150, 99 and 150 ps. The fit's front.spice
+and buffer.spice, about 27 CPU-s, do not change, so the whole bench saves 14 %.
+
+### CPU of the whole CI
+
+The CI run of commit 649c4fe took 186 CPU-minutes. The estimate below scales each bench's CI
+figure by the ratio of its mean CPU per run here, after and before, because the CI ran on 8 busy
+cores and these runs under a different load. The model's planted fault runs the same records and takes the
+model's ratio.
+
+| Bench | CPU s per run in CI (tt, ss_hot, ff_cold) | CPU s per run here, before and after | CI CPU s, before | CI CPU s, estimate after |
+|---|---|---|---|---|
+| ber | 152, 149, 152 | 166 and 110 | 600 | 398 |
+| powerup | 185, 189, 195 | 171 and 125 | 766 | 560 |
+| acquire | 168, 169, 172 | 156 and 110 | 675 | 473 |
+| ber63 | 181, 176, 182 | 169 and 107 | 726 | 462 |
+| model, four corners | 222, 230, 231 (and 230 at ss_cold) | 215 and 185 | 914 | 785 |
+| model, fault model_pole_in_rad | 216, 231, 235 (and 214 at ss_cold) | as the model | 896 | 770 |
+
+The saving is about 1130 CPU-s, some 19 CPU-minutes, which brings the estimate to about 167
+CPU-minutes against the budget of 150.
+
+### A lever not taken
+
+`set ngbehavior=hs` was measured and is not used, because it saves about 0.1 s a run. Every run
+under signoff prints "Compatibility modes selected: hs a", and a copy of the run.sp of offset at
+ff_cold, 0 C and 1.62 V, sample 1, of the CI run of commit 649c4fe, run by hand under /tmp with the
+kit's ngspice init (set ngbehavior=hsa, set ng_nomodcheck) in a .spiceinit and `rusage all` after
+its tran line, gave all 322 node voltages of that CI run exactly, with 0.80 s of subcircuit and
+parameter expansion. With hs in place of hsa the expansion took 0.68 s and the 322 voltages were
+the same. The same copy without any compatibility mode takes 2.7 s to expand, but it also moves
+the limiter's common mode by 32 mV and flips dout at the operating point, so that figure does not
+describe the CI's runs.
 
 ## How the second study was run
 
@@ -535,5 +728,7 @@ the doubled step without KLU was not run, so whether the eye moved with the step
 solver there is not separated. KLU alone moved no bit-error figure except ber3's sink_preset_ua,
 so the step is the likely cause. acquire's stop at tt with the doubled step and KLU was not
 followed further. Only three mismatch samples of ld and offset were compared, and the worst
-offset change of one period (0.0047 uA) sits close to its 0.005 uA tolerance. The model bench's
-records (benches/model/) keep 100 ps and 66 ps on Sparse.
+offset change of one period (0.0047 uA) sits close to its 0.005 uA tolerance. The third study
+ran the bit-error benches at tt, ss_hot and ff_cold only, and drew no mismatch sample, as CI runs
+them without. model_noise's benches/model/noise_record.spice keeps 100 ps, because the third study
+did not run it.
