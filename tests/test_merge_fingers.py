@@ -24,11 +24,12 @@ def devices(text):
 
 
 def area_at(device, net):
-    """Junction area and perimeter that a merged device puts on one net."""
+    """Junction area and perimeter that a merged device puts on one net, over all its copies."""
     nets, params = device
+    count = params.get("m", 1)
     if nets[0] == net:
-        return params["ad"], params["pd"]
-    return params["as"], params["ps"]
+        return params["ad"] * count, params["pd"] * count
+    return params["as"] * count, params["ps"] * count
 
 
 def test_two_fingers_merge_with_the_swapped_finger_turned():
@@ -37,21 +38,42 @@ def test_two_fingers_merge_with_the_swapped_finger_turned():
     found = devices(text)
     nets, params = found["XF0"]
     assert nets == ["a", "g", "b", "vss", "sky130_fd_pr__nfet_01v8"]
-    assert params["w"] == pytest.approx(20)
+    assert params["w"] == pytest.approx(10)
     assert params["l"] == pytest.approx(0.15)
-    assert params["nf"] == 2
-    assert params["ad"] == pytest.approx(2.5)
-    assert params["as"] == pytest.approx(5)
-    assert params["pd"] == pytest.approx(19.5)
-    assert params["ps"] == pytest.approx(26)
+    assert params["m"] == 2
+    assert params["mult"] == 2
+    assert params["ad"] == pytest.approx(1.25)
+    assert params["as"] == pytest.approx(2.5)
+    assert params["pd"] == pytest.approx(9.75)
+    assert params["ps"] == pytest.approx(13)
 
 
-def test_another_length_stays_apart():
+def test_another_length_stays_apart_and_a_lone_finger_gets_no_m():
     text, _, _ = merge_fingers.merge_netlist((CASES / "two_fingers.spice").read_text())
     nets, params = devices(text)["XF1"]
     assert params["w"] == pytest.approx(4)
     assert params["l"] == pytest.approx(0.5)
-    assert params["nf"] == 1
+    assert "m" not in params and "mult" not in params
+
+
+@pytest.mark.parametrize("second", [
+    "X1 a g b vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1 as=1 pd=1 ps=1",
+    "X1 a h b vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=1 as=1 pd=1 ps=1",
+    "X1 a g c vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=1 as=1 pd=1 ps=1",
+    "X1 a g b vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=1 as=1 pd=1 ps=1",
+], ids=["width", "gate", "net", "model"])
+def test_another_width_gate_net_or_model_is_not_merged(second):
+    text = ".subckt cell a b c g h vss\n" \
+        f"X0 a g b vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=1 as=1 pd=1 ps=1\n{second}\n.ends\n"
+    _, fingers, merged = merge_fingers.merge_netlist(text)
+    assert (fingers, merged) == (2, 2)
+
+
+def test_a_device_with_m_already_fails():
+    text = ".subckt cell a b g vss\n" \
+        "X0 a g b vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=2\n.ends\n"
+    with pytest.raises(merge_fingers.NetlistError):
+        merge_fingers.merge_netlist(text)
 
 
 def test_resistors_and_capacitors_are_kept():
@@ -71,14 +93,6 @@ def test_each_net_gets_the_same_area_in_either_order():
     for net, area, perimeter in (("a", 2.5, 19.5), ("b", 5, 26)):
         assert area_at(forward, net) == pytest.approx((area, perimeter))
         assert area_at(backward, net) == pytest.approx((area, perimeter))
-
-
-def test_another_gate_is_not_merged():
-    text = ".subckt cell a b g h vss\n" \
-        "X0 a g b vss sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=1 as=1 pd=1 ps=1\n" \
-        "X1 a h b vss sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=1 as=1 pd=1 ps=1\n.ends\n"
-    _, fingers, merged = merge_fingers.merge_netlist(text)
-    assert (fingers, merged) == (2, 2)
 
 
 def test_suffixes_are_read():
