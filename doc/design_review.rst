@@ -265,10 +265,11 @@ their fixes; the figures after the fixes are those of the sign-off run in README
      - Whole-receiver transients cost about 60 CPU-s a simulated microsecond, and a gate-level
        controller on transistors would add about 900 MOSFETs to every transient.
      - serious
-     - The controller is proven in Icarus (ctl) and through the stock flow (ctl_flow), outside
-       every analog transient. Every whole-receiver bench now simulates the extracted core with
-       its parallel fingers merged, which halves a bit-error run and a mismatch run's set-up
-       (doc/step-study.md). The d_cosim controller comes with the sleep mode.
+     - The controller is proven in Icarus (ctl, 4 CPU-s) and through the stock flow (ctl_flow,
+       89 CPU-s), outside every analog transient. Every whole-receiver bench now simulates the
+       extracted core with its parallel fingers merged, which about halves a bit-error run, and
+       the CI run of commit 0c4667a took 91 CPU-minutes (doc/step-study.md). The d_cosim
+       controller comes with the sleep mode.
      - the per-bench CPU table of the CI run in README.md
    * - S5
      - Drawing the receiver as one extracted cell would hide the nets that the loop, opamp and
@@ -282,8 +283,8 @@ their fixes; the figures after the fixes are those of the sign-off run in README
      - minor
      - The dwell is named against 8 uA: 128 clocks, 4.27 us at 30 MHz. Light detect asserts at
        8 uA after 9.64, 10.70, 11.97 and 7.89 us at tt, ss_cold, ss_hot and ff_cold today
-       (`signoff sim design/range.toml ldtime8` with the deck of commit 9a6c018, on the per-finger core), so the sleep mode's shorter
-       taps must bring it under 4.27 us.
+       (`signoff sim design/range.toml ldtime8` with the deck of commit 9a6c018, on the
+       per-finger core), so the sleep mode's shorter taps must bring it under 4.27 us.
      - the ld rows with the controller acting, once the sleep mode is built
    * - G1
      - The offset row at ff_cold, 1.62 V, 70 C with the loop on LA2's output. LA3's offset, the
@@ -357,8 +358,10 @@ their fixes; the figures after the fixes are those of the sign-off run in README
      - serious (process)
      - KLU in the transient decks, ber150 at a doubled step, light detect's ramp slow only across
        its thresholds, the offset deck over one triangle period, and the model bench on a
-       settled record (doc/step-study.md, doc/model.md). The CI run of commit 649c4fe took 186
-       CPU-minutes and 40.5 min wall on 8 cores, so the budget of 150 CPU-minutes and 30
-       minutes is not met yet. The offset and ld mismatch runs (1841 and 1747 CPU-s), the model
-       bench and its fault (914 and 896) and the bit-error benches lead.
+       settled record brought it to 186 CPU-minutes (CI run of commit 649c4fe). Every
+       whole-receiver bench now simulates the extracted core with its parallel fingers merged
+       into kit devices with m, which keeps the per-finger figures, and ber, powerup, acquire,
+       ber63 and the model's records take 1.5 times their largest step (doc/step-study.md). The
+       CI run of commit 0c4667a took 91 CPU-minutes and 19.2 min wall on 8 cores, with the
+       controller's benches in.
      - the per-bench CPU table of the CI run in README.md

@@ -111,6 +111,10 @@ def test_sources():
     assert source("henfiber_rx", {"figure": "modelled.eye_ui"}) == "extracted core + schematic"
     assert source("henfiber_rx", rows["eye"]) == "extracted core + schematic"
     assert source("henfiber_rx", rows["dark_sink"]) == "extracted core + schematic"
+    assert source("henfiber_rx", {"figure": "ctl.failures"}) == "controller RTL, Icarus"
+    assert source("henfiber_rx", {"figure": "ctl_flow.slack_fast_ns"}) == \
+        "controller routed by the stock flow"
+    assert source("henfiber_rx", {"figure": "ctl_flowing.x"}) == "extracted core + schematic"
     assert source("rx_core", core_rows["core_peaking"]) == "extracted core"
 
 
@@ -184,7 +188,7 @@ def test_a_pending_row_may_lack_figures_and_says_so():
         check_values(complete(), CORNER_SET, rows, "values.csv")
     lines = figure_table({"henfiber_rx": (CORNER_SET, rows)}, {"henfiber_rx": complete()},
                          {("henfiber_rx", "ctl"): "the controller is not built"})
-    assert lines[-1].endswith("| - | - | extracted core + schematic | henfiber_rx "
+    assert lines[-1].endswith("| - | - | controller RTL, Icarus | henfiber_rx "
                               "| pending: the controller is not built |")
     assert lines[2].endswith("| met |")
 

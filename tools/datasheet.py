@@ -91,13 +91,17 @@ def row_corners(row, corners):
 
 # benches whose figures hold the link model against the transistors
 MODEL_BENCHES = ("model", "model_noise")
+LOGIC_BENCHES = {"ctl": "controller RTL, Icarus", "ctl_flow": "controller routed by the stock flow"}
 
 
 def source(config_name, row):
     if config_name == "rx_core":
         return "extracted core"
-    if row["figure"].split(".")[0] in MODEL_BENCHES:
+    bench = row["figure"].split(".")[0]
+    if bench in MODEL_BENCHES:
         return "model"
+    if bench in LOGIC_BENCHES:
+        return LOGIC_BENCHES[bench]
     return "extracted core + schematic"
 
 
@@ -799,10 +803,12 @@ def write_datasheet(run, run_name, ldtime_run, ldtime_name, out_dir, root):
         "was simulated. \"model\" is the link model fitted to the front end's own runs at the "
         "corner, \"extracted core\" is the drawn core alone (both TIAs, their bias and the offset "
         "op-amp) as extracted from its layout, and \"extracted core + schematic\" is the whole "
-        "receiver with that extracted core and every other block as its schematic, with junction "
-        "areas and estimated wire loads. signoff labels all of the whole-receiver rows "
-        "\"schematic\" in its netlist column, because not every block is drawn. A dash is a "
-        "corner that the row does not name, and a stretch row gates nothing.",
+        "receiver with that extracted core, its parallel fingers merged, and every other block as "
+        "its schematic, with junction areas and estimated wire loads. signoff labels all of the "
+        "whole-receiver rows \"schematic\" in its netlist column, because not every block is "
+        "drawn. The sleep controller's rows come from its RTL in Icarus and from its layout as "
+        "the kit's stock OpenROAD flow routed it. A dash is a corner that the row does not name, "
+        "and a stretch row gates nothing.",
         "",
         *figure_table(configs, values, pending),
         "",

@@ -80,9 +80,10 @@ keep the receiver awake, and the receiver never needs the clock to receive.
 The reset state is awake with every counter cleared. Only the clocked dwell sets the asleep
 flag, and en low, por_n low or ld high clear it as levels. Each asynchronous input reaches the
 counters through a two-stage synchroniser, and each asynchronous clear is released on the second
-clock edge after its cause has gone. The dwell is 128 clocks (4.3 us at 30 MHz), longer than light
-detect's assert delay at 8 uA that the sleep mode must reach, so that returning light keeps a
-working link awake. valid rises 32 clocks after the dwell counter clears (1.1 us at 30 MHz, past
+clock edge after its cause has gone. The dwell is 128 clocks (4.3 us at 30 MHz). It must outlast
+light detect's assert delay at 8 uA, so that returning light keeps a working link awake, and
+today's light detect takes 7.9 to 12.0 us there, so the sleep mode's shorter taps must bring it
+under 4.3 us. valid rises 32 clocks after the dwell counter clears (1.1 us at 30 MHz, past
 the loop's 1.04 us acquisition after en at ss_cold, and 1.3 us at 25 MHz, so that valid is high by
 bit 300 after light wakes the receiver), and falls as soon as the receiver leaves awake.
 
@@ -100,60 +101,72 @@ and the fast (ff, -40 C, 1.95 V) library one at a time, with a 5 % derate and th
 That SPEF is OpenRCX's extraction with the platform's nominal rules, so the slow corner is not
 timed at maximum wiring RC nor the fast one at minimum. `make ctl` runs all three.
 
-CONTROLLER_RESULTS
+In the CI run of commit 0c4667a the testbench compared 158235 samples with no failure, the reset
+test found no unknown output, and the flow left no routing, DRC or antenna violation. The routed
+controller has 77 cells (20 flip-flops, the logic, two conb_1 ties, the clock tree and 7 hold
+buffers, without fill, tap and decap cells) in a core of 43.7 by 43.5 um (1902 um2) on a 60 um
+square die. Its worst slack is 0.387 ns at the slow corner and 0.180 ns at the fast one, both a
+removal check of an internally released clear against the clock, with setup slack of 29.9 and
+32.3 ns at 30 MHz. The planted slip tests/faults/ctl_dwell_end_six_bits.patch, which decodes the
+dwell's end from six of the counter's seven bits, gave 21626 failing samples in the same run.
+The testbench and reset test took 4 CPU-s and the flow 89 CPU-s.
 
 ## Results
 
-Every figure in this section is from the CI run of commit 649c4fe (`HOME=$(mktemp -d) CI=true
-bash .ci/run` in a fresh clone with nothing beside it, signoff 1.6c, 2026-12-23), unless a
-paragraph names another run. `signoff run signoff/henfiber_rx.toml` ended in SIGNOFF OPEN, with
-only the five rows of the sleep controller open (it is not built yet), and `signoff run
-signoff/rx_core.toml` in SIGNOFF PASS. The run exited 0 and took 40.5 min wall and 186
-CPU-minutes (179 user, 7 system) on 8 cores, over the budget of 150 CPU-minutes and 30 minutes
-(see CPU below). The commits after it change only documents, the datasheet generator's
-source label and its test. In every whole-receiver bench the core (both TIAs, their bias and the offset
-op-amp) is its layout as extracted by Magic (capacitance only), and the other blocks are
-schematics with junction areas and estimated wire capacitance, so signoff labels the rows "met
-on the schematic". A dash is a corner that the row does not name. doc/datasheet.md holds the
-same figures with their plots.
+Every figure in this section is from the CI run of commit 0c4667a (`HOME=$(mktemp -d) CI=true
+bash .ci/run` in a fresh clone with nothing beside it, signoff 1.6c, 2026-12-24), unless a
+paragraph names another run. `signoff run signoff/henfiber_rx.toml` and `signoff run
+signoff/rx_core.toml` both ended in SIGNOFF PASS, and signoff/pending is empty. The run exited 0
+and took 19.2 min wall and 91 CPU-minutes (86 user, 5 system) on 8 cores, inside the budget of
+150 CPU-minutes and 30 minutes (see CPU below). The commits after it change only documents, the
+datasheet generator's source labels and its test. In every whole-receiver bench the core (both
+TIAs, their bias and the offset op-amp) is its layout as extracted by Magic (capacitance only),
+with each group of parallel fingers merged into one kit device with m (doc/step-study.md, The
+merged core), and the other blocks are schematics with junction areas and estimated wire
+capacitance, so signoff labels the rows "met on the schematic". A dash is a corner that the row
+does not name. doc/datasheet.md holds the same figures with their plots.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
 | ber_tt | at most 0 bits | 0 | - | - | - | met, extracted core |
 | ber | at most 0 bits | 0 | 0 | 0 | 0 | met, extracted core |
-| eye | at least 0.6 UI | 0.977 | 0.977 | 0.974 | 0.973 | met, extracted core |
+| eye | at least 0.6 UI | 0.977 | 0.978 | 0.976 | 0.972 | met, extracted core |
 | idd | at most 9 mA | 4.30 | - | - | - | met, extracted core |
 | noise | at most 0.5 uA rms | 0.125 | 0.116 | 0.129 | 0.127 | met, extracted core |
 | offset | at least 0.98 of 200 samples within 1 uA | - | 1.00 at 0 C, 1.00 at 70 C | - | 1.00 at 0 C, 1.00 at 70 C | met, extracted core, 1.62 V |
 | loop_pm | at least 55 deg | 86.1 | 86.4 | 86.3 | 85.8 | met, extracted core |
 | loop_flow | 120 to 300 kHz | 193 | 167 | 142 | 256 | met, extracted core |
 | ld_assert | 4 to 8 uA | 6.19 | 6.17 | 6.20 | 6.20 | met, extracted core |
-| ld_hyst | at least 1 uA | 1.68 | 1.70 | 1.72 | 1.66 | met, extracted core |
+| ld_hyst | at least 1 uA | 1.68 | 1.70 | 1.72 | 1.65 | met, extracted core |
 | tia_peaking | at most 1 dB | 0.493 | 0.239 | 0.419 | 0.254 | met, extracted core |
 | opamp_pm | at least 55 deg | 83.1 | 87.3 | 85.1 | 79.8 | met, extracted core |
 | ld_loop_pm | at least 55 deg | 77.9 | 80.8 | 81.4 | 70.8 | met, extracted core |
 | startup | at most 1 us | 0.407 | 0.649 | 0.071 | 0.027 | met, extracted core |
-| model_eye | at most 0.1 UI | 0.0078 | 0.0154 | 0.0159 | 0.0055 | met, model against the extracted core |
+| model_eye | at most 0.1 UI | 0.0075 | 0.0156 | 0.0158 | 0.0047 | met, model against the extracted core |
 | model_sensitivity (stretch) | at most 3 uA | 2.38 | 1.94 | 2.21 | 2.59 | met, model |
 | ber150 (stretch) | at most 0 bits | 0 | - | - | - | met, extracted core |
-| ctl_bench, ctl_reset, ctl_route, ctl_slack_slow, ctl_slack_fast | | - | - | - | - | pending: the sleep controller is not built yet |
+| ctl_bench | at most 0 samples | 0 | - | - | - | met, controller RTL in Icarus |
+| ctl_reset | at most 0 outputs | 0 | - | - | - | met, controller RTL in Icarus |
+| ctl_route | at most 0 violations | 0 | - | - | - | met, controller routed by the stock flow |
+| ctl_slack_slow | at least 0 ns | 0.387 | - | - | - | met, routed controller, slow library |
+| ctl_slack_fast | at least 0 ns | 0.180 | - | - | - | met, routed controller, fast library |
 
 The project's own rows, in signoff/henfiber_rx.toml:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| offset_sigma | sigma of the residual offset at most 0.2 uA over the offset row's 200 samples | - | 0.099 at 0 C, 0.104 at 70 C | - | 0.141 at 0 C, 0.153 at 70 C | met, extracted core, 1.62 V |
+| offset_sigma | sigma of the residual offset at most 0.2 uA over the offset row's 200 samples | - | 0.098 at 0 C, 0.102 at 70 C | - | 0.137 at 0 C, 0.148 at 70 C | met, extracted core, 1.62 V |
 | model_noise | transistors' input-referred noise over the model's sigma, 0.8 to 1.25 | 1.08 | 1.09 | 1.08 | 1.07 | met, model against the extracted core |
 | ld_assert_mismatch | at least 0.98 of 200 samples with ld_assert in 4 to 8 uA | - | 1.00 | - | 1.00 | met, extracted core |
 | ld_hyst_mismatch | at least 0.98 of 200 samples with ld_hyst of at least 1 uA | - | 1.00 | - | 1.00 | met, extracted core |
-| dark_sink | sigma over mean of the dark sink current at most 0.2 over 200 samples | - | 0.164 | - | 0.184 | met, extracted core |
+| dark_sink | sigma over mean of the dark sink current at most 0.2 over 200 samples | - | 0.166 | - | 0.191 | met, extracted core |
 | startup_settled | no run that ends outside 5 % of the reference | 0 | 0 | 0 | 0 | met, extracted core |
 | powerup_ber | at most 0 bits after a 1 us supply ramp with en tied high | 0 | 0 | 0 | 0 | met, extracted core |
 | acquire_ber | at most 0 bits after light arrives on a receiver settled in the dark | 0 | 0 | 0 | 0 | met, extracted core |
 | ber150_corners | at most 0 bits at 150 Mb/s | 0 | 0 | 0 | 0 | met, extracted core |
 | eye150 | at least 0.8 UI at 150 Mb/s | 0.957 | 0.951 | 0.941 | 0.962 | met, extracted core |
 | ber63 | at most 0 bits at 63 uA average, 6 dB extinction | 0 | 0 | 0 | 0 | met, extracted core |
-| eye63 | at least 0.8 UI at 63 uA average, 6 dB extinction | 0.954 | 0.890 | 0.903 | 0.967 | met, extracted core |
+| eye63 | at least 0.8 UI at 63 uA average, 6 dB extinction | 0.954 | 0.890 | 0.904 | 0.968 | met, extracted core |
 | ber3 | at most 0 bits at 3 uA average, 10 dB extinction | 0 | 0 | 0 | 0 | met, extracted core |
 
 ### Offset
@@ -164,19 +177,19 @@ Removing one group's mismatch at a time put two thirds of the variance in the op
 mirror, then LA3's loads and the buffer. The mirror is now w=20 l=4 (W/L kept at 5 for the
 pair's headroom at ss_cold), and LA3 is a cell of its own, rx_la_out, with loads of w=5.73
 l=21.7 and a pair of w=72, so LA1 and LA2 inside the loop keep their size
-(doc/failures/offset-margin-loop-on-la2.md). The sigma is now 0.099 to 0.153 uA, and the row
+(doc/failures/offset-margin-loop-on-la2.md). The sigma is now 0.098 to 0.148 uA, and the row
 offset_sigma holds it under 0.2 uA (5 sigma of the 1 uA limit) on the offset row's own 800 runs.
 The wider LA3 also moves the startup figure, which reads LA3's output common mode: after en
 rises it now settles within 5 % only once the preset ends (0.407 us at tt and 0.649 us at
 ss_cold, against 0.035 and 0.047 us on commit 824d162), inside the 1 us limit. The startup
 bench also prints the op-amp tail's least V_DS during the preset, 0.167 to 0.191 V over the four
-corners (`signoff sim signoff/henfiber_rx.toml startup`, commit b9ff50e).
+corners.
 
 ### Link model
 
 The link model (doc/model.md) predicts an eye of 0.972, 0.970, 0.974 and 0.968 UI at tt,
 ss_cold, ss_hot and ff_cold on a settled 100 Mb/s record (bits 200 to 326), where the
-transistors' record in the model bench gives 0.977, 0.976, 0.975 and 0.973 UI. model_eye is the
+transistors' record in the model bench gives 0.977, 0.977, 0.977 and 0.972 UI. model_eye is the
 worst of three comparisons (100 Mb/s, 150 Mb/s and 3 uA with the receiver's own noise injected).
 Its sensitivity for a bit error rate of 1e-9 is 1.94 to 2.59 uA, and 3.22 to 3.87 uA for a die
 whose offset sits at the offset row's 1 uA limit, with 0.25 to 0.32 uA of input noise and a
@@ -192,58 +205,65 @@ longer mirror at the end of its pfet row. It is clean in Magic's DRC and the kit
 and matches its schematic in netgen. The row core_peaking (at most 1 dB), with the photodiode
 and its dummy at the inputs, the limiter as the load and 22.5 uA into ibtia, gives 0.468 and
 0.442 dB at tt, 0.184 and 0.215 dB at ss_cold, 0.371 and 0.400 dB at ss_hot, and 0.252 and 0.222
-dB at ff_cold (signal TIA, then reference TIA). doc/rx_core_layout.png shows it, written by
-tools/layout_png.py.
+dB at ff_cold (signal TIA, then reference TIA). That row runs on Magic's own netlist, finger by
+finger. The whole-receiver benches run on the same netlist with each group of parallel fingers
+merged into one kit device of the finger's size with m and mult set to the count (241 fingers into
+35 devices, `make extracted`), which gives the per-finger netlist's figures to the printed digit
+at nominal and about halves a whole-receiver run. doc/rx_core_layout.png shows the core, written
+by tools/layout_png.py.
 
 ![rx_core layout](doc/rx_core_layout.png)
 
 ### Planted faults
 
-Six faults are planted, each a patch that signoff applies to a copy, and the run caught all six:
+Seven faults are planted, each a patch that signoff applies to a copy, and the run caught all seven:
 
 | Patch | Slip | Row it failed, worst figure |
 |---|---|---|
 | tests/faults/la2_outputs_swapped.patch | the middle limiter stage's outputs swapped, so the offset loop runs as positive feedback | loop_pm, -94.2 deg at ff_cold |
 | tests/faults/gmbias_no_startup.patch | the constant-gm bias without its start-up pull-down | startup_settled, 1 run unsettled at every corner |
 | tests/faults/int_cap_quarter.patch | both C_int drawn a quarter of their size | loop_flow, 441 to 787 kHz |
-| tests/faults/model_pole_in_rad.patch | the photodiode's pole taken in rad/s in the link model | model_eye, 0.960 to 0.963 UI |
+| tests/faults/model_pole_in_rad.patch | the photodiode's pole taken in rad/s in the link model | model_eye, 0.960 to 0.967 UI |
 | tests/faults/model_sigma_halved.patch | the model's circuit noise halved where the sensitivity takes it | model_noise, 2.15 to 2.17 |
+| tests/faults/ctl_dwell_end_six_bits.patch | the controller's dwell ended on six of its seven bits, so it sleeps after 64 clocks | ctl_bench, 21626 failing samples |
 | tests/faults/layout_output_via_on_wrong_bar.patch | a via of the core's layout script on the wrong load bar, which shorts outs to outr | the LVS of rx_core |
 
 ### CPU
 
 tools/bench_cpu.py on the run's folders gives the CPU seconds of each bench's runs, timed from
-each run's log on 8 busy cores. The runs add up to 10657 CPU-s (178 CPU-minutes), and the rest
-of the 186 CPU-minutes is `make`'s own ber run at tt, pytest, the posts and signoff itself.
+each run's log on 8 busy cores. The runs add up to 5108 CPU-s (85 CPU-minutes), and the rest of
+the 91 CPU-minutes is pytest, the core's layout and extraction, the posts and signoff itself.
 
 | Bench | Runs | CPU s |
 |---|---|---|
-| offset | 800 | 1841 |
-| ld | 404 | 1747 |
-| model | 4 | 914 |
-| model, fault model_pole_in_rad | 4 | 896 |
-| ber3 | 4 | 840 |
-| powerup | 4 | 766 |
-| ber63 | 4 | 726 |
-| dark | 400 | 715 |
-| acquire | 4 | 675 |
-| ber | 4 | 600 |
-| ber150 | 4 | 385 |
-| model_noise | 4 | 183 |
-| model_noise, fault model_sigma_halved | 4 | 184 |
-| startup, with its fault | 8 | 97 |
-| loop, with its two faults | 12 | 38 |
-| ldloop, noise, tia, opamp | 16 | 46 |
+| offset | 800 | 1119 |
+| ld | 404 | 920 |
+| model | 4 | 403 |
+| model, fault model_pole_in_rad | 4 | 390 |
+| ber3 | 4 | 403 |
+| dark | 400 | 339 |
+| ber | 4 | 252 |
+| ber63 | 4 | 248 |
+| powerup | 4 | 232 |
+| acquire | 4 | 207 |
+| ber150 | 4 | 191 |
+| model_noise | 4 | 100 |
+| model_noise, fault model_sigma_halved | 4 | 97 |
+| ctl_flow | 1 | 89 |
+| startup, with its fault | 8 | 56 |
+| loop, with its two faults | 12 | 22 |
+| ldloop, noise, tia, opamp | 16 | 29 |
+| ctl, with its fault | 2 | 8 |
 | rx_core (core) | 4 | 5 |
 
-The previous CI run (commit a2c06bd) took 245 CPU-minutes and 48.4 min wall. KLU in the
-transient decks, ber150 at a doubled step, light detect's ramp slow only across its thresholds,
-the offset deck over one triangle period and the model bench on a settled record brought that
-to 186 (doc/step-study.md, doc/model.md). The doubled step failed its comparison in four of the
-six bit-error benches, and ber3 keeps Sparse because KLU moved its preset sink reading by
-0.021 uA. The wall time is set by the model's planted fault, whose four corners ran one after
-another for 15 minutes after the 21.6 minutes of the rows. The budget of 150 CPU-minutes and 30
-minutes wall on 8 cores is not met yet.
+The CI run of commit 649c4fe took 186 CPU-minutes and 40.5 min wall. Two changes brought that to
+91 CPU-minutes and 19.2 minutes, with the controller's benches added: every whole-receiver bench
+now simulates the extracted core with its parallel fingers merged, which keeps the per-finger
+figures and roughly halves each transient, and ber, powerup, acquire, ber63 and the model's three
+records take 1.5 times their largest step, which moved no figure beyond the step study's
+tolerances (doc/step-study.md, Third study and The merged core). ber3 keeps its deck, which KLU
+moved by 0.021 uA in its preset sink reading. On 2 cores the 85 CPU-minutes of runs would take
+about 50 minutes, inside CI's 120, but CI has not been run on 2 cores.
 
 ### Other records
 
@@ -262,7 +282,10 @@ of the eye (doc/failures/strong-light-duty-cycle.md). `make range` on commit f08
 (doc/range.md) gives no errors and an eye of 0.934, 0.861, 0.876 and 0.962 UI at 10 dB
 extinction (11.45 and 114.5 uA) at tt, ss_cold, ss_hot and ff_cold, beside the CI bench ber63 at
 6 dB. Light detect asserts 6.6 to 9.6 us after 10 uA of light arrives and releases 5.8 to 8.6 us
-after it goes (`make ldtime` on commit 78f5cf8, in doc/datasheet.md).
+after it goes (`make ldtime` on commit 0c4667a, in doc/datasheet.md). At 8 uA it asserts after
+9.64, 10.70, 11.97 and 7.89 us at tt, ss_cold, ss_hot and ff_cold (`signoff sim
+design/range.toml ldtime8` with the per-finger core, the deck of commit 9a6c018), longer than the
+controller's dwell, which the sleep mode's shorter taps must fix.
 
 ## Using it
 
@@ -270,16 +293,20 @@ after it goes (`make ldtime` on commit 78f5cf8, in doc/datasheet.md).
 Only SIGNOFF PASS is signed off: a run is signed off only when its last line is SIGNOFF PASS.
 SIGNOFF OPEN means that every failure is on signoff/pending, and is not a sign-off.
 
-On a fresh machine, `make` builds the Python environment in build/venv and the core's layout
-in build/layout/rx_core.gds (`make layout`, the core's script through Magic), runs the ber bench
-at tt on the extracted core and prints its bit errors, eye opening and supply current, and
-writes the eye diagram to build/eye.png. `make test` runs the measurement package's pytest
-suite, `make layout`, then `signoff run` whole on each configuration in signoff/ (rx_core.toml,
-the drawn core alone, and henfiber_rx.toml, the receiver). CI (.ci/run) runs `make` and then
-`make test`, and fails when either fails. `build/venv/bin/python tools/bench_cpu.py
-build/signoff/henfiber_rx` prints the runs and CPU seconds of each bench in a finished run.
-signoff keeps no times, so a run's seconds are those from the creation of its run.log to its
-last write, which equal its CPU time on a machine that is not oversubscribed. `make layout-png` redraws doc/rx_core_layout.png. `make tables` sweeps the gm/ID and inverter
+On a fresh machine, `make` builds the Python environment in build/venv, the core's layout in
+build/layout/rx_core.gds (`make layout`, the core's script through Magic) and its netlist
+(`make extracted`: `signoff extract` of the core, then tools/merge_fingers.py), runs the ber
+bench at tt on the extracted core and prints its bit errors, eye opening and supply current, and
+writes the eye diagram to build/eye.png. `make test` runs the pytest suite, `make extracted`,
+then `signoff run` whole on each configuration in signoff/ (rx_core.toml, the drawn core alone,
+and henfiber_rx.toml, the receiver). CI (.ci/run) runs `make test` and then `make eye`, which
+draws build/eye.png from the sign-off's own ber run at tt rather than running it again, and
+fails when either fails. `make ctl` runs the sleep controller's testbench and reset test
+(`make ctl-bench`, into build/ctl) and its flow (`make ctl-flow`, into build/ctl_flow).
+`build/venv/bin/python tools/bench_cpu.py build/signoff/henfiber_rx` prints the runs and CPU
+seconds of each bench in a finished run. signoff keeps no times, so a run's seconds are those
+from the creation of its log to its last write, which equal its CPU time on a machine that is
+not oversubscribed. `make layout-png` redraws doc/rx_core_layout.png. `make tables` sweeps the gm/ID and inverter
 delay decks of design/ at the four corners through `signoff sim design/tables.toml`, and
 tools/tables.py turns that run into tables in build/tables/. `make crossings` runs the short
 benches at the corner crossings through `signoff sim design/crossings.toml` and records them
@@ -299,5 +326,7 @@ leaves them in build/signoff) and that ldtime run.
 | layout/ | the core's layout script, for Magic and the kit's device generators |
 | tests/ | its pytest tests, the PRBS7 patterns (tests/cases/, written by tools/prbs7.py) and the planted faults |
 | design/ | configurations outside CI (tables, crossings, range) and the table decks |
-| tools/ | the table writer, the crossings and range records, the datasheet, the layout picture and the pattern generator |
+| rtl/ | the sleep controller and, in rtl/tb/, its testbench and reset test |
+| flow/ | the controller's configuration, constraints and script for the stock OpenROAD flow |
+| tools/ | the finger merger, the table writer, the crossings and range records, the datasheet, the CPU reader, the layout picture, the pattern generator and the ctl bench's script |
 | doc/ | the datasheet and its plots, the model, the design review, design failures, recorded attempts, the crossings and range records and the core's layout picture |

@@ -1,4 +1,4 @@
-<!-- written by tools/datasheet.py from CI run of commit 649c4fe. Rerun make datasheet RUN=FOLDER RUN_NAME="NAME" to rewrite it. -->
+<!-- written by tools/datasheet.py from CI run of commit 0c4667a. Rerun make datasheet RUN=FOLDER RUN_NAME="NAME" to rewrite it. -->
 # henfiber-rx datasheet
 
 henfiber-rx is a 100 Mb/s receiver front end for plastic optical fibre in SKY130. The current of an N-well/P-substrate photodiode goes in, and a CMOS data bit (dout) and a light-detect flag (ld) come out. Two matched shunt-feedback TIAs see the photodiode and a dark dummy, three resistively loaded limiter stages amplify their difference, and an offset loop steers a sink at the reference input so that both inputs carry the average photocurrent. Light detect weighs the average photocurrent against the idet reference.
@@ -58,44 +58,44 @@ The corners move the resistors and capacitors with the transistors, slow with hi
 
 ## Electrical characteristics
 
-Every figure in this table is from CI run of commit 649c4fe. The Run column names the configuration, signoff/henfiber_rx.toml or signoff/rx_core.toml, whose run in that folder made it, and each row's limit and unit are that configuration's. The Source column says what was simulated. "model" is the link model fitted to the front end's own runs at the corner, "extracted core" is the drawn core alone (both TIAs, their bias and the offset op-amp) as extracted from its layout, and "extracted core + schematic" is the whole receiver with that extracted core and every other block as its schematic, with junction areas and estimated wire loads. signoff labels all of the whole-receiver rows "schematic" in its netlist column, because not every block is drawn. A dash is a corner that the row does not name, and a stretch row gates nothing.
+Every figure in this table is from CI run of commit 0c4667a. The Run column names the configuration, signoff/henfiber_rx.toml or signoff/rx_core.toml, whose run in that folder made it, and each row's limit and unit are that configuration's. The Source column says what was simulated. "model" is the link model fitted to the front end's own runs at the corner, "extracted core" is the drawn core alone (both TIAs, their bias and the offset op-amp) as extracted from its layout, and "extracted core + schematic" is the whole receiver with that extracted core, its parallel fingers merged, and every other block as its schematic, with junction areas and estimated wire loads. signoff labels all of the whole-receiver rows "schematic" in its netlist column, because not every block is drawn. The sleep controller's rows come from its RTL in Icarus and from its layout as the kit's stock OpenROAD flow routed it. A dash is a corner that the row does not name, and a stretch row gates nothing.
 
 | Row | Parameter | Limit | tt | ss_cold | ss_hot | ff_cold | Source | Run | Status |
 |---|---|---|---|---|---|---|---|---|---|
 | ber_tt | bit errors in 254 bits at 100 Mb/s, 10 uA average, typical | at most 0 bits | 0 | - | - | - | extracted core + schematic | henfiber_rx | met |
 | ber | bit errors in 254 bits at 100 Mb/s, 10 uA average, every corner | at most 0 bits | 0 | 0 | 0 | 0 | extracted core + schematic | henfiber_rx | met |
-| eye | horizontal eye opening of the data output, extracted core, worst corner | at least 0.6 UI | 0.977 | 0.977 | 0.974 | 0.973 | extracted core + schematic | henfiber_rx | met |
+| eye | horizontal eye opening of the data output, extracted core, worst corner | at least 0.6 UI | 0.977 | 0.978 | 0.976 | 0.972 | extracted core + schematic | henfiber_rx | met |
 | idd | supply current while receiving, 1.8 V, typical | at most 9 mA | 4.30 | - | - | - | extracted core + schematic | henfiber_rx | met |
 | noise | input-referred noise current, integrated to 100 MHz, loop closed | at most 0.5 uA | 0.125 | 0.116 | 0.129 | 0.127 | extracted core + schematic | henfiber_rx | met |
 | offset | share of 200 mismatch samples whose residual input offset is within 1 uA, untrimmed | at least 0.98 of 200 samples | - | 1.00 (0 C, 1.62 V), 1.00 (70 C, 1.62 V) | - | 1.00 (0 C, 1.62 V), 1.00 (70 C, 1.62 V) | extracted core + schematic | henfiber_rx | met |
 | loop_pm | offset-cancellation loop phase margin | at least 55 deg | 86.1 | 86.4 | 86.3 | 85.8 | extracted core + schematic | henfiber_rx | met |
 | loop_flow | low cutoff set by the offset-cancellation loop | 120 to 300 kHz | 193 | 167 | 142 | 256 | extracted core + schematic | henfiber_rx | met |
 | ld_assert | average photocurrent at which light-detect asserts, untrimmed | 4 to 8 uA | 6.19 | 6.17 | 6.20 | 6.20 | extracted core + schematic | henfiber_rx | met |
-| ld_hyst | light-detect hysteresis, assert less deassert | at least 1 uA | 1.68 | 1.70 | 1.72 | 1.66 | extracted core + schematic | henfiber_rx | met |
+| ld_hyst | light-detect hysteresis, assert less deassert | at least 1 uA | 1.68 | 1.70 | 1.72 | 1.65 | extracted core + schematic | henfiber_rx | met |
 | tia_peaking | TIA closed-loop transimpedance peaking with the photodiode's capacitance (stability of the shunt loop) | at most 1 dB | 0.493 | 0.239 | 0.419 | 0.254 | extracted core + schematic | henfiber_rx | met |
 | opamp_pm | offset op-amp phase margin in its integrator, loaded as in the receiver | at least 55 deg | 83.1 | 87.3 | 85.1 | 79.8 | extracted core + schematic | henfiber_rx | met |
 | ld_loop_pm | phase margin of light detect's V-to-I follower loops, the worse of the two | at least 55 deg | 77.9 | 80.8 | 81.4 | 70.8 | extracted core + schematic | henfiber_rx | met |
 | startup | time until the limiter's bias current is within 5 % of its settled value, after the supply reaches 90 % or en rises | at most 1 us | 0.407 | 0.649 | 0.0708 | 0.0271 | extracted core + schematic | henfiber_rx | met |
-| model_eye | model's eye opening less the transistors', magnitude | at most 0.1 UI | 0.00776 | 0.0154 | 0.0159 | 0.00553 | model | henfiber_rx | met |
+| model_eye | model's eye opening less the transistors', magnitude | at most 0.1 UI | 0.00753 | 0.0156 | 0.0158 | 0.00472 | model | henfiber_rx | met |
 | model_sensitivity (stretch) | model: average photocurrent for a bit error rate of 1e-9 | at most 3 uA | 2.38 | 1.94 | 2.21 | 2.59 | model | henfiber_rx | met |
 | ber150 (stretch) | bit errors in 254 bits at 150 Mb/s, 10 uA average, typical | at most 0 bits | 0 | - | - | - | extracted core + schematic | henfiber_rx | met |
-| ctl_bench | clock cycles in which the controller's outputs differ from its reference model, fixed-seed random sequences | at most 0 | - | - | - | - | extracted core + schematic | henfiber_rx | pending: the sleep controller (rtl/rx_ctl.sv) is not built yet, so its testbench does not exist |
-| ctl_reset | outputs of the controller that are unknown after reset | at most 0 | - | - | - | - | extracted core + schematic | henfiber_rx | pending: the sleep controller is not built yet, so its reset test does not exist |
-| ctl_route | routing, DRC and antenna violations left by the kit's stock OpenROAD flow | at most 0 | - | - | - | - | extracted core + schematic | henfiber_rx | pending: the sleep controller is not built yet, so it has not been through the stock flow |
-| ctl_slack_slow | worst setup or hold slack of the routed controller at the slow corner, 5 % derate | at least 0 ns | - | - | - | - | extracted core + schematic | henfiber_rx | pending: the sleep controller is not built yet, so it has no routed timing |
-| ctl_slack_fast | worst setup or hold slack of the routed controller at the fast corner, 5 % derate | at least 0 ns | - | - | - | - | extracted core + schematic | henfiber_rx | pending: the sleep controller is not built yet, so it has no routed timing |
-| offset_sigma | sigma of the residual input offset over 200 mismatch samples, untrimmed, at 1.62 V, 0 and 70 C | sigma at most 0.2 uA over 200 samples | - | 0.0991 (0 C, 1.62 V), 0.104 (70 C, 1.62 V) | - | 0.141 (0 C, 1.62 V), 0.153 (70 C, 1.62 V) | extracted core + schematic | henfiber_rx | met |
+| ctl_bench | clock cycles in which the controller's outputs differ from its reference model, fixed-seed random sequences | at most 0 | 0 | - | - | - | controller RTL, Icarus | henfiber_rx | met |
+| ctl_reset | outputs of the controller that are unknown after reset | at most 0 | 0 | - | - | - | controller RTL, Icarus | henfiber_rx | met |
+| ctl_route | routing, DRC and antenna violations left by the kit's stock OpenROAD flow | at most 0 | 0 | - | - | - | controller routed by the stock flow | henfiber_rx | met |
+| ctl_slack_slow | worst setup or hold slack of the routed controller at the slow corner, 5 % derate | at least 0 ns | 0.387 | - | - | - | controller routed by the stock flow | henfiber_rx | met |
+| ctl_slack_fast | worst setup or hold slack of the routed controller at the fast corner, 5 % derate | at least 0 ns | 0.180 | - | - | - | controller routed by the stock flow | henfiber_rx | met |
+| offset_sigma | sigma of the residual input offset over 200 mismatch samples, untrimmed, at 1.62 V, 0 and 70 C | sigma at most 0.2 uA over 200 samples | - | 0.0979 (0 C, 1.62 V), 0.102 (70 C, 1.62 V) | - | 0.137 (0 C, 1.62 V), 0.148 (70 C, 1.62 V) | extracted core + schematic | henfiber_rx | met |
 | model_noise | transistors' input-referred noise at LA2 over the model's sigma, same band, 3 uA | 0.8 to 1.25 | 1.08 | 1.09 | 1.08 | 1.07 | model | henfiber_rx | met |
 | ld_assert_mismatch | share of 200 mismatch samples whose light-detect assert lies within 4 to 8 uA | at least 0.98 of 200 samples | - | 1.00 | - | 1.00 | extracted core + schematic | henfiber_rx | met |
 | ld_hyst_mismatch | share of 200 mismatch samples whose light-detect hysteresis is at least 1 uA | at least 0.98 of 200 samples | - | 1.00 | - | 1.00 | extracted core + schematic | henfiber_rx | met |
-| dark_sink | spread of the offset sink's current in the dark over 200 mismatch samples, sigma over mean | sigma/mean at most 0.2 over 200 samples | - | 0.164 | - | 0.184 | extracted core + schematic | henfiber_rx | met |
+| dark_sink | spread of the offset sink's current in the dark over 200 mismatch samples, sigma over mean | sigma/mean at most 0.2 over 200 samples | - | 0.166 | - | 0.191 | extracted core + schematic | henfiber_rx | met |
 | startup_settled | start-up runs that do not end within 5 % of the reference run in the conducting state | at most 0 | 0 | 0 | 0 | 0 | extracted core + schematic | henfiber_rx | met |
 | powerup_ber | bit errors in 254 bits after a 300-bit window from the supply reaching 90 %, 1 us ramp with en tied high | at most 0 bits | 0 | 0 | 0 | 0 | extracted core + schematic | henfiber_rx | met |
 | acquire_ber | bit errors in 254 bits after a 300-bit window from the light's arrival, en high and settled in the dark | at most 0 bits | 0 | 0 | 0 | 0 | extracted core + schematic | henfiber_rx | met |
 | ber150_corners | bit errors in 254 bits at 150 Mb/s, 10 uA average, every corner | at most 0 bits | 0 | 0 | 0 | 0 | extracted core + schematic | henfiber_rx | met |
 | eye150 | horizontal eye opening of the data output at 150 Mb/s, 10 uA average | at least 0.8 UI | 0.957 | 0.951 | 0.941 | 0.962 | extracted core + schematic | henfiber_rx | met |
 | ber63 | bit errors over bits 300 to 553 at 63 uA average and 6 dB extinction (25.2 and 100.8 uA) | at most 0 bits | 0 | 0 | 0 | 0 | extracted core + schematic | henfiber_rx | met |
-| eye63 | eye opening at 63 uA average and 6 dB extinction, the budget's 0.8 UI rather than the specification's 0.6 | at least 0.8 UI | 0.954 | 0.890 | 0.903 | 0.967 | extracted core + schematic | henfiber_rx | met |
+| eye63 | eye opening at 63 uA average and 6 dB extinction, the budget's 0.8 UI rather than the specification's 0.6 | at least 0.8 UI | 0.954 | 0.890 | 0.904 | 0.968 | extracted core + schematic | henfiber_rx | met |
 | ber3 | bit errors over bits 300 to 553 at 3 uA average and 10 dB extinction (0.545 and 5.45 uA) | at most 0 bits | 0 | 0 | 0 | 0 | extracted core + schematic | henfiber_rx | met |
 | core_peaking | closed-loop transimpedance peaking of each drawn TIA, with the photodiode's 7.6 pF at its input and LA1 as its load, extracted | at most 1 dB | 0.468, 0.442 | 0.184, 0.215 | 0.371, 0.400 | 0.252, 0.222 | extracted core | rx_core | met |
 
@@ -103,14 +103,14 @@ Where a corner holds two figures, they are in the order that the bench prints th
 
 ## Data rates
 
-The same circuit carries 100 and 150 Mb/s, with no rate pin. The ber150 bench is the ber bench with the pattern at 150 Mb/s, and both compare bits 300 to 553 after en rises. The model's eyes are its periodic predictions at each rate from the parameters that the model bench fitted at the corner. Every figure is from CI run of commit 649c4fe.
+The same circuit carries 100 and 150 Mb/s, with no rate pin. The ber150 bench is the ber bench with the pattern at 150 Mb/s, and both compare bits 300 to 553 after en rises. The model's eyes are its periodic predictions at each rate from the parameters that the model bench fitted at the corner. Every figure is from CI run of commit 0c4667a.
 
 | Corner | Eye at 100 Mb/s | Eye at 150 Mb/s | Errors at 150 Mb/s | Model's eye at 100 Mb/s | Model's eye at 150 Mb/s |
 |---|---|---|---|---|---|
 | tt | 0.977 UI | 0.957 UI | 0 of 254 bits | 0.972 UI | 0.968 UI |
-| ss_cold | 0.977 UI | 0.951 UI | 0 of 254 bits | 0.970 UI | 0.965 UI |
-| ss_hot | 0.974 UI | 0.941 UI | 0 of 254 bits | 0.974 UI | 0.969 UI |
-| ff_cold | 0.973 UI | 0.962 UI | 0 of 254 bits | 0.968 UI | 0.966 UI |
+| ss_cold | 0.978 UI | 0.951 UI | 0 of 254 bits | 0.970 UI | 0.965 UI |
+| ss_hot | 0.976 UI | 0.941 UI | 0 of 254 bits | 0.974 UI | 0.969 UI |
+| ff_cold | 0.972 UI | 0.962 UI | 0 of 254 bits | 0.968 UI | 0.966 UI |
 
 ## Photocurrent range
 
@@ -118,10 +118,10 @@ The low end of the range is where the model predicts a bit error rate of 1e-9. I
 
 | Corner | Model, error rate of 1e-9 at | 3 uA with the input noise, model bench | 3 uA, ber3 | 10 uA, ber | 10 uA, powerup_ber | 10 uA, acquire_ber | 63 uA at 6 dB, ber63 |
 |---|---|---|---|---|---|---|---|
-| tt | 2.38 uA | 0 of 127 bits wrong, eye 0.937 UI | 0 of 254 bits wrong | 0 of 254 bits wrong | 0 of 254 bits wrong | 0 of 254 bits wrong | 0 of 254 bits wrong, eye 0.954 UI |
-| ss_cold | 1.94 uA | 0 of 127 bits wrong, eye 0.948 UI | 0 of 254 bits wrong | 0 of 254 bits wrong | 0 of 254 bits wrong | 0 of 254 bits wrong | 0 of 254 bits wrong, eye 0.890 UI |
-| ss_hot | 2.21 uA | 0 of 127 bits wrong, eye 0.948 UI | 0 of 254 bits wrong | 0 of 254 bits wrong | 0 of 254 bits wrong | 0 of 254 bits wrong | 0 of 254 bits wrong, eye 0.903 UI |
-| ff_cold | 2.59 uA | 0 of 127 bits wrong, eye 0.925 UI | 0 of 254 bits wrong | 0 of 254 bits wrong | 0 of 254 bits wrong | 0 of 254 bits wrong | 0 of 254 bits wrong, eye 0.967 UI |
+| tt | 2.38 uA | 0 of 127 bits wrong, eye 0.936 UI | 0 of 254 bits wrong | 0 of 254 bits wrong | 0 of 254 bits wrong | 0 of 254 bits wrong | 0 of 254 bits wrong, eye 0.954 UI |
+| ss_cold | 1.94 uA | 0 of 127 bits wrong, eye 0.949 UI | 0 of 254 bits wrong | 0 of 254 bits wrong | 0 of 254 bits wrong | 0 of 254 bits wrong | 0 of 254 bits wrong, eye 0.890 UI |
+| ss_hot | 2.21 uA | 0 of 127 bits wrong, eye 0.948 UI | 0 of 254 bits wrong | 0 of 254 bits wrong | 0 of 254 bits wrong | 0 of 254 bits wrong | 0 of 254 bits wrong, eye 0.904 UI |
+| ff_cold | 2.59 uA | 0 of 127 bits wrong, eye 0.923 UI | 0 of 254 bits wrong | 0 of 254 bits wrong | 0 of 254 bits wrong | 0 of 254 bits wrong | 0 of 254 bits wrong, eye 0.968 UI |
 
 ## Acquisition and light detect
 
@@ -131,12 +131,12 @@ Each bit-error bench sends the pattern's bit 0 at a known moment (t0) and counts
 - in the powerup bench, when the supply reaches 90 % of its 1 us ramp with en tied high
 - in the acquire bench, when the light arrives at 0.2 us on a receiver settled in the dark
 
-Light detect's times come from another run, make ldtime on commit 78f5cf8, of the bench ldtime (design/range.toml, `make ldtime`). The receiver is enabled and settled in the dark, 10 uA of light arrives at 1 us and goes at 31 us, and each time runs from the light's step to ld's crossing of half the supply. The light is the pattern's average without the pattern, since light detect reads the average through taps of a few microseconds.
+Light detect's times come from another run, make ldtime on commit 0c4667a, of the bench ldtime (design/range.toml, `make ldtime`). The receiver is enabled and settled in the dark, 10 uA of light arrives at 1 us and goes at 31 us, and each time runs from the light's step to ld's crossing of half the supply. The light is the pattern's average without the pattern, since light detect reads the average through taps of a few microseconds.
 
 | Corner | After en rises | After power-up | After light arrives | ld asserted after light arrives | ld released after light goes |
 |---|---|---|---|---|---|
 | tt | 680 ns | 200 ns | 290 ns | 7.88 us | 6.90 us |
-| ss_cold | 1040 ns | 550 ns | 310 ns | 8.52 us | 7.52 us |
+| ss_cold | 1040 ns | 550 ns | 310 ns | 8.52 us | 7.53 us |
 | ss_hot | 910 ns | 440 ns | 390 ns | 9.61 us | 8.57 us |
 | ff_cold | 550 ns | 140 ns | 150 ns | 6.58 us | 5.78 us |
 
@@ -146,44 +146,44 @@ Light detect's times come from another run, make ldtime on commit 78f5cf8, of th
 
 ![eye at dout and at the limiter output](plots/eye.png)
 
-Both panels are from CI run of commit 649c4fe, at ff_cold, the corner with the narrowest eye at dout (0.973 UI over bits 300 to 553). dout is from the ber bench, and the limiter's differential output is from the same record (henfiber_rx/spec/ber/ff_cold/ber.dat), bits 300 to 553. Each panel is centred on its own crossings, since dout lags the limiter by the output buffer's delay.
+Both panels are from CI run of commit 0c4667a, at ff_cold, the corner with the narrowest eye at dout (0.972 UI over bits 300 to 553). dout is from the ber bench, and the limiter's differential output is from the same record (henfiber_rx/spec/ber/ff_cold/ber.dat), bits 300 to 553. Each panel is centred on its own crossings, since dout lags the limiter by the output buffer's delay.
 
 ### Transimpedance
 
 ![transimpedance against frequency](plots/transimpedance.png)
 
-The model bench made these curves at every corner (front_z.dat) in CI run of commit 649c4fe. They run from the photodiode's terminal to the limiter output, with the offset loop closed at 10 uA.
+The model bench made these curves at every corner (front_z.dat) in CI run of commit 0c4667a. They run from the photodiode's terminal to the limiter output, with the offset loop closed at 10 uA.
 
 ### Input noise
 
 ![input-referred noise density](plots/noise.png)
 
-The model bench made these densities at every corner (front_noise.dat) in CI run of commit 649c4fe. They are referred to the photodiode's terminal.
+The model bench made these densities at every corner (front_noise.dat) in CI run of commit 0c4667a. They are referred to the photodiode's terminal.
 
 ### Bit error rate
 
 ![bit error rate against average photocurrent](plots/ber.png)
 
-The curves are the model's at each corner, from the parameters that the model bench fitted (model.params) in CI run of commit 649c4fe. The markers are transistor runs of the same run: the model bench's 3 uA record with the input noise injected (127 bits), and the noiseless ber3 and ber benches (254 bits). A run with no wrong bit at any corner is drawn at one bit as an upper bound, not a measured rate, and a corner with errors is drawn at its count.
+The curves are the model's at each corner, from the parameters that the model bench fitted (model.params) in CI run of commit 0c4667a. The markers are transistor runs of the same run: the model bench's 3 uA record with the input noise injected (127 bits), and the noiseless ber3 and ber benches (254 bits). A run with no wrong bit at any corner is drawn at one bit as an upper bound, not a measured rate, and a corner with errors is drawn at its count.
 
 ### Offset
 
 ![residual input offset over mismatch](plots/offset.png)
 
-The offset bench made these 200 mismatch samples at each condition in CI run of commit 649c4fe. The dashed lines are the limit of 1 uA.
+The offset bench made these 200 mismatch samples at each condition in CI run of commit 0c4667a. The dashed lines are the limit of 1 uA.
 
 | Condition | Least | Greatest | Sigma | Within 1 uA |
 |---|---|---|---|---|
-| ss_cold, 0 C, 1.62 V | -0.29 uA | 0.26 uA | 0.099 uA | 200 of 200 |
-| ss_cold, 70 C, 1.62 V | -0.29 uA | 0.29 uA | 0.104 uA | 200 of 200 |
-| ff_cold, 0 C, 1.62 V | -0.38 uA | 0.42 uA | 0.141 uA | 200 of 200 |
-| ff_cold, 70 C, 1.62 V | -0.37 uA | 0.47 uA | 0.153 uA | 200 of 200 |
+| ss_cold, 0 C, 1.62 V | -0.31 uA | 0.26 uA | 0.098 uA | 200 of 200 |
+| ss_cold, 70 C, 1.62 V | -0.29 uA | 0.28 uA | 0.102 uA | 200 of 200 |
+| ff_cold, 0 C, 1.62 V | -0.38 uA | 0.40 uA | 0.137 uA | 200 of 200 |
+| ff_cold, 70 C, 1.62 V | -0.37 uA | 0.45 uA | 0.148 uA | 200 of 200 |
 
 ### Light detect
 
 ![ld against the average photocurrent, up and down](plots/ld.png)
 
-The ld bench made this ramp at tt in CI run of commit 649c4fe, from 0 to 10 uA and back, at 10 nA/us across the thresholds. ld asserts at 6.19 uA and releases at 4.51 uA.
+The ld bench made this ramp at tt in CI run of commit 0c4667a, from 0 to 10 uA and back, at 10 nA/us across the thresholds. ld asserts at 6.19 uA and releases at 4.50 uA.
 
 ### Layout
 

@@ -1,7 +1,8 @@
 # Transient step study
 
 Every whole-receiver transient bench simulates the whole receiver, with the core as extracted from
-its layout and the other blocks as schematics. Its cost is set by the largest step, the fourth
+its layout (its parallel fingers merged, see The merged core below) and the other blocks as
+schematics. Its cost is set by the largest step, the fourth
 argument of each tran line, and by the linear solver, which is Sparse 1.3 unless a deck asks for
 KLU with `.option klu`. KLU breaks .noise in this ngspice, so only transient decks ask for it.
 Each change below was compared with the deck before it, at the corners named, and kept only where
@@ -231,6 +232,50 @@ parameter expansion. With hs in place of hsa the expansion took 0.68 s and the 3
 the same. The same copy without any compatibility mode takes 2.7 s to expand, but it also moves
 the limiter's common mode by 32 mV and flips dout at the operating point, so that figure does not
 describe the CI's runs.
+
+## The merged core
+
+Magic extracts each finger of the core's multi-finger devices as a kit device of its own, 241 in
+all, and they were most of a whole-receiver run's cost: each kit device is a subcircuit with its
+own model cards to set up and a BSIM4 instance to evaluate at every time point. `make extracted`
+now writes the core's netlist with `signoff extract signoff/rx_core.toml rx_core`, and
+tools/merge_fingers.py folds each group of fingers that share their size, gate, bulk, model and
+two nets into one kit device of the finger's size with m and mult set to the count (35 devices).
+ngspice multiplies every current and charge of the device by m, and the kit's subcircuit uses
+mult only in its mismatch term, which then has the sigma of one device of the whole area, as the
+mean of that many independent fingers would. signoff/henfiber_rx.toml and the configurations of
+design/ simulate that netlist (`extracted` on the cell rx_core), and it keeps Magic's capacitors
+as they are. signoff/rx_core.toml still runs its own core bench on Magic's netlist.
+
+A first merge wrote each group as one device of the total width with nf set to the count, as the
+schematic draws it, and moved the slow corner's eyes by up to 0.03 UI, because the kit's
+subcircuit scales each corner's threshold shift by a factor in the w that the instance gives
+(doc/failures/merged-fingers-as-nf.md).
+
+The merged netlist was compared with the per-finger one on the decks at 150 ps: the CI run of
+commit 0c4667a against the third study's per-finger runs (build/steps/run/step150 of the third
+study, the same decks), at tt, ss_hot and ff_cold. In ber, powerup, acquire and ber63 every
+printed figure, the ten headroom and sink readings of ber63 among them, was the same to the
+printed digit, but for three latencies that moved by 0.00001 to 0.00005 ns. Over mismatch the
+samples differ, since a merged group draws its threshold once, and the rows of the CI run of
+commit 0c4667a against those of commit 649c4fe read:
+
+| Row | Worst figure, per-finger (649c4fe) | Worst figure, merged (0c4667a) | Limit |
+|---|---|---|---|
+| offset (yield within 1 uA) | 1.00 at every condition | 1.00 at every condition | at least 0.98 |
+| offset_sigma | 0.1527 uA, ff_cold at 70 C | 0.1482 uA, ff_cold at 70 C | at most 0.2 uA |
+| dark_sink | 0.1841, ff_cold | 0.1906, ff_cold | at most 0.2 |
+| ld_assert_mismatch, ld_hyst_mismatch | 1.00 | 1.00 | at least 0.98 |
+
+The sigma of a sigma taken over 200 samples is about 5 % of it, so the dark_sink figure moved by
+about 0.7 of that. Its margin is now 0.009.
+
+A whole-receiver transient takes about half of its per-finger time: ber at tt took 57 CPU-s with
+the merged core at 150 ps (`signoff sim signoff/henfiber_rx.toml ber --corner tt,ss_cold` on the
+tree of commit 0c4667a), against 110 CPU-s per finger in the third study. The CI run of commit
+0c4667a, with both changes and the controller's two benches, took 91 CPU-minutes and 19.2 minutes
+wall on 8 cores, against 186 and 40.5 for commit 649c4fe. Its runs add up to 5108 CPU-s, and the
+bench that costs the most per run is now ber3 (101 CPU-s a corner, 100 ps with Sparse).
 
 ## How the second study was run
 
