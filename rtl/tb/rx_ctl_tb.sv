@@ -33,7 +33,7 @@ module rx_ctl_tb;
     // edges, and the synchroniser is the wake hold as sampled at the last two edges.
     realtime edge_last = NEVER, edge_before = NEVER;
     realtime reset_seen = NEVER, wake_seen = NEVER;
-    bit hold_sampled[2] = '{1'b1, 1'b1};
+    bit [1:0] hold_sampled = 2'b11;
     int dark_run = 0, settle_run = 0;
     bit model_live = 1'b1;
 
@@ -118,14 +118,16 @@ module rx_ctl_tb;
     task automatic compare();
         bit want_sleep, want_awake, want_valid;
         if (depositing && deposit_edges >= 1 && sleep !== 1'b0 && ld) fail("asleep with ld high");
-        if (!model_live) return;
-        model_observe();
-        want_sleep = model_asleep();
-        want_awake = por_n && en && !want_sleep;
-        want_valid = settle_run >= VALID && want_awake;
-        compared++;
-        if ({awake, sleep, valid} !== {want_awake, want_sleep, want_valid})
-            fail($sformatf("model awake %b sleep %b valid %b", want_awake, want_sleep, want_valid));
+        if (model_live) begin
+            model_observe();
+            want_sleep = model_asleep();
+            want_awake = por_n && en && !want_sleep;
+            want_valid = settle_run >= VALID && want_awake;
+            compared++;
+            if ({awake, sleep, valid} !== {want_awake, want_sleep, want_valid})
+                fail($sformatf("model awake %b sleep %b valid %b", want_awake, want_sleep,
+                               want_valid));
+        end
     endtask
 
     // Legal: the flops hold a code that the controller can reach from reset. Neither pipe
@@ -355,18 +357,30 @@ module rx_ctl_tb;
     // one below and at random, and ld at either level; the valid flag takes both values over
     // the pipe codes of each count
     task automatic state_codes();
-        logic [6:0] dwell_codes[4];
-        logic [4:0] valid_codes[4];
+        logic [6:0] dwell_code, dwell_random;
+        logic [4:0] valid_code, valid_random;
         logic flag;
         for (int level = 0; level < 2; level++) begin
             if (ld !== level[0]) set_pin(PIN_LD, level[0]);
             for (int pipes = 0; pipes < 128; pipes++)
                 for (int counts = 0; counts < 16; counts++) begin
-                    dwell_codes = '{7'd0, 7'(DWELL - 2), 7'(DWELL - 1), 7'(pick(1, DWELL - 3))};
-                    valid_codes = '{5'd0, 5'(VALID - 2), 5'(VALID - 1), 5'(pick(1, VALID - 3))};
+                    dwell_random = 7'(pick(1, DWELL - 3));
+                    valid_random = 5'(pick(1, VALID - 3));
+                    case (counts[3:2])
+                        2'd0: dwell_code = 7'd0;
+                        2'd1: dwell_code = 7'(DWELL - 2);
+                        2'd2: dwell_code = 7'(DWELL - 1);
+                        default: dwell_code = dwell_random;
+                    endcase
+                    case (counts[1:0])
+                        2'd0: valid_code = 5'd0;
+                        2'd1: valid_code = 5'(VALID - 2);
+                        2'd2: valid_code = 5'(VALID - 1);
+                        default: valid_code = valid_random;
+                    endcase
                     flag = ^{pipes[6:0], counts[3:0], level[0]};
                     if (!clk) slot();
-                    deposit_code = {pipes[6], dwell_codes[counts[3:2]], valid_codes[counts[1:0]],
+                    deposit_code = {pipes[6], dwell_code, valid_code,
                                     flag, pipes[5:0]};
                     deposit_pending = 1'b1;
                     run_clocks(SEGMENT_EDGES);
