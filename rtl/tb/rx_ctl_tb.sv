@@ -353,6 +353,16 @@ module rx_ctl_tb;
         endcase
     endtask
 
+    // a counter's code for a state-code start: zero, one below its end, its end, or at random
+    function automatic int count_code(input logic [1:0] which, input int last, input int drawn);
+        case (which)
+            2'd0: return 0;
+            2'd1: return last - 1;
+            2'd2: return last;
+            default: return drawn;
+        endcase
+    endfunction
+
     // every code of the asleep flag and of the three pipes, with each counter at zero, at its end,
     // one below and at random, and ld at either level; the valid flag takes both values over
     // the pipe codes of each count
@@ -366,18 +376,8 @@ module rx_ctl_tb;
                 for (int counts = 0; counts < 16; counts++) begin
                     dwell_random = 7'(pick(1, DWELL - 3));
                     valid_random = 5'(pick(1, VALID - 3));
-                    case (counts[3:2])
-                        2'd0: dwell_code = 7'd0;
-                        2'd1: dwell_code = 7'(DWELL - 2);
-                        2'd2: dwell_code = 7'(DWELL - 1);
-                        default: dwell_code = dwell_random;
-                    endcase
-                    case (counts[1:0])
-                        2'd0: valid_code = 5'd0;
-                        2'd1: valid_code = 5'(VALID - 2);
-                        2'd2: valid_code = 5'(VALID - 1);
-                        default: valid_code = valid_random;
-                    endcase
+                    dwell_code = 7'(count_code(counts[3:2], DWELL - 1, dwell_random));
+                    valid_code = 5'(count_code(counts[1:0], VALID - 1, valid_random));
                     flag = ^{pipes[6:0], counts[3:0], level[0]};
                     if (!clk) slot();
                     deposit_code = {pipes[6], dwell_code, valid_code,
