@@ -118,8 +118,11 @@ bash .ci/run` in a fresh clone with nothing beside it, signoff 1.6c, 2026-12-24)
 paragraph names another run. `signoff run signoff/henfiber_rx.toml` and `signoff run
 signoff/rx_core.toml` both ended in SIGNOFF PASS, and signoff/pending is empty. The run exited 0
 and took 19.2 min wall and 91 CPU-minutes (86 user, 5 system) on 8 cores, inside the budget of
-150 CPU-minutes and 30 minutes (see CPU below). The commits after it change only documents, the
-datasheet generator's source labels and its test. In every whole-receiver bench the core (both
+150 CPU-minutes and 30 minutes (see CPU below). The commits after it change documents, the
+datasheet generator's source labels and its test, and the controller's testbench, which now also
+compiles in Debian's Icarus 12 with the same samples and figures. A second CI run, on commit
+ca3ea54, gave the same row table to the printed digit and SIGNOFF PASS on both configurations,
+in 18.2 min wall and 87 CPU-minutes. In every whole-receiver bench the core (both
 TIAs, their bias and the offset op-amp) is its layout as extracted by Magic (capacitance only),
 with each group of parallel fingers merged into one kit device with m (doc/step-study.md, The
 merged core), and the other blocks are schematics with junction areas and estimated wire
