@@ -1,13 +1,22 @@
 * rx_core: the TIA pair and the offset op-amp, drawn as one block
-.subckt rx_core pd pdref outs outr tapo tapi opinp opinn ctl ibtia ibop en enop vdd vss
-xbias ibtia pbias nbias en vdd vss rx_tia_bias
+.subckt rx_core pd pdref outs outr tapo tapi opinp opinn ctl ibtia ibop en awake enop vdd vss
+xbias ibtia pbias pbiasr nbias en awake awakeb vdd vss rx_tia_bias
 xtias pd outs rfo tapo tapi pbias nbias vdd vss rx_tia
-xtiar pdref outr rfor tapor tapir pbias nbias vdd vss rx_tia
-xop opinp opinn ctl ibop en enop vdd vss rx_opamp
+xtiar pdref outr rfor tapor tapir pbiasr nbias vdd vss rx_tia
+xop opinp opinn ctl ibop awake enop vdd vss rx_opamp
+
+* reference TIA held off in sleep
+* With its load off, the reference TIA's output would float where its follower still carries
+* the sink's current, so it is pulled to vss. The signal TIA's output has the same switch, held
+* off, so that both outputs carry the same drain.
+xoffr outr awakeb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoffs outs vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xawn awakeb awake vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xawp awakeb awake vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends rx_core
 
 * rx_tia_bias: load and follower bias shared by both TIAs
-.subckt rx_tia_bias ib pfilt nfilt en vdd vss
+.subckt rx_tia_bias ib pfilt pfiltr nfilt en awake awakeb vdd vss
 
 * one reference for both loads, so that no mirror sets the two TIAs apart
 xmbn ib ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -29,6 +38,12 @@ xcfp pfilt vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * 190 kOhm and 1.8 pF: 0.5 MHz
 xrfn ib nfilt vss sky130_fd_pr__res_high_po w=0.35 l=200
 xcfn nfilt vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* reference TIA's loads off in sleep
+* Only the load's gate is switched, since both TIAs share the filtered bias. The switch's 4kTR
+* at the load's gate adds about a third of the load's own channel noise at 0.25 kOhm.
+xswr pfiltr awakeb pfilt vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=5.8 pd=46.32 ps=46.32
+xpur pfiltr awake vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends rx_tia_bias
 
 * rx_tia: shunt-feedback transimpedance stage, one of the pseudo-differential pair
@@ -50,9 +65,11 @@ xmfs rfo nbias vss vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=8 ad=17.4 as=17.4 pd
 * feedback resistor, 1.00 kOhm at tt with its heads
 xrf rfo in vss sky130_fd_pr__res_high_po w=1.41 l=3.14
 
-* light-detect taps from R_F's own heads, 0.93 MOhm each, so that no bias current shares the sense path
-xtapo rfo tapo vss sky130_fd_pr__res_high_po w=0.35 l=1000
-xtapi in tapi vss sky130_fd_pr__res_high_po w=0.35 l=1000
+* light-detect taps from R_F's own heads, so that no bias current shares the sense path
+xtapo rfo tapo vss sky130_fd_pr__res_high_po w=0.35 l=140
+xtapi in tapi vss sky130_fd_pr__res_high_po w=0.35 l=140
+* 0.13 MOhm with the follower's 6.4 pF: 0.83 us, so that light detect asserts within 1.5 us of
+* light at ss_hot and a sleeping receiver wakes inside its 300-bit window
 .ends rx_tia
 
 * rx_opamp: two-stage Miller op-amp of the offset-cancellation integrator

@@ -1,33 +1,15 @@
 * rx_ldet_compare: light detect's bias, R_V, current copies and comparator with hysteresis
 
-.subckt rx_ldet_compare tap_o tap_i src_o src_i drn_o drn_i idet ib en enb pgate ld vdd vss
+.subckt rx_ldet_compare tap_o tap_i src_o src_i drn_o drn_i idet ib en enb ld vdd vss
 
 * enable
 xeninvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xeninvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* bias from ib, ten units of 1 uA
-xbias0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbias1 ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbias2 ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbias3 ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbias4 ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbias5 ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbias6 ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbias7 ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbias8 ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbias9 ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbiasramp ib nbias_ramp vss sky130_fd_pr__res_high_po w=0.35 l=1000
-xbiaspass nbias en nbias_ramp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbiasoff nbias enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* source current for the followers, 4 uA from four units
-xsrcref0 pgate nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsrcref1 pgate nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsrcref2 pgate nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsrcref3 pgate nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsrcdiode pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=12 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
-xsrcoff pgate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* source current for the followers: rx_bias sinks 4 uA from this diode (ib), straight from the
+* ibias diode, so that light detect needs no pmos reference in sleep
+xsrcdiode ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=12 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
+xsrcoff ib en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * R_V between the followers' sources
 xrv0 src_o rv0 vss sky130_fd_pr__res_high_po w=1.41 l=3.14

@@ -4,7 +4,7 @@
 * ldloop bench can open the follower loop there.
 .subckt rx_ldet_follower tap src drn fb pgate enb vdd vss
 
-* data filter on the tap, 6.4 pF against the 0.93 MOhm tap resistor in the core. It also holds
+* data filter on the tap, 6.4 pF against the 0.13 MOhm tap resistor in the core. It also holds
 * the tap against the drn swing that xcasc's gate-drain capacitance couples back, which at
 * 3.2 pF left the follower loop 30 deg of margin at ff_cold
 xfilt tap vss sky130_fd_pr__cap_mim_m3_1 w=80 l=40
