@@ -29,3 +29,9 @@ cld dout vss 20f
 xbl ld vss vss vdd vdd ldb sky130_fd_sc_hd__buf_2
 cll ld vss 20f
 .ends rx_bench_loads
+
+* the analog level's mode lines from kit cells, where no logic acts: mode high is awake, low asleep
+.subckt rx_bench_mode mode awake sleep vdd vss
+xawake mode vss vss vdd vdd awake sky130_fd_sc_hd__buf_1
+xsleep mode vss vss vdd vdd sleep sky130_fd_sc_hd__inv_1
+.ends rx_bench_mode

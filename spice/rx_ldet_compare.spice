@@ -18,8 +18,8 @@ xrv2 rv1 rv2 vss sky130_fd_pr__res_high_po w=1.41 l=3.14
 xrv3 rv2 src_i vss sky130_fd_pr__res_high_po w=1.41 l=3.14
 
 * cascoded copies of the feedback sinks
-xcopyo copy_o drn_o vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-xcopyi copy_i drn_i vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xcopyo copy_o drn_o vss vss sky130_fd_pr__nfet_01v8 w=80 l=5 nf=4 ad=11.6 as=11.6 pd=86 ps=86
+xcopyi copy_i drn_i vss vss sky130_fd_pr__nfet_01v8 w=80 l=5 nf=4 ad=11.6 as=11.6 pd=86 ps=86
 xcopycaso flip_o tap_o copy_o src_o sky130_fd_pr__nfet_01v8_lvt w=44 l=5 nf=4 ad=12.76 as=12.76 pd=90.32 ps=90.32
 xcopycasi flip_i tap_i copy_i src_i sky130_fd_pr__nfet_01v8_lvt w=76 l=3.3 nf=6 ad=22.04 as=22.04 pd=155.48 ps=155.48
 * The two sides carry the followers' 4 uA less and plus R_V's current (2.6 and 5.5 uA at 6 uA of
