@@ -1,5 +1,7 @@
 * ber: PRBS7 at 100 Mb/s, 10 uA average, en rising at 0 with the pattern running
 .include spice/henfiber_rx.spice
+.include spice/rx_analog.spice
+.include spice/rx_ctl.spice
 .include spice/rx_la.spice
 .include spice/rx_ldet.spice
 .include spice/rx_core.spice
@@ -19,16 +21,18 @@ xrefs ibias idet rx_bench_refs
 xpat light 0 prbs7_100m
 xpd pd vss light 0 photodiode
 xdum pdref vss photodiode_dark
-xdut pd pdref ibias idet en dout ld vdd vss henfiber_rx
+xclk clk rx_bench_clock
+xdut pd pdref ibias idet en clk dout ld valid vdd vss henfiber_rx
 xload dout ld vdd vss rx_bench_loads
+xvload valid vdd vss rx_bench_valid_load
 
 .option klu
 .control
 set num_threads=1
-save v(dout) i(vsup) v(xdut.lap) v(xdut.lan)
+save v(dout) i(vsup) v(xdut.xanalog.lap) v(xdut.xanalog.lan)
 tran 50p 5.64u 0 150p
 let idd = -i(vsup)
-let limiter = v(xdut.lap) - v(xdut.lan)
+let limiter = v(xdut.xanalog.lap) - v(xdut.xanalog.lan)
 set wr_singlescale
 set wr_vecnames
 set numdgt=15

@@ -28,7 +28,7 @@ xpd pd 0 light 0 photodiode
 xdum pdref 0 photodiode_dark
 iins pd 0 dc 0 ac 1
 iinr pdref 0 dc 0 ac 0
-xdut pd pdref outs outr tapo tapi opinp opinn ctl ibtia ibop en enop vdd 0 rx_core
+xdut pd pdref outs outr tapo tapi opinp opinn ctl ibtia ibop en en enop vdd 0 rx_core
 xla outs outr lap lan midp midn en vdd 0 rx_la
 
 .control

@@ -35,3 +35,15 @@ cll ld vss 20f
 xawake mode vss vss vdd vdd awake sky130_fd_sc_hd__buf_1
 xsleep mode vss vss vdd vdd sleep sky130_fd_sc_hd__inv_1
 .ends rx_bench_mode
+
+* the host clock, 25 MHz with 1 ns edges through 50 Ohm: cycles pulses from delay, low before and after
+.subckt rx_bench_clock clk params: delay=0 cycles=1e9
+vclk raw 0 pulse(0 {vdd} {delay} 1n 1n 19n 40n {cycles})
+rclk raw clk 50
+.ends rx_bench_clock
+
+* valid drives a kit buffer input and 20 fF, as dout and ld do
+.subckt rx_bench_valid_load valid vdd vss
+xbv valid vss vss vdd vdd validb sky130_fd_sc_hd__buf_2
+clv valid vss 20f
+.ends rx_bench_valid_load

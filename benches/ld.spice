@@ -1,5 +1,7 @@
-* ld: light-detect thresholds from a slow ramp of the average photocurrent, up then down
+* ld: light-detect thresholds from a slow ramp of the average photocurrent, up asleep then down awake
 .include spice/henfiber_rx.spice
+.include spice/rx_analog.spice
+.include spice/rx_ctl.spice
 .include spice/rx_la.spice
 .include spice/rx_ldet.spice
 .include spice/rx_core.spice
@@ -7,11 +9,11 @@
 .include benches/fixture.spice
 
 vsup vdd 0 {vdd}
-ven en 0 {vdd}
+ven en 0 pwl(0 0 0.5n {vdd})
 xrefs ibias idet rx_bench_refs
 * 0 to 10 uA and back. A transient keeps the comparator's state, which DC sweeps lost whenever
-* a point fell back to gmin stepping. The ramp runs at 10 nA/us, where the 3 us taps lag by
-* 0.03 uA, from 3.5 to 8.1 uA on the way up and from 7.5 to 1.9 uA on the way down, which holds
+* a point fell back to gmin stepping. The ramp runs at 10 nA/us, where light detect lags by
+* about 0.02 uA, from 3.5 to 8.1 uA on the way up and from 7.5 to 1.9 uA on the way down, which holds
 * every assert inside the 4 to 8 uA window and every release of such an assert with a hysteresis
 * from 1 to 2 uA. Elsewhere it runs ten times as fast. Each slow stretch starts 0.5 uA (16 time
 * constants) ahead of the thresholds it is for, so the taps have caught up with the slower
@@ -19,8 +21,13 @@ xrefs ibias idet rx_bench_refs
 vlight light 0 pwl(0 0 35u 3.5u 495u 8.1u 514u 10u 539u 7.5u 1099u 1.9u 1118u 0)
 xpd pd 0 light 0 photodiode
 xdum pdref 0 photodiode_dark
-xdut pd pdref ibias idet en dout ld vdd 0 henfiber_rx
+* The clock runs for 150 cycles (6 us), so the dwell puts the receiver to sleep in the dark at
+* 5.2 us and the assert is measured asleep. ld wakes it with no clock, and the release is
+* measured awake.
+xclk clk rx_bench_clock cycles=150
+xdut pd pdref ibias idet en clk dout ld valid vdd 0 henfiber_rx
 xload dout ld vdd 0 rx_bench_loads
+xvload valid vdd 0 rx_bench_valid_load
 
 .option klu
 .control
@@ -28,8 +35,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-save v(ld) v(light)
+save v(ld) v(light) v(xdut.sleep)
 tran 1u 1118u 0 1u
 wrdata ramp.dat v(light) v(ld)
+meas tran t_assert when v(ld)={vdd / 2} rise=1
+let t_before = t_assert - 2u
+meas tran sleep_before find v(xdut.sleep) at=$&t_before
+let asleep_at_assert = sleep_before > {vdd / 2}
+echo "asleep_at_assert = $&asleep_at_assert"
 .endc
 .end

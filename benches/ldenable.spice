@@ -1,5 +1,7 @@
 * ldenable: ld while en rises in the dark, supply already on
 .include spice/henfiber_rx.spice
+.include spice/rx_analog.spice
+.include spice/rx_ctl.spice
 .include spice/rx_la.spice
 .include spice/rx_ldet.spice
 .include spice/rx_core.spice
@@ -12,8 +14,10 @@ xrefs ibias idet rx_bench_refs
 vlight light 0 0
 xpd pd 0 light 0 photodiode
 xdum pdref 0 photodiode_dark
-xdut pd pdref ibias idet en dout ld vdd 0 henfiber_rx
+xclk clk rx_bench_clock
+xdut pd pdref ibias idet en clk dout ld valid vdd 0 henfiber_rx
 xload dout ld vdd 0 rx_bench_loads
+xvload valid vdd 0 rx_bench_valid_load
 
 .control
 set num_threads=1

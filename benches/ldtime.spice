@@ -1,5 +1,7 @@
-* ldtime: light detect's assert and release, en high and settled in the dark, 10 uA from 1 us to 31 us
+* ldtime: light detect's assert asleep and release awake, en rising in the dark, 10 uA from 9 us to 39 us
 .include spice/henfiber_rx.spice
+.include spice/rx_analog.spice
+.include spice/rx_ctl.spice
 .include spice/rx_la.spice
 .include spice/rx_ldet.spice
 .include spice/rx_core.spice
@@ -12,18 +14,22 @@ rgnd vss 0 1
 
 * the light's average alone: light detect reads R_F's DC voltage through taps of a few us, so
 * the pattern would change nothing but the run time
-vlight light 0 pwl(0 0 1u 0 1.0005u 10u 31u 10u 31.0005u 0)
+* en rises at 0 and the receiver falls asleep after the dwell, at about 5.2 us
+ven en 0 pwl(0 0 0.5n {vdd})
+vlight light 0 pwl(0 0 9u 0 9.0005u 10u 39u 10u 39.0005u 0)
 
 xrefs ibias idet rx_bench_refs
 xpd pd vss light 0 photodiode
 xdum pdref vss photodiode_dark
-xdut pd pdref ibias idet vdd dout ld vdd vss henfiber_rx
+xclk clk rx_bench_clock
+xdut pd pdref ibias idet en clk dout ld valid vdd vss henfiber_rx
 xload dout ld vdd vss rx_bench_loads
+xvload valid vdd vss rx_bench_valid_load
 
 .control
 set num_threads=1
 save v(ld) v(light)
-tran 10n 61u 0 10n
+tran 10n 69u 0 10n
 set wr_singlescale
 set wr_vecnames
 set numdgt=15

@@ -16,7 +16,8 @@ xpd pd 0 light 0 photodiode
 xdum pdref 0 photodiode_dark
 iin pd 0 dc 0 ac 0
 
-xdut pd pdref ibias idet en dout ld ctl gate sump sumn opinp opinn vdd 0 henfiber_rx_probed
+xmode en awake sleep vdd 0 rx_bench_mode
+xdut pd pdref ibias idet en awake sleep dout ld ctl gate sump sumn opinp opinn vdd 0 rx_analog_probed
 vprobe gate ctl dc 0 ac 0
 vtiep opinp sump 0
 vtien opinn sumn 0

@@ -1,5 +1,5 @@
 * noise: input-referred noise current at 10 uA, offset loop closed
-.include spice/henfiber_rx.spice
+.include spice/rx_analog.spice
 .include spice/rx_la.spice
 .include spice/rx_ldet.spice
 .include spice/rx_core.spice
@@ -14,7 +14,8 @@ xpd pd 0 light 0 photodiode
 xdum pdref 0 photodiode_dark
 * test input at the photodiode's current source
 iin pd 0 dc 0 ac 1
-xdut pd pdref ibias idet en dout ld vdd 0 henfiber_rx
+xmode en awake sleep vdd 0 rx_bench_mode
+xdut pd pdref ibias idet en awake sleep dout ld por_n vdd 0 rx_analog
 xload dout ld vdd 0 rx_bench_loads
 
 .control

@@ -1,5 +1,5 @@
 * offset: residual input offset from dout's duty cycle, loop settled at 10 uA
-.include spice/henfiber_rx.spice
+.include spice/rx_analog.spice
 .include spice/rx_la.spice
 .include spice/rx_ldet.spice
 .include spice/rx_core.spice
@@ -21,7 +21,8 @@ vavg avg 0 10u
 vtri light avg pwl(0 0 12.5n 3u 37.5n -3u 50n 0) r=0
 xpd pd 0 light 0 photodiode
 xdum pdref 0 photodiode_dark
-xdut pd pdref ibias idet en dout ld vdd 0 henfiber_rx
+xmode en awake sleep vdd 0 rx_bench_mode
+xdut pd pdref ibias idet en awake sleep dout ld por_n vdd 0 rx_analog
 xload dout ld vdd 0 rx_bench_loads
 
 .option klu

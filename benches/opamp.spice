@@ -16,7 +16,8 @@ xdum pdref 0 photodiode_dark
 * the probe opens both op-amp inputs, half the test signal on each, at their gates, which are far
 * higher impedances than R_int and C_int; the op-amp sees every path back to it, through C_int and
 * through the offset loop, and ctl sits where the receiver puts it at each corner
-xdut pd pdref ibias idet en dout ld ctl ctl sump sumn opinp opinn vdd 0 henfiber_rx_probed
+xmode en awake sleep vdd 0 rx_bench_mode
+xdut pd pdref ibias idet en awake sleep dout ld ctl ctl sump sumn opinp opinn vdd 0 rx_analog_probed
 vprobep opinp sump dc 0 ac -0.5
 vproben opinn sumn dc 0 ac 0.5
 xload dout ld vdd 0 rx_bench_loads

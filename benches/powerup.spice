@@ -1,5 +1,7 @@
 * powerup: PRBS7 at 100 Mb/s, 10 uA average, through a 1 us supply ramp from 0 with en and the references on the supply
 .include spice/henfiber_rx.spice
+.include spice/rx_analog.spice
+.include spice/rx_ctl.spice
 .include spice/rx_la.spice
 .include spice/rx_ldet.spice
 .include spice/rx_core.spice
@@ -22,8 +24,10 @@ blight light 0 v = time < 0.9u ? v(pattern) : v(delayed)
 xrefs ibias idet vsupply rx_bench_refs_ramped
 xpd pd vss light 0 photodiode
 xdum pdref vss photodiode_dark
-xdut pd pdref ibias idet vdd dout ld vdd vss henfiber_rx
+xclk clk rx_bench_clock
+xdut pd pdref ibias idet vdd clk dout ld valid vdd vss henfiber_rx
 xload dout ld vdd vss rx_bench_loads
+xvload valid vdd vss rx_bench_valid_load
 
 .option klu
 .control

@@ -1,5 +1,5 @@
 * tia: signal TIA transimpedance with the photodiode and its real load, at 10 uA
-.include spice/henfiber_rx.spice
+.include spice/rx_analog.spice
 .include spice/rx_la.spice
 .include spice/rx_ldet.spice
 .include spice/rx_core.spice
@@ -13,7 +13,8 @@ vlight light 0 10u
 xpd pd 0 light 0 photodiode
 xdum pdref 0 photodiode_dark
 iin pd 0 dc 0 ac 1
-xdut pd pdref ibias idet en dout ld vdd 0 henfiber_rx
+xmode en awake sleep vdd 0 rx_bench_mode
+xdut pd pdref ibias idet en awake sleep dout ld por_n vdd 0 rx_analog
 xload dout ld vdd 0 rx_bench_loads
 
 .control

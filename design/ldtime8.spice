@@ -1,5 +1,7 @@
-* ldtime8: light detect's assert and release at 8 uA, en high and settled in the dark, light from 1 us to 41 us
+* ldtime8: light detect's assert at 8 uA after en rises with the light already on, and its release at 41 us
 .include spice/henfiber_rx.spice
+.include spice/rx_analog.spice
+.include spice/rx_ctl.spice
 .include spice/rx_la.spice
 .include spice/rx_ldet.spice
 .include spice/rx_core.spice
@@ -12,13 +14,16 @@ rgnd vss 0 1
 
 * the light's average alone: light detect reads R_F's DC voltage through taps of a few us, so
 * the pattern would change nothing but the run time
-vlight light 0 pwl(0 0 1u 0 1.0005u 8u 41u 8u 41.0005u 0)
+ven en 0 pwl(0 0 0.5n {vdd})
+vlight light 0 pwl(0 8u 41u 8u 41.0005u 0)
 
 xrefs ibias idet rx_bench_refs
 xpd pd vss light 0 photodiode
 xdum pdref vss photodiode_dark
-xdut pd pdref ibias idet vdd dout ld vdd vss henfiber_rx
+xclk clk rx_bench_clock
+xdut pd pdref ibias idet en clk dout ld valid vdd vss henfiber_rx
 xload dout ld vdd vss rx_bench_loads
+xvload valid vdd vss rx_bench_valid_load
 
 .control
 set num_threads=1

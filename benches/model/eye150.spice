@@ -1,7 +1,7 @@
 * model eye150: the whole receiver at 150 Mb/s, settled at 10 uA before the pattern starts
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $ROOT/spice/henfiber_rx.spice
+.include $ROOT/spice/rx_analog.spice
 .include $ROOT/spice/rx_la.spice
 .include $ROOT/spice/rx_ldet.spice
 .include $ROOT/benches/photodiode.spice
@@ -20,7 +20,8 @@ xpat light 0 prbs7_150m
 vstart lref 0 pwl(0 8.2u 1n 0)
 xpd pd vss light lref photodiode
 xdum pdref vss photodiode_dark
-xdut pd pdref ibias idet en dout ld vdd vss henfiber_rx
+xmode en awake sleep vdd vss rx_bench_mode
+xdut pd pdref ibias idet en awake sleep dout ld por_n vdd vss rx_analog
 xload dout ld vdd vss rx_bench_loads
 
 .option klu

@@ -1,7 +1,7 @@
 * model front end: the whole receiver linearised at 10 uA average, offset loop closed
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $ROOT/spice/henfiber_rx.spice
+.include $ROOT/spice/rx_analog.spice
 .include $ROOT/spice/rx_la.spice
 .include $ROOT/spice/rx_ldet.spice
 .include $ROOT/benches/photodiode.spice
@@ -14,7 +14,8 @@ vlight light 0 dc 10u ac 0
 xpd pd 0 light 0 photodiode
 xdum pdref 0 photodiode_dark
 iin pd 0 dc 0 ac 1
-xdut pd pdref ibias idet en dout ld vdd 0 henfiber_rx
+xmode en awake sleep vdd 0 rx_bench_mode
+xdut pd pdref ibias idet en awake sleep dout ld por_n vdd 0 rx_analog
 xload dout ld vdd 0 rx_bench_loads
 
 .control

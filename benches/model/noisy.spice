@@ -1,7 +1,7 @@
 * model noisy: the whole receiver at 3 uA average, settled, with a noise current at its input
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $ROOT/spice/henfiber_rx.spice
+.include $ROOT/spice/rx_analog.spice
 .include $ROOT/spice/rx_la.spice
 .include $ROOT/spice/rx_ldet.spice
 .include $ROOT/benches/photodiode.spice
@@ -22,7 +22,8 @@ escale light 0 full 0 0.3
 vstart lref 0 pwl(0 2.46u 1n 0)
 xpd pd vss light lref photodiode
 xdum pdref vss photodiode_dark
-xdut pd pdref ibias idet en dout ld vdd vss henfiber_rx
+xmode en awake sleep vdd vss rx_bench_mode
+xdut pd pdref ibias idet en awake sleep dout ld por_n vdd vss rx_analog
 xload dout ld vdd vss rx_bench_loads
 
 * noise current into the photodiode's terminal, in the photocurrent's direction
