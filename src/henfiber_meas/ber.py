@@ -40,6 +40,12 @@ def sample_bits(time, dout, instants, threshold):
     return decided
 
 
+def sampling_instants(bits, lag, centre, ui, t0):
+    """Where each received bit is decided: lag whole UI after it was sent, at the eye centre.
+    The received bit spans half a UI either side."""
+    return t0 + (bits + lag) * ui + centre
+
+
 def measure_ber(time, dout, idd, bits, ui, first, last, vdd, max_latency_ui=10, t0=0.0):
     """Bit k of the pattern is sent from t0 + k ui; bits first to last are compared."""
     if ui <= 0:
@@ -68,7 +74,7 @@ def measure_ber(time, dout, idd, bits, ui, first, last, vdd, max_latency_ui=10, 
     # latency search
     best = None
     for lag in range(int(max_latency_ui) + 1):
-        instants = t0 + (index + lag) * ui + centre
+        instants = sampling_instants(index, lag, centre, ui, t0)
         decided = sample_bits(time, dout, instants, threshold)
         wrong = decided != sent
         count = int(np.count_nonzero(wrong))
@@ -78,7 +84,8 @@ def measure_ber(time, dout, idd, bits, ui, first, last, vdd, max_latency_ui=10, 
 
     # acquisition ends with the last wrong bit as sent, so it is a whole number of UI
     every = np.arange(0, last + 1)
-    from_start = sample_bits(time, dout, t0 + (every + lag) * ui + centre, threshold)
+    from_start = sample_bits(time, dout, sampling_instants(every, lag, centre, ui, t0),
+                             threshold)
     wrong_from_start = every[from_start != np.asarray(bits[:last + 1])]
     acquire = (wrong_from_start[-1] + 1) * ui if len(wrong_from_start) else 0.0
 

@@ -13,6 +13,7 @@ from .data import MeasurementError, read_bits, read_table, resolve
 from .offset import measure_offset
 from .settle import parse_trigger, reference_level, settle_time, trigger_instant
 from .thresholds import measure_thresholds
+from .wake import measure_wake
 
 
 def figure(name, value):
@@ -44,9 +45,8 @@ def load_ber(args):
     return table, time, result
 
 
-def run_ber(args):
-    _, _, result = load_ber(args)
-    note(f"lag {result.lag} UI, sampling phase {result.centre / args.ui:.3f} UI")
+def print_ber(result, ui):
+    note(f"lag {result.lag} UI, sampling phase {result.centre / ui:.3f} UI")
     if len(result.wrong):
         shown = " ".join(str(k) for k in result.wrong[:20])
         note(f"wrong bits: {shown}{' ...' if len(result.wrong) > 20 else ''}")
@@ -55,6 +55,25 @@ def run_ber(args):
     figure("idd_ma", result.idd_ma)
     figure("latency_ns", result.latency_ns)
     figure("acquire_ns", result.acquire_ns)
+
+
+def run_ber(args):
+    _, _, result = load_ber(args)
+    print_ber(result, args.ui)
+
+
+def run_wake(args):
+    table, time, ber = load_ber(args)
+    result = measure_wake(
+        time, table.column("v(xdut.sleep)"), table.column("v(dout)"), table.column("v(valid)"),
+        table.column(args.idd), supply(args), ber, args.ui, args.sleep_from, args.sleep_to)
+    print_ber(ber, args.ui)
+    figure("sleep_ua", result.sleep_ua)
+    figure("asleep_us", result.asleep_us)
+    figure("wake_ns", result.wake_ns)
+    figure("dout_edges_asleep", result.dout_edges_asleep)
+    figure("valid_asleep_ns", result.valid_asleep_ns)
+    figure("valid_low_bits", result.valid_low_bits)
 
 
 def run_ld_times(args):
@@ -232,8 +251,8 @@ def parser():
     def vdd_option(sub):
         sub.add_argument("--vdd", type=float, help="supply in volts (default $SIGNOFF_VDD)")
 
-    def ber_options(sub):
-        sub.add_argument("--data", required=True, help="wrdata file with time, v(dout), idd")
+    def ber_options(sub, columns="time, v(dout), idd"):
+        sub.add_argument("--data", required=True, help=f"wrdata file with {columns}")
         sub.add_argument("--bits", required=True,
                          help="transmitted bits, relative to the working directory")
         sub.add_argument("--ui", type=float, required=True, help="unit interval in seconds")
@@ -248,6 +267,14 @@ def parser():
     ber = commands.add_parser("ber", help="bit errors, eye opening, supply current, acquisition")
     ber_options(ber)
     ber.set_defaults(run=run_ber)
+
+    wake = commands.add_parser(
+        "wake", help="bit comparison from the light's arrival, sleep current, sleep and wake")
+    ber_options(wake, "time, v(dout), v(valid), v(xdut.sleep), idd")
+    wake.add_argument("--sleep-from", type=float, required=True,
+                      help="start of the sleep-current window, seconds")
+    wake.add_argument("--sleep-to", type=float, required=True)
+    wake.set_defaults(run=run_wake)
 
     ld_times = commands.add_parser("ld-times", help="light detect's assert and release times")
     ld_times.add_argument("--data", required=True)

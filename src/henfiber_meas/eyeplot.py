@@ -2,12 +2,14 @@
 
 import numpy as np
 
+from .ber import sampling_instants
+
 
 def fold(time, values, result, ui):
     """Two-UI traces, one per compared bit, each with its sampling instant at 1 UI."""
     traces = []
     for bit in range(result.first, result.last + 1):
-        left = result.t0 + (bit + result.lag) * ui + result.centre - ui
+        left = sampling_instants(bit, result.lag, result.centre, ui, result.t0) - ui
         right = left + 2 * ui
         if left < time[0] or right > time[-1]:
             continue

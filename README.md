@@ -324,7 +324,7 @@ leaves them in build/signoff) and that ldtime run.
 |---|---|
 | spice/ | one subcircuit a block; henfiber_rx, rx_core, rx_la and rx_ldet only connect |
 | benches/ | ngspice testbenches, the photodiode model, the bench fixture and the model bench's decks (benches/model/) |
-| src/henfiber_meas/ | measurement code (bit comparison, eye, offset, thresholds, start-up, AC margins) |
+| src/henfiber_meas/ | measurement code (bit comparison, eye, offset, thresholds, start-up, AC margins, sleep and wake) |
 | src/henfiber_model/ | the link model, its fits and the model bench's command |
 | layout/ | the core's layout script, for Magic and the kit's device generators |
 | tests/ | its pytest tests, the PRBS7 patterns (tests/cases/, written by tools/prbs7.py) and the planted faults |
