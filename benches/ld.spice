@@ -9,6 +9,7 @@
 .include benches/fixture.spice
 
 vsup vdd 0 {vdd}
+.csparam vdd_level={vdd}
 ven en 0 pwl(0 0 0.5n {vdd})
 xrefs ibias idet rx_bench_refs
 * 0 to 10 uA and back. A transient keeps the comparator's state, which DC sweeps lost whenever
@@ -38,10 +39,11 @@ set numdgt=15
 save v(ld) v(light) v(xdut.sleep)
 tran 1u 1118u 0 1u
 wrdata ramp.dat v(light) v(ld)
-meas tran t_assert when v(ld)={vdd / 2} rise=1
+let half = vdd_level / 2
+meas tran t_assert when v(ld)=$&half rise=1
 let t_before = t_assert - 2u
 meas tran sleep_before find v(xdut.sleep) at=$&t_before
-let asleep_at_assert = sleep_before > {vdd / 2}
+let asleep_at_assert = sleep_before > half
 echo "asleep_at_assert = $&asleep_at_assert"
 .endc
 .end

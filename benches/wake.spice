@@ -35,7 +35,7 @@ xvload valid vdd vss rx_bench_valid_load
 .control
 set num_threads=1
 save v(dout) v(valid) v(xdut.sleep) i(vsup)
-tran 50p 14.54u 0 150p
+tran 50p 14.6u 0 150p
 let idd = -i(vsup)
 set wr_singlescale
 set wr_vecnames
