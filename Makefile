@@ -29,13 +29,13 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e '.[plot,test]'
 	touch $@
 
-test: pytest extracted signoff
+test: pytest extracted cosim signoff
 
 pytest: venv
 	$(VENV)/bin/python -m pytest -q tests
 
 # every configuration runs, and any that fails fails the target
-signoff: venv extracted
+signoff: venv extracted cosim
 	status=0; for config in $(CONFIGS); do \
 		$(ACTIVATE) signoff run $$config || status=1; \
 	done; exit $$status
@@ -128,3 +128,14 @@ clean:
 .PHONY: ctl-flow
 ctl-flow:
 	bash flow/run.sh build/ctl_flow
+
+# The controller's RTL for ngspice's d_cosim, which spice/rx_ctl.spice loads from build/ in every
+# run and in signoff's fault copies. rx_ctl.sv sets no timescale and Icarus's default unit is
+# 1 s, in which ivlng cannot advance the simulation at all, so the compile sets 1 ns / 1 ps.
+.PHONY: cosim
+cosim: build/cosim/rx_ctl.vvp
+
+build/cosim/rx_ctl.vvp: rtl/rx_ctl_cosim.sv rtl/rx_ctl.sv
+	mkdir -p $(@D)
+	printf '+timescale+1ns/1ps\n' > $(@D)/rx_ctl.f
+	iverilog -g2012 -c $(@D)/rx_ctl.f -o $@ rtl/rx_ctl_cosim.sv rtl/rx_ctl.sv
