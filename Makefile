@@ -139,3 +139,22 @@ build/cosim/rx_ctl.vvp: rtl/rx_ctl_cosim.sv rtl/rx_ctl.sv
 	mkdir -p $(@D)
 	printf '+timescale+1ns/1ps\n' > $(@D)/rx_ctl.f
 	iverilog -g2012 -c $(@D)/rx_ctl.f -o $@ rtl/rx_ctl_cosim.sv rtl/rx_ctl.sv
+
+# the flow's gate-level controller on kit transistors against the RTL under d_cosim, the same
+# sequence and start-up cases at tt; outside CI
+CTL_NETLIST := build/ctl_flow/flow/results/sky130hd/rx_ctl/base/6_final.v
+KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.PHONY: ctl-gates
+ctl-gates: venv cosim build/cosim/rx_ctl_gates.spice
+	$(ACTIVATE) signoff sim design/cosim.toml cosim cosim_gates --corner tt -j $(JOBS) \
+		--out build/cosim_gates/sequence
+	$(ACTIVATE) signoff sim design/cosim.toml cosim_start cosim_start_gates --corner tt \
+		--at start=1,2,3,4 -j $(JOBS) --out build/cosim_gates/start
+
+build/cosim/rx_ctl_gates.spice: $(CTL_NETLIST) flow/ctl_gates.tcl
+	mkdir -p $(@D)
+	yosys -q -p "tcl flow/ctl_gates.tcl $(CTL_NETLIST) $(KIT_SPICE) $@"
+
+$(CTL_NETLIST): rtl/rx_ctl.sv flow/config.mk flow/rx_ctl.sdc flow/conb_padding.tcl
+	bash flow/run.sh build/ctl_flow
