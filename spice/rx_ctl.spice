@@ -10,9 +10,10 @@
 *   en low or por_n low: awake, sleep and valid 0, because the reset's rising edge is seen
 *   en, por_n and ld high: awake 1 and sleep 0, valid unknown
 *   en and por_n high, ld low: awake, sleep and valid unknown
-* The RTL's counters clear only by reset, so a clock does not resolve these unknowns: a deck
-* starts with por_n or en low. dac_bridge drives an unknown at vdd/2, which buf_2 reads as a 1,
-* so only the bridge's own node (awake_out and so on) shows it.
+* The RTL's counters clear only by reset, or by a wake and a full dwell, so a clock alone does
+* not resolve these unknowns, and a deck starts with por_n or en low. dac_bridge drives an
+* unknown at vdd/2, which buf_2 reads as a 1, so only the bridge's own node (awake_out and so
+* on) shows it.
 .subckt rx_ctl clk por_n en ld awake sleep valid vdd vss
 
 * input cells
