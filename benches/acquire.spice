@@ -2,6 +2,7 @@
 .include spice/henfiber_rx.spice
 .include spice/rx_analog.spice
 .include spice/rx_ctl.spice
+.include spice/rx_ctl_rtl.spice
 .include spice/rx_la.spice
 .include spice/rx_ldet.spice
 .include spice/rx_core.spice
@@ -26,7 +27,7 @@ xpd pd vss light 0 photodiode
 xdum pdref vss photodiode_dark
 * The clock is held low, so that the controller keeps the receiver awake through the dark: a
 * running clock would put it to sleep after the dwell, and that case is the wake bench's.
-xclk clk rx_bench_clock cycles=0
+xclk clk rx_bench_clock_low
 xdut pd pdref ibias idet en clk dout ld valid vdd vss henfiber_rx
 xload dout ld vdd vss rx_bench_loads
 xvload valid vdd vss rx_bench_valid_load

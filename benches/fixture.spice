@@ -54,3 +54,8 @@ clv valid vss 20f
 bclk raw 0 v = time < {cycles * 40n} ? {vdd / 2} * (1 - cos(6.283185307 * 25e6 * time)) : 0
 rclk raw clk 50
 .ends rx_bench_clock_sine
+
+* the host clock held low
+.subckt rx_bench_clock_low clk
+rclk clk 0 50
+.ends rx_bench_clock_low

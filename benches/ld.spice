@@ -2,6 +2,7 @@
 .include spice/henfiber_rx.spice
 .include spice/rx_analog.spice
 .include spice/rx_ctl.spice
+.include benches/rx_ctl_dwell8.spice
 .include spice/rx_la.spice
 .include spice/rx_ldet.spice
 .include spice/rx_core.spice
@@ -22,10 +23,10 @@ xrefs ibias idet rx_bench_refs
 vlight light 0 pwl(0 0 35u 3.5u 495u 8.1u 514u 10u 539u 7.5u 1099u 1.9u 1118u 0)
 xpd pd 0 light 0 photodiode
 xdum pdref 0 photodiode_dark
-* The clock runs for 150 cycles (6 us), so the dwell puts the receiver to sleep in the dark at
-* 5.2 us and the assert is measured asleep. ld wakes it with no clock, and the release is
-* measured awake.
-xclk clk rx_bench_clock cycles=150
+* The controller is built with a dwell of 8 clocks (benches/rx_ctl_dwell8.spice). The clock runs
+* for 20 cycles, so the dwell puts the receiver to sleep in the dark at about 0.5 us and the
+* assert is measured asleep. ld wakes it with no clock, and the release is measured awake.
+xclk clk rx_bench_clock cycles=20
 xdut pd pdref ibias idet en clk dout ld valid vdd 0 henfiber_rx
 xload dout ld vdd 0 rx_bench_loads
 xvload valid vdd 0 rx_bench_valid_load

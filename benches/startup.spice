@@ -2,6 +2,7 @@
 .include spice/henfiber_rx.spice
 .include spice/rx_analog.spice
 .include spice/rx_ctl.spice
+.include spice/rx_ctl_rtl.spice
 .include spice/rx_la.spice
 .include spice/rx_ldet.spice
 .include spice/rx_core.spice

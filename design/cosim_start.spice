@@ -1,5 +1,6 @@
 * cosim_start: the RTL controller's outputs at the operating point and just after, clock stopped
 .include spice/rx_ctl.spice
+.include spice/rx_ctl_rtl.spice
 .include design/cosim_startup.spice
 
 xctl clk por_n en ld awake sleep valid vdd 0 rx_ctl

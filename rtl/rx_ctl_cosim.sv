@@ -2,7 +2,9 @@
 // changes, and d_cosim starts every output at 0, so an output that is unknown from time 0 would
 // show as 0. The shell holds each output at 0 for the first picosecond, so that an unknown
 // reaches the bridge as a change and shows as one.
-module rx_ctl_cosim (
+module rx_ctl_cosim #(
+    parameter int DWELL = 128
+) (
     input logic clk, por_n, en, ld,
     output logic awake, sleep, valid
 );
@@ -10,7 +12,7 @@ module rx_ctl_cosim (
     logic started = 1'b0;
     logic awake_core, sleep_core, valid_core;
 
-    rx_ctl core (
+    rx_ctl #(.DWELL(DWELL)) core (
         .clk(clk),
         .por_n(por_n),
         .en(en),

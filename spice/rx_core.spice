@@ -66,8 +66,8 @@ xmfs rfo nbias vss vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=8 ad=17.4 as=17.4 pd
 xrf rfo in vss sky130_fd_pr__res_high_po w=1.41 l=3.14
 
 * light-detect taps from R_F's own heads, so that no bias current shares the sense path
-xtapo rfo tapo vss sky130_fd_pr__res_high_po w=0.35 l=70
-xtapi in tapi vss sky130_fd_pr__res_high_po w=0.35 l=70
+xtapo rfo tapo vss sky130_fd_pr__res_high_po w=0.35 l=35
+xtapi in tapi vss sky130_fd_pr__res_high_po w=0.35 l=35
 * 65 kOhm against the follower's 6.4 pF and its input gates: about 0.6 us at ss_hot, short so
 * that light detect wakes a sleeping receiver early in its 300-bit window. PRBS7's 7-bit runs
 * leave about 0.8 uA of ripple, under the 1.7 uA of hysteresis

@@ -35,9 +35,9 @@ ain [%vd(clk_in vss) %vd(por_n_in vss) %vd(en_in vss) %vd(ld_in vss)]
 * the RTL
 * The RTL has no delays, so d_cosim gives its outputs 0.5 ns, about a flop and a gate of the
 * flow's netlist at tt.
+* Its .model line, rx_ctl_rtl, stands in spice/rx_ctl_rtl.spice, which a deck includes beside
+* this file, so that the ld bench can name a build with a shorter dwell.
 acosim [clk_d por_n_d en_d ld_d] [awake_d sleep_d valid_d] rx_ctl_rtl
-.model rx_ctl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/rx_ctl.vvp"]
-+ delay=0.5n
 
 * from logic
 * 100 ps edges, as a small cell drives a short wire

@@ -27,12 +27,12 @@ xcopycasi flip_i tap_i copy_i src_i sky130_fd_pr__nfet_01v8_lvt w=76 l=3.3 nf=6 
 * copy's drain then sits within 3 mV of its feedback sink's at every corner.
 
 * flipped into the comparator
-xflipdiodeo flip_o flip_o vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-xflipdiodei flip_i flip_i vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-xflipouto sinkref flip_o vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-xflipouti cmp flip_i vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-xsinkref sinkref sinkref vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsinkout cmp sinkref vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xflipdiodeo flip_o flip_o vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=5 nf=4 ad=11.6 as=11.6 pd=86 ps=86
+xflipdiodei flip_i flip_i vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=5 nf=4 ad=11.6 as=11.6 pd=86 ps=86
+xflipouto sinkref flip_o vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=5 nf=4 ad=11.6 as=11.6 pd=86 ps=86
+xflipouti cmp flip_i vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=5 nf=4 ad=11.6 as=11.6 pd=86 ps=86
+xsinkref sinkref sinkref vss vss sky130_fd_pr__nfet_01v8 w=40 l=5 nf=2 ad=5.8 as=5.8 pd=43.16 ps=43.16
+xsinkout cmp sinkref vss vss sky130_fd_pr__nfet_01v8 w=40 l=5 nf=2 ad=5.8 as=5.8 pd=43.16 ps=43.16
 xflipoffo flip_o en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xflipoffi flip_i en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
