@@ -8,6 +8,7 @@
 
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
+vawake awake 0 {vdd}
 venop enop 0 {vdd}
 
 * bias currents through 10 MOhm and 1 pF, as in benches/fixture.spice
@@ -28,8 +29,8 @@ xpd pd 0 light 0 photodiode
 xdum pdref 0 photodiode_dark
 iins pd 0 dc 0 ac 1
 iinr pdref 0 dc 0 ac 0
-xdut pd pdref outs outr tapo tapi opinp opinn ctl ibtia ibop en enop vdd 0 rx_core
-xla outs outr lap lan midp midn en vdd 0 rx_la
+xdut pd pdref outs outr tapo tapi opinp opinn ctl ibtia ibop en awake enop vdd 0 rx_core
+xla outs outr lap lan midp midn awake vdd 0 rx_la
 
 .control
 set num_threads=1

@@ -269,19 +269,22 @@ foreach side {-1 1} {
     R metal2 $xv [expr {$yB - 3.485}] [mirror $side 2.83] [expr {$yB - 3.115}]
     V1 [mirror $side 3.0] [expr {$yB - 3.3}]
 
-    # light-detect taps, 20 segments of 50 um in series each
-    set tap [device sky130_fd_pr__res_high_po_0p35 l 50 nx 20 guard 0]
-    foreach {block xb start} [list o [mirror $side 46.0] 59.7 i [mirror $side 64.0] 6.7] {
-        place $tap $xb 33.0
+    # light-detect taps, 4 segments of 35 um in series each, heads 1 um beyond the body
+    set tap [device sky130_fd_pr__res_high_po_0p35 l 35 nx 4 guard 0]
+    set head 18.5
+    foreach {block xb start} [list o [mirror $side 50.0] 59.7 i [mirror $side 57.35] 6.7] {
+        # o hangs from the top edge and i stands on the bottom one, as the longer chains did
+        set yb [expr {$block eq "o" ? 59.0 - $head : 7.0 + $head}]
+        place $tap $xb $yb
         set ends {}
-        for {set j 0} {$j < 20} {incr j} {
-            lappend ends [expr {$xb + $side * ($j - 9.5) * 0.83}]
+        for {set j 0} {$j < 4} {incr j} {
+            lappend ends [expr {$xb + $side * ($j - 1.5) * 0.83}]
         }
         # the chain starts at the segment nearest R_F and ends on the same edge
         set starttop [expr {$block eq "o"}]
-        for {set j 0} {$j < 19} {incr j} {
+        for {set j 0} {$j < 3} {incr j} {
             set top [expr {($j % 2 == 1) == $starttop}]
-            set y [expr {$top ? 59.0 : 7.0}]
+            set y [expr {$top ? $yb + $head : $yb - $head}]
             set xa [lindex $ends $j]
             set xz [lindex $ends [expr {$j + 1}]]
             R metal1 [expr {min($xa, $xz) - 0.125}] [expr {$y - 0.6}] [expr {max($xa, $xz) + 0.125}] [expr {$y + 0.6}]
@@ -289,7 +292,7 @@ foreach side {-1 1} {
         set first [lindex $ends 0]
         stack $first $start
         R metal4 $xt [expr {$start - 0.3}] $first [expr {$start + 0.3}]
-        set last [lindex $ends 19]
+        set last [lindex $ends 3]
         if {$side < 0} {
             set ylab [expr {$block eq "o" ? 59.7 : 6.3}]
             pin tap$block metal1 [expr {$last - 0.125}] [expr {$ylab - 0.2}] [expr {$last + 0.125}] [expr {$ylab + 0.2}]
@@ -330,7 +333,22 @@ for {set u 0} {$u < 42} {incr u} {
 foreach {net b1 b2} {vdd 2.0 4.0 s -3.8 -2.0 r -1.2 0.6} {
     R metal2 -33.2 [expr {$yC + $b1}] 33.2 [expr {$yC + $b2}]
 }
-R metal1 [finger_x 0 0.5 84 2] [expr {$yC + 5.205}] [finger_x 0 0.5 84 81] [expr {$yC + 5.435}]
+
+# gate bars under the array: pfilt for the signal units, pfiltr for the reference units
+set yGs [expr {$yC - 5.32}]
+set yGr [expr {$yC - 6.175}]
+for {set u 1} {$u < 41} {incr u} {
+    foreach f [list [expr {2 * $u}] [expr {2 * $u + 1}]] {
+        set x [finger_x 0 0.5 84 $f]
+        if {[lindex $units $u] eq "s"} {
+            V1 $x $yGs
+        } else {
+            R metal1 [expr {$x - 0.145}] [expr {$yC - 6.345}] [expr {$x + 0.145}] [expr {$yC - 5.205}]
+            R via1 [expr {$x - 0.13}] [expr {$yC - 6.325}] [expr {$x + 0.13}] [expr {$yC - 6.025}]
+        }
+    }
+}
+set xGate [expr {[finger_x 0 0.5 84 2] - 0.3}]
 foreach side {-1 1} {
     # dummy gates to the end stripe
     set xs [stripe_x 0 0.5 84 [expr {$side < 0 ? 0 : 84}]]
@@ -343,20 +361,106 @@ foreach x {-28 -16 -3 3 16 28} {
     stack $x [expr {$yC + 6.55}]
 }
 
-# pfilt from the gate bar, nfilt down to the sinks' line
-V1 12.0 [expr {$yC + 5.32}]
-R metal2 11.8 [expr {$yC + 5.2}] 12.2 [expr {$yC + 8.2}]
-V2 12.0 [expr {$yC + 8.0}]
-R metal3 11.8 [expr {$yC + 7.8}] 12.2 77.2
+# pfilt down to its gate bar, nfilt down to the sinks' line
+R metal3 11.8 [expr {$yGs - 0.2}] 12.2 77.2
+V2 12.0 $yGs
 V3 12.0 77.0
 R metal3 13.8 22.5 14.2 75.2
 V3 14.0 75.0
 V2 14.0 22.75
 
+# ---------------------------------------------------------------- sleep switches
+
+# The reference loads' switch stands beside the array in its n-well, with the pull-up and the
+# awake inverter beyond it and the inverter's nfet under the well.
+set xSw 39.2
+set xPu 42.6
+set xAw 44.6
+set yAwp 55.6
+set yAwn 43.6
+R nwell 34.2 [expr {$yC - 6.0}] 46.0 [expr {$yC + 7.5}]
+tap n 36.6 [expr {$yC + 6.3}] 45.8 [expr {$yC + 6.8}]
+stack 37.2 [expr {$yC + 6.55}]
+
+# gate bars out to the switch: pfilt up to its source bar, pfiltr past it to the drain bar
+R metal2 $xGate [expr {$yGs - 0.175}] 36.7 [expr {$yGs + 0.175}]
+R metal2 $xGate [expr {$yGr - 0.2}] 41.7 [expr {$yGr + 0.2}]
+R metal2 36.3 [expr {$yGs - 0.175}] 36.7 [expr {$yC - 2.0}]
+R metal2 41.3 [expr {$yGr - 0.2}] 41.7 [expr {$yC + 0.5}]
+
+# switch: sources on pfilt, drains on pfiltr
+place [device sky130_fd_pr__pfet_01v8 w 10 l 0.15 nf 4 guard 0] $xSw $yC
+for {set i 0} {$i <= 4} {incr i} {
+    set x [stripe_x $xSw 0.15 4 $i]
+    if {$i % 2 == 0} {
+        stripe_via $x [expr {$yC - 3.0}] [expr {$yC - 2.0}]
+    } else {
+        stripe_via $x [expr {$yC - 0.5}] [expr {$yC + 0.5}]
+    }
+}
+R metal2 36.3 [expr {$yC - 3.0}] 40.3 [expr {$yC - 2.0}]
+R metal2 38.6 [expr {$yC - 0.5}] $xPu [expr {$yC + 0.5}]
+# gate contacts alternate top and bottom, joined round the right side
+set xLoop 40.75
+R metal1 [expr {[finger_x $xSw 0.15 4 1] - 0.145}] [expr {$yC + 5.205}] [expr {$xLoop + 0.15}] [expr {$yC + 5.435}]
+R metal1 [expr {[finger_x $xSw 0.15 4 0] - 0.145}] [expr {$yC - 5.435}] [expr {$xLoop + 0.15}] [expr {$yC - 5.205}]
+R metal1 [expr {$xLoop - 0.15}] [expr {$yC - 5.435}] [expr {$xLoop + 0.15}] [expr {$yC + 5.435}]
+
+# pull-up: drain in the pfiltr bar, source up to the well tap
+place [device sky130_fd_pr__pfet_01v8 w 0.42 l 0.15 nf 1 guard 0 topc 0] $xPu [expr {$yC - 0.18}]
+V1v [stripe_x $xPu 0.15 1 0] $yC
+set x [stripe_x $xPu 0.15 1 1]
+R metal1 [expr {$x - 0.145}] $yC [expr {$x + 0.145}] [expr {$yC + 6.5}]
+
+# awake inverter, its gate joined to the pull-up's
+place [device sky130_fd_pr__pfet_01v8 w 0.84 l 0.15 nf 1 guard 0 topc 0] $xAw [expr {$yAwp - 0.18}]
+place [device sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 1 guard 0 botc 0] $xAw [expr {$yAwn + 0.155}]
+set xSource [stripe_x $xAw 0.15 1 0]
+set xDrain [stripe_x $xAw 0.15 1 1]
+R metal1 [expr {$xSource - 0.145}] $yAwp [expr {$xSource + 0.145}] [expr {$yC + 6.5}]
+R metal1 36.0 [expr {$yAwn - 0.15}] [expr {$xSource + 0.145}] [expr {$yAwn + 0.15}]
+tap p 42.6 [expr {$yAwn - 0.25}] 43.6 [expr {$yAwn + 0.25}]
+set yGateP [expr {$yAwp - [pad_y p 0.84]}]
+set yGateN [expr {$yAwn + [pad_y n 0.42]}]
+set yAwake [expr {$yC - [pad_y p 0.42]}]
+R metal1 [expr {$xAw - 0.115}] $yGateN [expr {$xAw + 0.115}] $yGateP
+R metal1 $xPu [expr {$yAwake - 0.115}] 45.85 [expr {$yAwake + 0.115}]
+
+# awakeb to the switch's gates and down to the reference pull-down
+V1v $xDrain $yAwp
+V1v $xDrain $yAwn
+R metal2 [expr {$xDrain - 0.1}] 24.8 [expr {$xDrain + 0.1}] $yAwp
+R metal2 $xLoop [expr {$yC + 2.3}] [expr {$xDrain + 0.1}] [expr {$yC + 2.7}]
+V1 $xLoop [expr {$yC + 2.5}]
+
+# Pull-down on outr and its idle twin on outs, mirrored just outside the ring. Both drains take the
+# same metal2 run to their output column.
+set yOff 24.0
+foreach side {-1 1} {
+    set xo [mirror $side 38.0]
+    place [device sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 1 guard 0 botc 0] $xo [expr {$yOff + 0.155}]
+    set xs [mirror $side 37.78]
+    set xd [mirror $side 38.22]
+    set xg [mirror $side 38.82]
+    R metal1 [mirror $side 36.0] [expr {$yOff - 0.15}] [expr {$xs + 0.145 * $side}] [expr {$yOff + 0.15}]
+    V1v $xd $yOff
+    R metal2 [mirror $side 19.1] [expr {$yOff - 0.2}] [expr {$xd + 0.13 * $side}] [expr {$yOff + 0.2}]
+    V2 [mirror $side 19.3] $yOff
+    set yp [expr {$yOff + [pad_y n 0.42]}]
+    R metal1 $xo [expr {$yp - 0.115}] [expr {$xg + 0.115 * $side}] [expr {$yp + 0.115}]
+    R metal1 [expr {$xg - 0.115}] [expr {$yp - 0.115}] [expr {$xg + 0.115}] [expr {$yOff + 1.25}]
+    if {$side > 0} {
+        V1v $xg [expr {$yOff + 1.0}]
+        R metal2 [expr {$xg - 0.13}] [expr {$yOff + 0.8}] [expr {$xDrain + 0.1}] [expr {$yOff + 1.2}]
+    } else {
+        R metal1 [mirror $side 36.0] [expr {$yOff + 0.95}] $xg [expr {$yOff + 1.25}]
+    }
+}
+
 # ---------------------------------------------------------------- bias and op-amp
 
 # channel tracks on metal3, one net each
-set nets {vss ibop tail d1 d2 opinn opinp ctl s6 s5 enop enoutb enbo en cz ibtia pb enbb vdd}
+set nets {vss ibop tail d1 d2 opinn opinp ctl s6 s5 enop enoutb enbo en awake cz ibtia pb enbb vdd}
 set track [dict create]
 set y $yTrack
 foreach net $nets {
@@ -374,9 +478,16 @@ V3 -74.2 [ty vss]
 R metal3 -72.5 [expr {[ty vdd] - 0.2}] $xTrackLeft [expr {[ty vdd] + 0.2}]
 V3 -72.3 [ty vdd]
 V4 -72.3 [ty vdd]
-foreach {net} {en enop ibtia ibop opinp opinn ctl} {
+foreach {net} {en awake enop ibtia ibop opinp opinn ctl} {
     pin $net metal3 [expr {$xTrackLeft + 0.5}] [expr {[ty $net] - 0.2}] [expr {$xTrackLeft + 1.5}] [expr {[ty $net] + 0.2}]
 }
+
+# awake on past the filters and down to the inverter beside the load array
+set xAwake 45.6
+R metal3 $xTrackRight [expr {[ty awake] - 0.2}] [expr {$xAwake + 0.2}] [expr {[ty awake] + 0.2}]
+R metal3 [expr {$xAwake - 0.2}] [expr {$yAwake - 0.2}] [expr {$xAwake + 0.2}] [ty awake]
+V1 $xAwake $yAwake
+V2 $xAwake $yAwake
 
 # a terminal to its track: metal2 up from an nfet or down from a pfet
 set taken {}
@@ -535,7 +646,7 @@ set x [row_device n sky130_fd_pr__nfet_01v8 0.42 0.15 1 $x {enoutb vss} enop]
 set x [expr {$x + 0.6}]
 set x [row_device n sky130_fd_pr__nfet_01v8 0.42 0.15 1 $x {ibop vss} enbo]
 set x [expr {$x + 0.6}]
-set x [row_device n sky130_fd_pr__nfet_01v8 0.42 0.15 1 $x {enbo vss} en]
+set x [row_device n sky130_fd_pr__nfet_01v8 0.42 0.15 1 $x {enbo vss} awake]
 puts "nfet row ends at $x"
 
 # pfet row: one n-well, tap strip above, tied to vdd at the left end
@@ -557,9 +668,9 @@ set x [row_device p sky130_fd_pr__pfet_01v8 8 0.15 1 $x {s5 vdd} enoutb]
 set x [expr {$x + 1.0}]
 set x [row_device p sky130_fd_pr__pfet_01v8 0.84 0.15 1 $x {enoutb vdd} enop]
 set x [expr {$x + 1.0}]
-set x [row_device p sky130_fd_pr__pfet_01v8 0.42 0.15 1 $x {d2 vdd} en]
+set x [row_device p sky130_fd_pr__pfet_01v8 0.42 0.15 1 $x {d2 vdd} awake]
 set x [expr {$x + 1.0}]
-set x [row_device p sky130_fd_pr__pfet_01v8 0.84 0.15 1 $x {enbo vdd} en]
+set x [row_device p sky130_fd_pr__pfet_01v8 0.84 0.15 1 $x {enbo vdd} awake]
 set x [expr {$x + 1.0}]
 # The long mirror sits at the row's end: ahead of the second stage it pushed that stage's
 # columns past the nfet columns' gaps and the row past the uplinks at x = 8.2.
