@@ -48,13 +48,6 @@ xbv valid vss vss vdd vdd validb sky130_fd_sc_hd__buf_2
 clv valid vss 20f
 .ends rx_bench_valid_load
 
-* the same clock as a sine, which sets no breakpoints, for long runs in which it only counts the
-* dwell: 25 MHz for cycles cycles from 0, then low; the input cell squares it
-.subckt rx_bench_clock_sine clk params: cycles=1e9
-bclk raw 0 v = time < {cycles * 40n} ? {vdd / 2} * (1 - cos(6.283185307 * 25e6 * time)) : 0
-rclk raw clk 50
-.ends rx_bench_clock_sine
-
 * the host clock held low
 .subckt rx_bench_clock_low clk
 rclk clk 0 50

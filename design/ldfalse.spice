@@ -2,7 +2,7 @@
 .include spice/henfiber_rx.spice
 .include spice/rx_analog.spice
 .include spice/rx_ctl.spice
-.include benches/rx_ctl_dwell8.spice
+.include spice/rx_ctl_rtl.spice
 .include spice/rx_la.spice
 .include spice/rx_ldet.spice
 .include spice/rx_core.spice
@@ -38,12 +38,17 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-save v(ld) v(light) v(xdut.sleep) v(xdut.xanalog.tapo) v(xdut.xanalog.tapi) v(xdut.xanalog.xldet.src_o) v(xdut.xanalog.xldet.src_i) v(en)
+save v(xdut.xanalog.xldet.xcompare.flip_o) v(xdut.xanalog.xldet.xcompare.flip_i) v(xdut.xanalog.xldet.xcompare.cmp) v(xdut.xanalog.xldet.xcompare.sinkref) v(xdut.xanalog.xldet.xcompare.held) v(ld) v(light) v(xdut.sleep) v(xdut.xanalog.tapo) v(xdut.xanalog.tapi) v(xdut.xanalog.xldet.src_o) v(xdut.xanalog.xldet.src_i) v(en)
 let dummy = 0
 tran 5n 10u 0 5n
 let tap = (v(xdut.xanalog.tapo) - v(xdut.xanalog.tapi))*1000
+let flo = v(xdut.xanalog.xldet.xcompare.flip_o)
+let fli = v(xdut.xanalog.xldet.xcompare.flip_i)
+let cmp = v(xdut.xanalog.xldet.xcompare.cmp)
+let sref = v(xdut.xanalog.xldet.xcompare.sinkref)
+let ib = v(xdut.xanalog.xldet.xcompare.held)
 let rv = (v(xdut.xanalog.xldet.src_o) - v(xdut.xanalog.xldet.src_i))*1000
-wrdata wave.dat v(ld) v(xdut.sleep) tap rv v(xdut.xanalog.tapo)
+wrdata wave.dat v(ld) tap rv flo fli cmp sref ib v(xdut.xanalog.tapo)
 let half = vdd_level / 2
 meas tran t_assert when v(ld)=$&half rise=1
 let t_before = t_assert - 2u

@@ -52,7 +52,19 @@ xthr1 cmp idet vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8
 xthr2 cmp idet vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xhyst hyst idet vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xhystsw cmp cmpb hyst vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcmpoff cmp enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcmpoff cmp held vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* start-up hold
+* After en the followers come up about 2 us later, and the i side reaches cmp through one
+* mirror while the o side goes through two, so cmp would pulse high for 0.2 us in the dark. cmp
+* is held low until a timer on the followers' own bias has run about 1.5 us past their start.
+xtimer ready ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=12 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* a twentieth of the followers' 4 uA source
+xtimercap ready vss sky130_fd_pr__cap_mim_m3_1 w=20 l=15
+xtimeroff ready enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xheldp held ready vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xheldn held ready vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* long inverter, so that the slow ramp on ready draws little through it
 
 * output inverters
 xinv1p cmpb cmp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
