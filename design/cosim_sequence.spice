@@ -68,7 +68,7 @@ let sleep_clear_ns = (t_sleep_fall - t_ld_rise) * 1e9
 echo "wake_ns = $&wake_ns"
 echo "sleep_clear_ns = $&sleep_clear_ns"
 
-* valid VALID clocks after the clock returns to the woken controller
+* valid VALID_WAKE clocks after the clock returns to the woken controller
 meas tran t_wake_edge when v(clk)=$&half rise=1 td=$&t_wake
 meas tran t_valid_wake when v(valid)=$&half rise=1 td=$&t_wake
 let valid_wake_clocks = floor((t_valid_wake - t_wake_edge) / period + 0.5) + 1

@@ -1,16 +1,20 @@
 // The receiver's sleep controller. It keeps the receiver awake while light is detected and puts
 // it to sleep once ld has stayed low for a dwell of DWELL clocks; light (ld high), en low or the
-// power-on reset wake it again without a clock. valid rises VALID clocks after the receiver
-// wakes or leaves reset, once the offset loop has acquired, and falls as soon as it leaves awake.
+// power-on reset wake it again without a clock. valid rises once the offset loop has acquired,
+// VALID clocks after reset or VALID_WAKE clocks after a wake, and falls as soon as the receiver
+// leaves awake.
 module rx_ctl #(
     // 128 clocks is 4.3 us at 30 MHz. Light detect must assert within that at 8 uA, so that
     // returning light keeps a working link awake: the sleep mode's shorter taps are needed for
     // it, since today's assert at 8 uA takes 7.9 to 12.0 us
     parameter int DWELL = 128,
-    // 32 clocks after the dwell counter clears: 1.1 us at 30 MHz, past the loop's 1.04 us
-    // acquisition after en at ss_cold, and 1.4 us at 25 MHz, so that valid is high by bit 300
-    // after light wakes a sleeping receiver
-    parameter int VALID = 32
+    // 32 clocks after reset: 1.1 us at 30 MHz, past the loop's 1.04 us acquisition after en at
+    // ss_cold
+    parameter int VALID = 32,
+    // 12 clocks after the dwell counter clears on a wake: 0.4 to 0.48 us, about twice the loop's
+    // 0.23 us acquisition with the biases and light detect already running. Light detect takes
+    // up to 2.0 us to assert, and valid must be high by bit 300 (3.0 us) after the light
+    parameter int VALID_WAKE = 12
 ) (
     input  logic clk,
     input  logic por_n,
@@ -23,6 +27,7 @@ module rx_ctl #(
 
     localparam int DWELL_BITS = $clog2(DWELL);
     localparam int VALID_BITS = $clog2(VALID);
+    localparam logic [VALID_BITS-1:0] VALID_WAKE_START = VALID_BITS'(VALID - VALID_WAKE);
 
     logic reset_raw, wake_raw;
     logic [1:0] reset_pipe, wake_pipe, wake_sync_pipe;
@@ -67,12 +72,13 @@ module rx_ctl #(
         if (wake_hold) asleep <= 1'b0;
         else asleep <= dwell_done && !wake_sync;
 
-    // valid's delay restarts whenever the dwell has run out
+    // valid's delay restarts whenever the dwell has run out, from VALID - VALID_WAKE, so that a
+    // wake waits VALID_WAKE clocks and only a reset clears it for the full VALID
     assign valid_done = &valid_count;
 
     always_ff @(posedge clk or posedge reset)
         if (reset) valid_count <= '0;
-        else if (dwell_done && !wake_sync) valid_count <= '0;
+        else if (dwell_done && !wake_sync) valid_count <= VALID_WAKE_START;
         else if (!valid_done) valid_count <= valid_count + 1'b1;
 
     always_ff @(posedge clk or posedge reset)

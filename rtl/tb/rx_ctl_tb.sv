@@ -5,6 +5,7 @@ module rx_ctl_tb;
 
     localparam int DWELL = 128;
     localparam int VALID = 32;
+    localparam int VALID_WAKE = 12;
     localparam int SEED = 7321;
     parameter int ACTIONS = 900;
     localparam int SETTLE_EDGES = 8;
@@ -16,7 +17,7 @@ module rx_ctl_tb;
     logic clk, por_n, en, ld;
     logic awake, sleep, valid;
 
-    rx_ctl #(.DWELL(DWELL), .VALID(VALID)) dut (
+    rx_ctl #(.DWELL(DWELL), .VALID(VALID), .VALID_WAKE(VALID_WAKE)) dut (
         .clk(clk), .por_n(por_n), .en(en), .ld(ld), .awake(awake), .sleep(sleep), .valid(valid)
     );
 
@@ -30,11 +31,12 @@ module rx_ctl_tb;
     // reference model
     // The reset and the wake hold are kept as the last time their raw level was seen high: each
     // holds until the second rising edge after that time. The counters are runs of qualifying
-    // edges, and the synchroniser is the wake hold as sampled at the last two edges.
+    // edges, and the synchroniser is the wake hold as sampled at the last two edges. valid needs
+    // a settle run of VALID edges after reset and of VALID_WAKE after the dwell has run out.
     realtime edge_last = NEVER, edge_before = NEVER;
     realtime reset_seen = NEVER, wake_seen = NEVER;
     bit [1:0] hold_sampled = 2'b11;
-    int dark_run = 0, settle_run = 0;
+    int dark_run = 0, settle_run = 0, settle_need = VALID;
     bit model_live = 1'b1;
 
     function automatic bit reset_raw_now();
@@ -61,6 +63,7 @@ module rx_ctl_tb;
         if (model_reset()) begin
             dark_run = 0;
             settle_run = 0;
+            settle_need = VALID;
         end
     endfunction
 
@@ -80,6 +83,8 @@ module rx_ctl_tb;
         else if (dark_run < 1000000) dark_run++;
         if (reset_now || run_out) settle_run = 0;
         else if (settle_run < 1000000) settle_run++;
+        if (reset_now) settle_need = VALID;
+        else if (run_out) settle_need = VALID_WAKE;
         hold_sampled[1] = hold_sampled[0];
         hold_sampled[0] = hold_now;
 
@@ -96,6 +101,7 @@ module rx_ctl_tb;
         hold_sampled[1] = dut.wake_sync_pipe[1];
         dark_run = dut.asleep ? DWELL : int'(dut.dwell_count);
         settle_run = dut.valid_flag ? VALID : int'(dut.valid_count);
+        settle_need = VALID;
         model_observe();
     endfunction
 
@@ -122,7 +128,7 @@ module rx_ctl_tb;
             model_observe();
             want_sleep = model_asleep();
             want_awake = por_n && en && !want_sleep;
-            want_valid = settle_run >= VALID && want_awake;
+            want_valid = settle_run >= settle_need && want_awake;
             compared++;
             if ({awake, sleep, valid} !== {want_awake, want_sleep, want_valid})
                 fail($sformatf("model awake %b sleep %b valid %b", want_awake, want_sleep,
@@ -132,8 +138,9 @@ module rx_ctl_tb;
 
     // Legal: the flops hold a code that the controller can reach from reset. Neither pipe
     // holds 01, the wake pipe is never behind the reset pipe, the reset holds every counter and
-    // the synchroniser, asleep comes only with the dwell at its end, the valid count at zero and
-    // every pipe clear, and the valid flag only with the valid count at its end.
+    // the synchroniser, asleep comes only with the dwell at its end, the valid count at
+    // VALID - VALID_WAKE and every pipe clear, and the valid flag only with the valid count at
+    // its end.
     task automatic check_legal();
         bit legal;
         legal = dut.reset_pipe !== 2'b01 && dut.wake_pipe !== 2'b01
@@ -143,7 +150,7 @@ module rx_ctl_tb;
                 && dut.valid_flag === 1'b0 && dut.wake_sync_pipe === 2'b11;
         if (dut.asleep !== 1'b0)
             legal = legal && dut.asleep === 1'b1 && dut.dwell_done === 1'b1
-                && dut.valid_count === '0 && dut.valid_flag === 1'b0
+                && dut.valid_count === VALID - VALID_WAKE && dut.valid_flag === 1'b0
                 && dut.wake_pipe === 2'b00 && dut.wake_sync_pipe === 2'b00;
         if (dut.valid_flag !== 1'b0)
             legal = legal && dut.valid_flag === 1'b1 && dut.valid_done === 1'b1;
@@ -173,7 +180,7 @@ module rx_ctl_tb;
 
     // coverage
     int slept = 0, woke_by_light = 0, woke_stopped = 0, light_in_dwell = 0;
-    int pulses_asleep = 0, off_asleep = 0, off_awake = 0, valid_rises = 0;
+    int pulses_asleep = 0, off_asleep = 0, off_awake = 0, valid_rises = 0, valid_rises_wake = 0;
 
     task automatic apply(input int pin, input logic level);
         bit was_asleep;
@@ -250,7 +257,10 @@ module rx_ctl_tb;
         #(start + SLOT - $realtime);
 
         if (!was_sleep && sleep === 1'b1) slept++;
-        if (!was_valid && valid === 1'b1) valid_rises++;
+        if (!was_valid && valid === 1'b1) begin
+            valid_rises++;
+            if (settle_need == VALID_WAKE && settle_run == VALID_WAKE) valid_rises_wake++;
+        end
     endtask
 
     // stimulus
@@ -354,18 +364,18 @@ module rx_ctl_tb;
     endtask
 
     // a counter's code for a state-code start: zero, one below its end, its end, or at random
-    function automatic int count_code(input logic [1:0] which, input int last, input int drawn);
+    function automatic int count_code(input int which, input int last, input int drawn);
         case (which)
-            2'd0: return 0;
-            2'd1: return last - 1;
-            2'd2: return last;
+            0: return 0;
+            1: return last - 1;
+            2: return last;
             default: return drawn;
         endcase
     endfunction
 
     // every code of the asleep flag and of the three pipes, with each counter at zero, at its end,
-    // one below and at random, and ld at either level; the valid flag takes both values over
-    // the pipe codes of each count
+    // one below and at random, the valid counter also at the count that the dwell's end loads,
+    // and ld at either level; the valid flag takes both values over the pipe codes of each count
     task automatic state_codes();
         logic [6:0] dwell_code, dwell_random;
         logic [4:0] valid_code, valid_random;
@@ -373,12 +383,13 @@ module rx_ctl_tb;
         for (int level = 0; level < 2; level++) begin
             if (ld !== level[0]) set_pin(PIN_LD, level[0]);
             for (int pipes = 0; pipes < 128; pipes++)
-                for (int counts = 0; counts < 16; counts++) begin
+                for (int counts = 0; counts < 20; counts++) begin
                     dwell_random = 7'(pick(1, DWELL - 3));
                     valid_random = 5'(pick(1, VALID - 3));
-                    dwell_code = 7'(count_code(counts[3:2], DWELL - 1, dwell_random));
-                    valid_code = 5'(count_code(counts[1:0], VALID - 1, valid_random));
-                    flag = ^{pipes[6:0], counts[3:0], level[0]};
+                    dwell_code = 7'(count_code(counts / 5, DWELL - 1, dwell_random));
+                    if (counts % 5 == 4) valid_code = 5'(VALID - VALID_WAKE);
+                    else valid_code = 5'(count_code(counts % 5, VALID - 1, valid_random));
+                    flag = ^{pipes[6:0], counts[4:0], level[0]};
                     if (!clk) slot();
                     deposit_code = {pipes[6], dwell_code, valid_code,
                                     flag, pipes[5:0]};
@@ -413,10 +424,12 @@ module rx_ctl_tb;
         check_coverage("en or por_n drop while asleep", off_asleep);
         check_coverage("en or por_n drop while awake", off_awake);
         check_coverage("valid rise", valid_rises);
+        check_coverage("valid rise VALID_WAKE clocks after a wake", valid_rises_wake);
         $display("coverage: %0d sleeps, %0d wakes by light", slept, woke_by_light,
                  " (%0d with the clock stopped), %0d returns during the dwell,", woke_stopped,
                  light_in_dwell, " %0d pulses asleep, %0d drops asleep, %0d awake,", pulses_asleep,
-                 off_asleep, off_awake, " %0d valid rises", valid_rises);
+                 off_asleep, off_awake, " %0d valid rises (%0d after a wake)", valid_rises,
+                 valid_rises_wake);
 
         if (!en) set_pin(PIN_EN, 1'b1);
         if (!por_n) set_pin(PIN_POR, 1'b1);

@@ -74,7 +74,7 @@ keep the receiver awake, and the receiver never needs the clock to receive.
 | State | Entered when | awake | sleep | valid |
 |---|---|---|---|---|
 | off | en low or por_n low, at once | 0 | 0 | 0 |
-| awake | en and por_n high, or ld high while asleep, at once | 1 | 0 | 1 after 32 clocks |
+| awake | en and por_n high, or ld high while asleep, at once | 1 | 0 | 1 after 32 clocks from reset, 12 from a wake |
 | asleep | ld low for the dwell while awake, on a clock edge | 0 | 1 | 0 |
 
 The reset state is awake with every counter cleared. Only the clocked dwell sets the asleep
@@ -83,23 +83,37 @@ counters through a two-stage synchroniser, and each asynchronous clear is releas
 clock edge after its cause has gone. The dwell is 128 clocks (4.3 us at 30 MHz). It must outlast
 light detect's assert delay at 8 uA, so that returning light keeps a working link awake, and
 today's light detect takes 7.9 to 12.0 us there, so the sleep mode's shorter taps must bring it
-under 4.3 us. valid rises 32 clocks after the dwell counter clears (1.1 us at 30 MHz, past
-the loop's 1.04 us acquisition after en at ss_cold, and 1.3 us at 25 MHz, so that valid is high by
-bit 300 after light wakes the receiver), and falls as soon as the receiver leaves awake.
+under 4.3 us. valid falls as soon as the receiver leaves awake. It rises a fixed count of clocks
+after the dwell counter clears, once the offset loop has acquired, and the count depends on how
+the receiver became awake:
+
+| Parameter | Default | Rule |
+|---|---|---|
+| DWELL | 128 | clocks of ld low before the receiver sleeps |
+| VALID | 32 | clocks to valid after reset (1.1 us at 30 MHz), past the loop's 1.04 us acquisition after en at ss_cold |
+| VALID_WAKE | 12 | clocks to valid after a wake (0.4 us at 30 MHz, 0.48 us at 25 MHz) |
+
+After a wake the biases and light detect have been running all along, and the loop acquires in
+0.12 to 0.23 us. Light detect asserts 1.4 to 2.0 us after the light, and valid must be high by
+bit 300 of the link (3.0 us), so the full 32 clocks plus the synchroniser would come too late at
+the slow corners. The valid counter is cleared by the reset and loaded with VALID - VALID_WAKE
+while the dwell has run out, so that it ends VALID_WAKE clocks after a wake.
 
 A self-checking testbench (rtl/tb/rx_ctl_tb.sv) compares the controller with a behavioural
 model of its own, sample by sample every 20 ns and after every input change, under 900 random
 actions from a fixed seed: light coming and going, short ld pulses, en and por_n dropping, and
-the clock stopped for up to a few microseconds. It also starts the controller from 4096 state
+the clock stopped for up to a few microseconds. It also starts the controller from 5120 state
 codes without reset, every code of the asleep flag and the three synchroniser pipes with the
-counters at their ends and at random codes, and requires a legal state by the eighth clock and
-never sleep while ld is high. The reset test (rtl/tb/rx_ctl_reset_tb.sv) starts every flop
-unknown and counts unknown outputs with no clock and then at every clock through a sleep and a
-wake. flow/run.sh takes the controller through the kit's stock OpenROAD flow (sky130hd, a 44 um
-core, CORNERS = slow fast) and then times the routed layout with the slow (ss, 100 C, 1.60 V)
-and the fast (ff, -40 C, 1.95 V) library one at a time, with a 5 % derate and the flow's SPEF.
-That SPEF is OpenRCX's extraction with the platform's nominal rules, so the slow corner is not
-timed at maximum wiring RC nor the fast one at minimum. `make ctl` runs all three.
+counters at their ends and at random codes (and the valid counter also at the code that the
+dwell's end loads), and requires a legal state by the eighth clock and never sleep while ld is
+high. The random actions must include a rise of valid 12 clocks after a wake. The reset test
+(rtl/tb/rx_ctl_reset_tb.sv) starts every flop unknown and counts unknown outputs with no clock
+and then at every clock through a sleep and a wake. flow/run.sh takes the controller through the
+kit's stock OpenROAD flow (sky130hd, a 44 um core, CORNERS = slow fast) and then times the
+routed layout with the slow (ss, 100 C, 1.60 V) and the fast (ff, -40 C, 1.95 V) library one at
+a time, with a 5 % derate and the flow's SPEF. That SPEF is OpenRCX's extraction with the
+platform's nominal rules, so the slow corner is not timed at maximum wiring RC nor the fast one
+at minimum. `make ctl` runs all three.
 
 In the CI run of commit 0c4667a the testbench compared 158235 samples with no failure, the reset
 test found no unknown output, and the flow left no routing, DRC or antenna violation. The routed
