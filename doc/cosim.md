@@ -30,28 +30,27 @@ clock stopped while ld wakes the receiver, the clock back, and en falling. Every
 
 | Figure | Expected from the RTL | RTL under d_cosim | Gate level |
 |---|---|---|---|
-| awake after en (ns) | at once | 0.87 | 0.58 |
+| awake after en (ns) | at once | 0.87 | 0.59 |
 | valid after the reset's release (clocks) | VALID + 2 = 34 | 34 | 34 |
 | sleep after ld falls (clocks) | DWELL + 4 = 132 | 132 | 132 |
 | awake falling after sleep rises (ns) | 0 | 0.005 | -0.006 |
-| valid falling after awake (ns) | 0 | 0 | 0.036 |
-| clock pin while stopped (V, highest) | 0 | 1.1e-9 | 1.5e-8 |
+| valid falling after awake (ns) | 0 | 0 | 0.032 |
+| clock pin while stopped (V, highest) | 0 | 1.1e-9 | 4.6e-8 |
 | awake after ld rises, no clock (ns) | at once | 0.91 | 1.33 |
 | sleep falling after ld rises, no clock (ns) | at once | 0.92 | 1.19 |
-| valid after the clock returns (clocks) | 34 | 34 | 34 |
-| awake falling after en falls (ns) | at once | 0.91 | 0.58 |
-| valid falling after en falls (ns) | at once | 0.91 | 0.69 |
+| valid after the clock returns (clocks) | VALID_WAKE + 2 = 14 | 14 | 14 |
+| awake falling after en falls (ns) | at once | 1.04 | 0.59 |
+| valid falling after en falls (ns) | at once | 1.04 | 0.69 |
 
 The clock counts agree exactly, and every row of design/cosim.toml is met. The RTL's single
-output delay lands within 0.13 ns of the gate level on the clocked paths, where a clock edge
-reaches the pins in 0.87 to 0.90 ns under d_cosim and in 0.76 to 0.81 ns at the gate level. On
-the asynchronous paths the two differ by up to 0.42 ns either way, because a wake goes through
+output delay lands within 0.14 ns of the gate level on the clocked paths, where a clock edge
+reaches the pins in 0.87 to 0.90 ns under d_cosim and in 0.76 to 0.82 ns at the gate level. On
+the asynchronous paths the two differ by up to 0.45 ns either way, because a wake goes through
 two flops' set and reset and en low through two gates only.
 
-Figures from `signoff sim design/cosim.toml cosim --corner tt --out build/cosim_run/rtl` and
-`signoff sim design/cosim.toml cosim_gates --corner tt --out build/cosim_run/gates` on commit
-457744b, with the flow's netlist from `bash flow/run.sh` on commit d3371fc (rtl/ and flow/ are
-the same in both).
+Figures from `signoff sim design/cosim.toml cosim --corner tt -j 1 --out build/cosim_run/rtl`
+and `signoff sim design/cosim.toml cosim_gates --corner tt -j 1 --out build/cosim_run/gates` on
+commit 105bc77, with the flow's netlist from `bash flow/run.sh` on the same commit.
 
 ## Start-up
 
