@@ -27,7 +27,8 @@ xdut pd pdref ibias idet en clk dout ld valid vdd vss henfiber_rx
 xload dout ld vdd vss rx_bench_loads
 xvload valid vdd vss rx_bench_valid_load
 
-.option klu
+* Sparse, not KLU: with the controller's clock running, KLU stopped this deck and others like it
+* with 'timestep too small' at a few of the corners, while Sparse ran them through.
 .control
 set num_threads=1
 save v(dout) i(vsup)

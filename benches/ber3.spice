@@ -24,7 +24,10 @@ xpat pattern 0 prbs7_100m
 blight light 0 v = 0.545u + (v(pattern) - 1.8u) * 4.905 / 16.4
 xpd pd vss light 0 photodiode
 xdum pdref vss photodiode_dark
-xclk clk rx_bench_clock
+* The clock is held low: 3 uA lies under light detect's threshold, so with a running clock the
+* controller would put the receiver to sleep after the dwell, at 5.2 us. A host that wants to
+* receive below light detect's threshold keeps the receiver awake by stopping its clock.
+xclk clk rx_bench_clock_low
 xdut pd pdref ibias idet en clk dout ld valid vdd vss henfiber_rx
 xload dout ld vdd vss rx_bench_loads
 xvload valid vdd vss rx_bench_valid_load

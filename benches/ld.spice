@@ -24,10 +24,10 @@ vlight light 0 pwl(0 0 35u 3.5u 495u 8.1u 514u 10u 539u 7.5u 1099u 1.9u 1118u 0)
 xpd pd 0 light 0 photodiode
 xdum pdref 0 photodiode_dark
 * The controller is built with a dwell of 8 clocks (benches/rx_ctl_dwell8.spice). The clock runs
-* for 14 cycles from 5.5 us, once light detect has settled after en, so the dwell puts the
+* for 12 cycles from 5.5 us, once light detect has settled after en, so the dwell puts the
 * receiver to sleep in the dark at about 6 us and the assert is measured asleep. ld wakes it
 * with no clock, and the release is measured awake.
-xclk clk rx_bench_clock delay=5.5u cycles=14
+xclk clk rx_bench_clock delay=5.5u cycles=12
 xdut pd pdref ibias idet en clk dout ld valid vdd 0 henfiber_rx
 xload dout ld vdd 0 rx_bench_loads
 xvload valid vdd 0 rx_bench_valid_load

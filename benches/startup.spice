@@ -66,7 +66,7 @@ wrdata reference.dat v(vdd) v(en) bias
 * op-amp tail during the preset after en rises
 * xop_tail is the tail node as Magic names it; the schematic calls it xop.tail
 meas tran preset_start when v(xen.xocl.preset)={vdd / 2} rise=1
-meas tran preset_end when v(xen.xocl.preset)={vdd / 2} fall=1
+meas tran preset_end when v(xen.xocl.preset)={vdd / 2} fall=1 td=$&preset_start
 let preset_us = (preset_end - preset_start) * 1e6
 meas tran opamp_tail_vds_min min v(xen.xcore.xop_tail) from=$&preset_start to=$&preset_end
 echo "preset_us = $&preset_us"

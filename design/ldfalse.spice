@@ -1,4 +1,4 @@
-* ld: light-detect thresholds from a slow ramp of the average photocurrent, up asleep then down awake
+* ldfalse: light detect after en rises in the dark, the clock held low so that the receiver stays awake
 .include spice/henfiber_rx.spice
 .include spice/rx_analog.spice
 .include spice/rx_ctl.spice
@@ -13,20 +13,9 @@ vsup vdd 0 {vdd}
 .csparam vdd_level={vdd}
 ven en 0 pwl(0 0 0.5n {vdd})
 xrefs ibias idet rx_bench_refs
-* 0 to 10 uA and back. A transient keeps the comparator's state, which DC sweeps lost whenever
-* a point fell back to gmin stepping. The ramp runs at 10 nA/us, where light detect lags by
-* about 0.02 uA, from 3.5 to 8.1 uA on the way up and from 7.5 to 1.9 uA on the way down, which holds
-* every assert inside the 4 to 8 uA window and every release of such an assert with a hysteresis
-* from 1 to 2 uA. Elsewhere it runs ten times as fast. Each slow stretch starts 0.5 uA (16 time
-* constants) ahead of the thresholds it is for, so the taps have caught up with the slower
-* rate, and an assert below 3.5 uA still reads below 4 uA.
-vlight light 0 pwl(0 0 35u 3.5u 495u 8.1u 514u 10u 539u 7.5u 1099u 1.9u 1118u 0)
+vlight light 0 0
 xpd pd 0 light 0 photodiode
 xdum pdref 0 photodiode_dark
-* The controller is built with a dwell of 8 clocks (benches/rx_ctl_dwell8.spice). The clock runs
-* for 20 cycles, so the dwell puts the receiver to sleep in the dark at about 0.5 us and the
-* assert is measured asleep. ld wakes it with no clock, and the release is measured awake.
-.param ncyc=20
 xclk clk rx_bench_clock_low
 xdut pd pdref ibias idet en clk dout ld valid vdd 0 henfiber_rx
 xload dout ld vdd 0 rx_bench_loads
@@ -39,21 +28,18 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 save v(xdut.xanalog.xldet.xcompare.flip_o) v(xdut.xanalog.xldet.xcompare.flip_i) v(xdut.xanalog.xldet.xcompare.cmp) v(xdut.xanalog.xldet.xcompare.sinkref) v(xdut.xanalog.xldet.xcompare.held) v(ld) v(light) v(xdut.sleep) v(xdut.xanalog.tapo) v(xdut.xanalog.tapi) v(xdut.xanalog.xldet.src_o) v(xdut.xanalog.xldet.src_i) v(en)
-let dummy = 0
 tran 5n 10u 0 5n
 let tap = (v(xdut.xanalog.tapo) - v(xdut.xanalog.tapi))*1000
 let flo = v(xdut.xanalog.xldet.xcompare.flip_o)
 let fli = v(xdut.xanalog.xldet.xcompare.flip_i)
 let cmp = v(xdut.xanalog.xldet.xcompare.cmp)
 let sref = v(xdut.xanalog.xldet.xcompare.sinkref)
-let ib = v(xdut.xanalog.xldet.xcompare.held)
+let held = v(xdut.xanalog.xldet.xcompare.held)
 let rv = (v(xdut.xanalog.xldet.src_o) - v(xdut.xanalog.xldet.src_i))*1000
-wrdata wave.dat v(ld) tap rv flo fli cmp sref ib v(xdut.xanalog.tapo)
-let half = vdd_level / 2
-meas tran t_assert when v(ld)=$&half rise=1
-let t_before = t_assert - 2u
-meas tran sleep_before find v(xdut.sleep) at=$&t_before
-let asleep_at_assert = sleep_before > half
-echo "asleep_at_assert = $&asleep_at_assert"
+wrdata wave.dat v(ld) tap rv flo fli cmp sref held
+meas tran ld_peak max v(ld)
+meas tran cmp_peak max v(xdut.xanalog.xldet.xcompare.cmp)
+echo "ld_peak_v = $&ld_peak"
+echo "cmp_peak_v = $&cmp_peak"
 .endc
 .end

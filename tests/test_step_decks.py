@@ -123,7 +123,8 @@ def test_150ps_variant_of_the_working_tree(tmp_path, monkeypatch):
         changed = [(old, new) for old, new in zip(today, longer) if old != new]
         assert all(new.startswith("tran ") and new.endswith(" 0 150p") for old, new in changed)
         assert [new.split()[:3] for _, new in changed] == [old.split()[:3] for old, _ in changed]
-        assert sum(line == ".option klu" for line in longer) == 1
+        assert sum(line == ".option klu" for line in longer) == sum(
+            line == ".option klu" for line in today)
         assert any(line.startswith("tran ") and line.endswith(" 0 150p") for line in longer)
         shorter = (tmp_path / "step125" / f"{bench}.spice").read_text().splitlines()
         assert [line for line in shorter if line.startswith("tran ")] == [

@@ -8,7 +8,7 @@
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
 xrefs ibias idet rx_bench_refs
-xbias ibias en ibtia ibop ibob ibld ibrep ibped vdd 0 rx_bias
+xbias ibias en en 0 ibtia ibop ibob ibld ibrep ibped vdd 0 rx_bias
 xobuf inp inn ibob en dout vdd 0 rx_obuf
 xload dout 0 vdd 0 rx_bench_loads
 
