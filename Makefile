@@ -156,6 +156,11 @@ ctl-gates: venv cosim build/cosim/rx_ctl_gates.spice
 	$(ACTIVATE) signoff sim design/cosim.toml cosim_start cosim_start_gates --corner tt \
 		--at start=1,2,3,4 -j $(JOBS) --out build/cosim_gates/start
 
+# the whole receiver through a sleep and a wake with the gate-level controller, at tt
+.PHONY: wake-gates
+wake-gates: venv extracted build/cosim/rx_ctl_gates.spice
+	$(ACTIVATE) signoff sim design/cosim.toml wake_gates --corner tt --out build/cosim_gates/wake
+
 build/cosim/rx_ctl_gates.spice: $(CTL_NETLIST) flow/ctl_gates.tcl
 	mkdir -p $(@D)
 	yosys -q -p "tcl flow/ctl_gates.tcl $(CTL_NETLIST) $(KIT_SPICE) $@"
