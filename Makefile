@@ -133,16 +133,16 @@ ctl-flow:
 # run and in signoff's fault copies. rx_ctl.sv sets no timescale and Icarus's default unit is
 # 1 s, in which ivlng cannot advance the simulation at all, so the compile sets 1 ns / 1 ps.
 .PHONY: cosim
-cosim: build/cosim/rx_ctl.vvp build/cosim/rx_ctl_dwell8.vvp
+cosim: build/cosim/rx_ctl.vvp build/cosim/rx_ctl_dwell4.vvp
 
 build/cosim/rx_ctl.vvp: rtl/rx_ctl_cosim.sv rtl/rx_ctl.sv
 	mkdir -p $(@D)
 	printf '+timescale+1ns/1ps\n' > $(@D)/rx_ctl.f
 	iverilog -g2012 -c $(@D)/rx_ctl.f -o $@ rtl/rx_ctl_cosim.sv rtl/rx_ctl.sv
 
-# the same with a dwell of 8 clocks, for the ld bench (benches/rx_ctl_dwell8.spice)
-build/cosim/rx_ctl_dwell8.vvp: build/cosim/rx_ctl.vvp
-	iverilog -g2012 -c $(@D)/rx_ctl.f -Prx_ctl_cosim.DWELL=8 -o $@ rtl/rx_ctl_cosim.sv rtl/rx_ctl.sv
+# the same with a dwell of 4 clocks, for the ld bench (benches/rx_ctl_dwell4.spice)
+build/cosim/rx_ctl_dwell4.vvp: build/cosim/rx_ctl.vvp
+	iverilog -g2012 -c $(@D)/rx_ctl.f -Prx_ctl_cosim.DWELL=4 -o $@ rtl/rx_ctl_cosim.sv rtl/rx_ctl.sv
 
 # the flow's gate-level controller on kit transistors against the RTL under d_cosim, the same
 # sequence and start-up cases at tt; outside CI

@@ -2,7 +2,7 @@
 .include spice/henfiber_rx.spice
 .include spice/rx_analog.spice
 .include spice/rx_ctl.spice
-.include benches/rx_ctl_dwell8.spice
+.include benches/rx_ctl_dwell4.spice
 .include spice/rx_la.spice
 .include spice/rx_ldet.spice
 .include spice/rx_core.spice
@@ -23,11 +23,11 @@ xrefs ibias idet rx_bench_refs
 vlight light 0 pwl(0 0 35u 3.5u 495u 8.1u 514u 10u 539u 7.5u 1099u 1.9u 1118u 0)
 xpd pd 0 light 0 photodiode
 xdum pdref 0 photodiode_dark
-* The controller is built with a dwell of 8 clocks (benches/rx_ctl_dwell8.spice). The clock runs
-* for 12 cycles from 5.5 us, once light detect has settled after en, so the dwell puts the
+* The controller is built with a dwell of 4 clocks (benches/rx_ctl_dwell4.spice). The clock runs
+* for 8 cycles from 5.5 us, once light detect has settled after en, so the dwell puts the
 * receiver to sleep in the dark at about 6 us and the assert is measured asleep. ld wakes it
 * with no clock, and the release is measured awake.
-xclk clk rx_bench_clock delay=5.5u cycles=12
+xclk clk rx_bench_clock delay=5.5u cycles=8
 xdut pd pdref ibias idet en clk dout ld valid vdd 0 henfiber_rx
 xload dout ld vdd 0 rx_bench_loads
 xvload valid vdd 0 rx_bench_valid_load
@@ -39,13 +39,18 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 save v(ld) v(light) v(xdut.sleep)
-tran 1u 1118u 0 1u
+* The ramp is read at 2 us steps (0.02 uA): against 1 us steps no threshold moved by more than
+* 0.015 uA at the four corners (doc/step-study.md, The sleep mode).
+tran 2u 1118u 0 2u
 wrdata ramp.dat v(light) v(ld)
 let half = vdd_level / 2
 meas tran t_assert when v(ld)=$&half rise=1
 let t_before = t_assert - 2u
 meas tran sleep_before find v(xdut.sleep) at=$&t_before
-let asleep_at_assert = sleep_before > half
+let asleep_at_assert = 0
+if sleep_before > half
+  let asleep_at_assert = 1
+end
 echo "asleep_at_assert = $&asleep_at_assert"
 .endc
 .end
