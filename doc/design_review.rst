@@ -8,9 +8,8 @@ same fields. Rows C1 and C2 are further cases against the plan, each answered by
 Rows R1 to R8 are the findings of the section "Review of the first cut" of the same document,
 rows F1 to F5 those of its section "Review of the finished receiver", rows S1 to S6 those of its
 section "Review of the sleep-mode plan", and rows G1 to G7 those of its section "Review of the
-strong-light loop". The sleep controller is built and proven on its own, and the sleep mode
-itself is not built yet, so rows S2, S3 and S5 are open and S1, S4 and S6 are covered only as
-far as the controller goes.
+strong-light loop". The sleep mode is built, with the controller in every whole-receiver
+transient, and row S5 stays open until every block is drawn.
 Figures in the failing cases of rows 11 to 13 come from first-cut runs of the benches before
 their fixes; the figures after the fixes are those of the sign-off run in README.md, Results.
 
@@ -243,34 +242,47 @@ their fixes; the figures after the fixes are those of the sign-off run in README
        to 9.6 us later. Benches that start from an operating point with en high have no defined
        state, and en high with no clock would hold the receiver off.
      - serious
-     - rx_ctl takes a power-on reset (por_n) beside en. Its reset state is awake with every
-       counter cleared, the asleep flag is set only by the clocked dwell and cleared as a level
-       by en low, por_n low or ld high, and awake needs no clock. The supply detector that drives
-       por_n and the benches that use the analog level alone come with the sleep mode.
-     - rows ctl_bench (every state code started without reset) and ctl_reset; powerup_ber with
-       the controller once the sleep mode is built
+     - rx_ctl takes a power-on reset (por_n) beside en, from rx_por, a supply detector like the
+       offset loop's bias good that releases at 1.09 to 1.31 V (design/por.spice). Its reset
+       state is awake with every counter cleared, the asleep flag is set only by the clocked
+       dwell and cleared as a level by en low, por_n low or ld high, and awake needs no clock.
+       Every deck with the controller starts with en low or from a supply ramp. Benches that
+       start settled with en high, or in which no logic acts, use the analog level with its
+       mode lines from kit cells, since d_cosim holds the outputs at 0 at the operating point
+       and the RTL's flops stay unknown without a reset (doc/cosim.md).
+     - rows ctl_bench (every state code started without reset), ctl_reset and powerup_ber with
+       the controller in (0 bits at every corner in the CI run of commit 45f0d20)
    * - S2
      - Light detect asserts 6.6 to 9.6 us after 10 uA arrives, so a sleeping receiver wakes after
        the 300-bit window has ended.
      - serious
-     - Open: the sleep mode is not built yet. valid's delay (32 clocks, 1.28 us at 25 MHz) leaves
-       light detect 1.6 us from the light's arrival to bit 300.
-     - the wake row, once the sleep mode is built
+     - Taps of 33 kOhm, and light detect's feedback sinks, copies and flip mirrors at W/L 16, so
+       that it asserts 1.44 to 2.00 us after 10 uA reaches a sleeping receiver (the wake bench's
+       wake_ns), against the plan's 1.5 us, which ss_cold and ss_hot miss by up to 0.5 us
+       (doc/failures/light-detect-slow-asleep.md). valid waits 12 clocks after a wake rather
+       than 32 (doc/failures/valid-late-after-wake.md). ld_loop_pm is read awake and asleep, on
+       both followers.
+     - rows wake_ber, wake_valid, wake_squelch and wake_valid_asleep at every corner, and
+       ld_loop_pm (58.1 to 61.4 deg)
    * - S3
      - What the plan keeps on in sleep already draws about 103 uA at tt before the signal TIA.
      - serious
-     - Open: the sleep mode is not built yet.
-     - the sleep-current row, once the sleep mode is built
+     - Light detect's bias straight from the ibias diode, rx_bias's PMOS reference and the
+       pedestal off, a sleep reference of 0.6 uA for the signal TIA alone, the reference TIA's
+       load switched off and its output pulled down (doc/failures/reference-tia-follower-asleep.md).
+       The branch-by-branch table in README.md (Sleep mode) closes at 82.0 uA at tt and 56.7 to
+       106.7 uA at the corners.
+     - rows sleep_current_tt and sleep_current (86.1 uA at tt, 61.3 to 110.1 uA over the corners)
    * - S4
      - Whole-receiver transients cost about 60 CPU-s a simulated microsecond, and a gate-level
        controller on transistors would add about 900 MOSFETs to every transient.
      - serious
-     - The controller is proven in Icarus (ctl, 4 CPU-s) and through the stock flow (ctl_flow,
-       89 CPU-s), outside every analog transient. Every whole-receiver bench now simulates the
-       extracted core with its parallel fingers merged, which about halves a bit-error run, and
-       the CI run of commit 0c4667a took 91 CPU-minutes (doc/step-study.md). The d_cosim
-       controller comes with the sleep mode.
-     - the per-bench CPU table of the CI run in README.md
+     - The controller's RTL runs in Icarus under d_cosim with kit cells at its pins, the clock
+       runs only where the controller acts (held low in acquire and ber3), the ld bench uses a
+       build with a dwell of 4 clocks, and the wake and ld decks take a larger step after a
+       recorded comparison (doc/step-study.md, The sleep mode). The gate-level netlist on kit
+       transistors runs once through a sleep and a wake at tt, outside CI (`make wake-gates`).
+     - the CPU table of the CI run in README.md
    * - S5
      - Drawing the receiver as one extracted cell would hide the nets that the loop, opamp and
        ldloop benches open.
@@ -279,13 +291,17 @@ their fixes; the figures after the fixes are those of the sign-off run in README
      - the drawn-receiver configurations, once they are built
    * - S6
      - The dwell rule cannot be met as written, because ld's assert delay grows without bound
-       near the threshold.
+       near the threshold; the ld rows compare assert asleep with release awake; the pedestal
+       was missing from what sleep turns off; the drawn core must change with the TIA's sleep
+       bias.
      - minor
-     - The dwell is named against 8 uA: 128 clocks, 4.27 us at 30 MHz. Light detect asserts at
-       8 uA after 9.64, 10.70, 11.97 and 7.89 us at tt, ss_cold, ss_hot and ff_cold today
-       (`signoff sim design/range.toml ldtime8` with the deck of commit 9a6c018, on the
-       per-finger core), so the sleep mode's shorter taps must bring it under 4.27 us.
-     - the ld rows with the controller acting, once the sleep mode is built
+     - The dwell is named against 8 uA: light detect asserts 3.26 to 3.87 us after en with 8 uA
+       on (`signoff sim design/range.toml ldtime8` on the working tree of commit 72c884f),
+       under the 4.27 us of 128 clocks at 30 MHz. The ld bench reads its assert asleep and its
+       release awake with the controller acting. The pedestal's mirror opens with awake. The
+       core's layout script follows the new schematic, and signoff/rx_core.toml ends in SIGNOFF
+       PASS.
+     - ld_assert, ld_hyst, their mismatch rows and ld_assert_asleep; dark_sink and offset again
    * - G1
      - The offset row at ff_cold, 1.62 V, 70 C with the loop on LA2's output. LA3's offset, the
        output buffer's and the op-amp's reach the input through about 10 kOhm, so the residual
@@ -349,9 +365,9 @@ their fixes; the figures after the fixes are those of the sign-off run in README
      - Asleep, the op-amp is off and ctl floats toward vdd, so the sink would draw at full gate
        drive if its switch opened with en alone.
      - minor (sleep mode)
-     - Open: the sleep mode is not built yet. The sink's switch must open with the sleep line
-       too.
-     - the wake rows, once the sleep mode is built
+     - rx_ocl is enabled by awake, so the sink's switch (and its replica's) opens asleep as well
+       as with en low, and the preset at every wake sets ctl afresh.
+     - rows wake_ber and sleep_current at every corner
    * - G7
      - CI took 245 CPU-minutes on 8 cores, so on a 2-core machine it would run past its 120
        minutes.

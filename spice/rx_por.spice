@@ -13,8 +13,9 @@ xgd ref ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4
 * ref sits at the nfet's V_GS for 1 uA, about 0.63 V, and follows vdd below that
 xgp good ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgn good ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* good rises once vdd exceeds ref by the pfet's V_SG at 1 uA, 1.3 to 1.4 V over the corners,
-* above the limiter bias's need and 0.2 V under the lowest supply
+* good rises once vdd exceeds ref by the pfet's V_SG at 1 uA, 1.09 to 1.31 V over the corners
+* (design/por.spice), 0.3 V under the lowest supply; the offset loop's own bias good still holds
+* its preset until the limiter's bias has settled
 
 * squaring
 xi1n bad good vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 from datasheet import (DatasheetError, Value, acquisition_table, check_values,  # noqa: E402
                        figure_table, limit_text, lookup, number, offset_conditions, offset_samples,
                        rate_at, read_config, read_pending, read_printed, read_values, render,
-                       source, worst_corner)
+                       source, wake_table, worst_corner)
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 VDD = {"tt": 1.8, "ss_cold": 1.62, "ss_hot": 1.62, "ff_cold": 1.98}
@@ -253,13 +253,15 @@ def test_missing_post_log_fails(tmp_path):
 def write_posts(run, corners, extra=None):
     """Posts of the bit-error benches, each with its acquisition, and an ldtime run beside."""
     extra = extra or {}
-    for bench in ("ber", "powerup", "acquire", "ber150"):
+    for bench in ("ber", "powerup", "acquire", "ber150", "wake"):
         for corner in corners:
             folder = run / "henfiber_rx" / "spec" / bench / corner
             folder.mkdir(parents=True, exist_ok=True)
             lines = ["lag 0 UI, sampling phase 0.876 UI", "errors = 0", "eye_ui = 0.97",
                      "idd_ma = 4.1", "latency_ns = 3.76"]
-            figures = dict([("acquire_ns", 640)] + extra.get((bench, corner), []))
+            wake = [("sleep_ua", 86.1), ("asleep_us", 3.76), ("wake_ns", 1626),
+                    ("dout_edges_asleep", 0), ("valid_low_bits", 0)] if bench == "wake" else []
+            figures = dict([("acquire_ns", 640)] + wake + extra.get((bench, corner), []))
             lines += [f"{name} = {number}" for name, number in figures.items()]
             (folder / "post.log").write_text("\n".join(lines) + "\n")
     for corner in corners:
@@ -275,11 +277,31 @@ def test_acquisition_figures(tmp_path):
     extra = {("ber", "ss_hot"): [("acquire_ns", 1230)],
              ("powerup", "ss_hot"): [("acquire_ns", 80)],
              ("acquire", "ss_hot"): [("acquire_ns", 0)],
+             ("wake", "ss_hot"): [("acquire_ns", 2230)],
              ("ldtime", "ss_hot"): [("ld_assert_us", 5.812), ("ld_release_us", 3.9)]}
     write_posts(tmp_path, CORNERS, extra)
     lines = acquisition_table(tmp_path, tmp_path / "ldtime", CORNERS)
-    assert lines[2] == "| tt | 640 ns | 640 ns | 640 ns | 5.50 us | 4.25 us |"
-    assert lines[4] == "| ss_hot | 1230 ns | 80 ns | 0 ns | 5.81 us | 3.90 us |"
+    assert lines[2] == "| tt | 640 ns | 640 ns | 640 ns | 640 ns | 5.50 us | 4.25 us |"
+    assert lines[4] == "| ss_hot | 1230 ns | 80 ns | 0 ns | 2230 ns | 5.81 us | 3.90 us |"
+
+
+def test_wake_figures(tmp_path):
+    extra = {("wake", "ff_cold"): [("sleep_ua", 110.06), ("wake_ns", 1440),
+                                   ("valid_low_bits", 3), ("dout_edges_asleep", 2)],
+             ("wake", "tt"): [("asleep_us", 3.1)]}
+    write_posts(tmp_path, CORNERS, extra)
+    lines = wake_table(tmp_path, CORNERS)
+    assert lines[2] == "| tt | 86.1 uA | 3.10 us | 1626 ns | 640 ns | 0 | 0 |"
+    assert lines[-1] == "| ff_cold | 110 uA | 3.76 us | 1440 ns | 640 ns | 3 | 2 |"
+
+
+def test_wake_figure_missing_fails(tmp_path):
+    write_posts(tmp_path, CORNERS)
+    post = tmp_path / "henfiber_rx" / "spec" / "wake" / "ss_cold" / "post.log"
+    post.write_text("".join(line + "\n" for line in post.read_text().splitlines()
+                            if not line.startswith("sleep_ua")))
+    with pytest.raises(DatasheetError, match="no sleep_ua printed"):
+        wake_table(tmp_path, CORNERS)
 
 
 def test_acquisition_without_a_post_fails(tmp_path):
@@ -454,7 +476,8 @@ def test_datasheet_first_line_and_contents(written):
             "| 0 of 254 bits wrong | 0 of 254 bits wrong | 0 of 254 bits wrong "
             "| 0 of 254 bits wrong, eye 0 UI |") in text
     assert "at ss_hot, the corner with the narrowest eye" in text
-    assert "| tt | 640 ns | 640 ns | 640 ns | 5.50 us | 4.25 us |" in text
+    assert "| tt | 640 ns | 640 ns | 640 ns | 640 ns | 5.50 us | 4.25 us |" in text
+    assert "| tt | 86.1 uA | 3.76 us | 1626 ns | 640 ns | 0 | 0 |" in text
     assert "not in this run" not in text
 
 

@@ -31,7 +31,10 @@ PLOT_BYTES = 80_000
 ACQUISITION = [
     ("ber", "after en rises", "en rises at 0 with the light already on"),
     ("powerup", "after power-up", "the supply reaches 90 % of its 1 us ramp with en tied high"),
-    ("acquire", "after light arrives", "the light arrives at 0.2 us on a receiver settled in the dark"),
+    ("acquire", "after light arrives", "the light arrives at 4.2 us on a receiver enabled at 0 and "
+     "settled in the dark, its clock held low so that it stays awake"),
+    ("wake", "after light wakes it", "the light arrives at 9 us on a receiver that fell asleep "
+     "after the dwell"),
 ]
 
 # rows whose bench prints more than one figure at a corner
@@ -672,6 +675,23 @@ def acquisition_table(run, ldtime_run, corners):
     return lines
 
 
+def wake_table(run, corners):
+    """Sleep current, time asleep, wake time and valid from the wake bench's posts."""
+    lines = ["| Corner | Supply current asleep | Asleep before the light | Wake | First right bit "
+             "| Bits with valid low | dout edges asleep |",
+             "|---|---|---|---|---|---|---|"]
+    for corner in corners:
+        post = run / "henfiber_rx" / "spec" / "wake" / corner / "post.log"
+        lines.append(
+            f"| {corner} | {number(printed_figure(post, 'sleep_ua'))} uA "
+            f"| {number(printed_figure(post, 'asleep_us'))} us "
+            f"| {number(printed_figure(post, 'wake_ns'))} ns "
+            f"| {number(printed_figure(post, 'acquire_ns'))} ns "
+            f"| {number(printed_figure(post, 'valid_low_bits'))} "
+            f"| {number(printed_figure(post, 'dout_edges_asleep'))} |")
+    return lines
+
+
 def offset_table(samples, limit):
     lines = [f"| Condition | Least | Greatest | Sigma | Within {limit:g} uA |", "|---|---|---|---|---|"]
     for condition, offsets in samples.items():
@@ -763,7 +783,9 @@ def write_datasheet(run, run_name, ldtime_run, ldtime_name, out_dir, root):
         "light-detect flag (ld) come out. Two matched shunt-feedback TIAs see the photodiode and "
         "a dark dummy, three resistively loaded limiter stages amplify their difference, and an "
         "offset loop steers a sink at the reference input so that both inputs carry the average "
-        "photocurrent. Light detect weighs the average photocurrent against the idet reference.",
+        "photocurrent. Light detect weighs the average photocurrent against the idet reference. "
+        "While no light arrives the receiver sleeps with light detect alive, under a small "
+        "controller clocked by the host, and light wakes it within the same 300-bit window as en.",
         "",
         "```",
         diagram,
@@ -787,7 +809,8 @@ def write_datasheet(run, run_name, ldtime_run, ldtime_name, out_dir, root):
         "| Photodiode | bench model of 7.6 pF, 0.1 A/W and a 113 MHz pole, with a matched dark dummy at pdref |",
         "| ibias | 20 uA into the pin, from a source with 10 MOhm and 1 pF to ground |",
         "| idet | 6 uA into the pin, from a source with 10 MOhm and 1 pF to ground |",
-        "| Loads | dout and ld each drive a sky130_fd_sc_hd__buf_2 input and 20 fF |",
+        "| Loads | dout, ld and valid each drive a sky130_fd_sc_hd__buf_2 input and 20 fF |",
+        "| clk | 25 MHz with 1 ns edges through 50 Ohm; held low in the acquire and ber3 benches |",
         "| Supply and ground | through 1 Ohm each in the bit-error testbenches |",
         "",
         "The corners move the resistors and capacitors with the transistors, slow with high "
@@ -856,11 +879,21 @@ def write_datasheet(run, run_name, ldtime_run, ldtime_name, out_dir, root):
         *[f"- in the {bench} bench, when {about}" for bench, _, about in ACQUISITION],
         "",
         "Light detect's times come from another run, " + ldtime_name + ", of the bench ldtime "
-        "(design/range.toml, `make ldtime`). The receiver is enabled and settled in the dark, "
-        "10 uA of light arrives at 1 us and goes at 31 us, and each time runs from the light's "
-        "step to ld's crossing of half the supply. The light is the pattern's average without "
-        "the pattern, since light detect reads the average through taps of a few "
-        "microseconds.",
+        "(design/range.toml, `make ldtime`). en rises at 0 in the dark with the clock running, "
+        "the receiver falls asleep after the dwell, 10 uA of light arrives at 9 us and goes at "
+        "39 us, and each time runs from the light's step to ld's crossing of half the supply, "
+        "so the assert is read asleep and the release awake. The light is the pattern's average "
+        "without the pattern, since light detect reads the average through its taps.",
+        "",
+        "## Sleep and wake",
+        "",
+        "The wake bench enables the receiver at 0 in the dark with the clock running, and the "
+        "dwell puts it to sleep. Its supply current is read asleep over 8.5 to 9 us, and at 9 us "
+        "PRBS7 at 10 uA arrives. The wake time runs from the light's arrival to the sleep line's "
+        f"fall, and the valid column counts the compared bits {BER_WINDOW[0]} to "
+        f"{BER_WINDOW[1]} during which valid was low. Every figure is from {run_name}.",
+        "",
+        *wake_table(run, corner_names),
         "",
         *acquisition_lines,
         "",

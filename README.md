@@ -34,6 +34,11 @@ average photocurrent, through megohm taps that start at the resistor's own conta
 weighs a copy of it against idet with idet/4 of hysteresis. The core (both TIAs, their bias
 and the offset op-amp) is drawn, and every whole-receiver bench runs on its extracted netlist.
 
+While no light arrives the receiver sleeps: a small controller (rx_ctl) clocked by the host
+turns off everything but the signal TIA at a low bias and light detect, and light detect wakes
+it with no clock. henfiber_rx is the analog level (spice/rx_analog.spice) and the controller,
+which runs as its RTL in Icarus under ngspice's d_cosim in every whole-receiver transient.
+
 A link model in Python (src/henfiber_model, doc/model.md) takes its parameters from the
 receiver's own runs at each corner and predicts the eye at dout and the bit error rate against
 average photocurrent. doc/datasheet.md collects every figure of the sign-off run with its source
@@ -47,16 +52,17 @@ and its plots, and `make datasheet` writes it.
 | pdref | in | about 0.65 V | dummy photodiode cathode |
 | ibias | in | 20 uA into the pin | bias reference |
 | idet | in | 6 uA into the pin | light-detect reference |
-| en | in | CMOS | high enables the receiver; low holds every current off and both outputs low |
-| dout | out | CMOS | data, high for light |
+| en | in | CMOS | high enables the receiver; low holds every current off and every output low |
+| clk | in | CMOS, 20 to 30 MHz | host clock for the sleep controller; held or absent, the receiver stays awake |
+| dout | out | CMOS | data, high for light; low while asleep |
 | ld | out | CMOS | light detected |
+| valid | out | CMOS | the receiver is awake and its offset loop has had its acquisition time |
 | vdd, vss | supply | 1.62 to 1.98 V | vss is the substrate and both photodiode anodes |
 
 ## Sleep controller
 
 rx_ctl (rtl/rx_ctl.sv) is the receiver's first logic block, a small synchronous controller that
-will sequence the sleep mode from a host clock. It is built and proven on its own here, and the
-analog blocks do not use it yet. The receiver stays awake while light detect sees light, goes to
+sequences the sleep mode from a host clock. The receiver stays awake while light detect sees light, goes to
 sleep once ld has been low for a dwell of 128 clocks, and wakes at once, with no clock, when ld
 rises, when en falls or when the power-on reset is asserted. A stopped clock can therefore only
 keep the receiver awake, and the receiver never needs the clock to receive.
@@ -81,9 +87,9 @@ The reset state is awake with every counter cleared. Only the clocked dwell sets
 flag, and en low, por_n low or ld high clear it as levels. Each asynchronous input reaches the
 counters through a two-stage synchroniser, and each asynchronous clear is released on the second
 clock edge after its cause has gone. The dwell is 128 clocks (4.3 us at 30 MHz). It must outlast
-light detect's assert delay at 8 uA, so that returning light keeps a working link awake, and
-today's light detect takes 7.9 to 12.0 us there, so the sleep mode's shorter taps must bring it
-under 4.3 us. valid falls as soon as the receiver leaves awake. It rises a fixed count of clocks
+light detect's assert delay at 8 uA after en, so that returning light keeps a working link
+awake, and light detect takes 3.26 to 3.87 us there over the four corners (`signoff sim
+design/range.toml ldtime8` on the working tree of commit 72c884f). valid falls as soon as the receiver leaves awake. It rises a fixed count of clocks
 after the dwell counter clears, once the offset loop has acquired, and the count depends on how
 the receiver became awake:
 
@@ -124,6 +130,82 @@ removal check of an internally released clear against the clock, with setup slac
 32.3 ns at 30 MHz. The planted slip tests/faults/ctl_dwell_end_six_bits.patch, which decodes the
 dwell's end from six of the counter's seven bits, gave 21626 failing samples in the same run.
 The testbench and reset test took 4 CPU-s and the flow 89 CPU-s.
+
+## Sleep mode
+
+| Mode | Entered when | On | dout | valid |
+|---|---|---|---|---|
+| off | en low, or the supply under the power-on reset's threshold | nothing | low | low |
+| awake | en and the reset released, or ld high while asleep | every block; the loop's preset runs as at en | live | high after 32 clocks from reset, 12 from a wake |
+| asleep | ld low for the dwell of 128 clocks while awake | signal TIA at its sleep bias, light detect, the ibias diode, the power-on reset | low | low |
+
+Asleep, the limiter and its constant-gm bias, the output buffer (whose NAND holds dout low), the
+op-amp, the reference TIA, the sink and its replica, the pedestal and rx_bias's PMOS reference
+are off. The sink's switch opens with awake, so the floating ctl draws nothing, and the preset
+at the wake overwrites C_int. The signal TIA keeps its loop at a load of 24 to 64 uA from a sleep
+reference of 0.6 uA (rx_bias), which still carries 63 uA of light through R_F and holds the input
+at 0.49 to 0.55 V. The reference TIA's loads are switched off at their gate line and its output
+is pulled to vss, so that both TIAs still share one filtered bias while awake. Light detect takes
+its bias straight from the ibias diode, reads R_F's drop through taps of 33 kOhm, and holds ld
+low for about 1.5 us after its followers start, since its comparator's two paths start apart
+(doc/failures/light-detect-pulse-at-enable.md). The power-on reset (rx_por) is a supply
+detector like the offset loop's bias good, and holds the controller in reset below 1.09 to
+1.31 V over the four corners (`signoff sim design/sleep.toml por`, a 10 us supply ramp with en
+tied to it, on the working tree of commit 45f0d20).
+
+The supply current asleep in the dark, branch by branch, from an operating point of the analog
+level with the schematic core (`signoff sim design/sleep.toml sleep_op` on the working tree of
+commit 72c884f), in uA; the reference pins' own currents (20 uA into ibias, 6 uA into idet) are
+apart:
+
+| Branch | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| signal TIA load | 44.0 | 24.1 | 31.0 | 64.4 |
+| signal TIA follower | 9.3 | 7.3 | 7.5 | 11.3 |
+| reference TIA | 0.02 | 0.00 | 0.03 | 0.03 |
+| TIA bias mirror and its sleep feed | 1.3 | 1.0 | 1.0 | 1.7 |
+| sleep reference | 0.9 | 0.7 | 0.8 | 1.1 |
+| light detect's bias diode | 3.3 | 3.0 | 3.2 | 3.4 |
+| light detect's followers | 6.6 | 6.0 | 6.4 | 6.9 |
+| light detect's copies | 6.6 | 6.0 | 6.3 | 6.9 |
+| light detect's comparator | 6.8 | 6.2 | 6.5 | 7.2 |
+| power-on reset | 3.1 | 2.4 | 2.5 | 3.8 |
+| everything else | 0.00 | 0.00 | 0.00 | 0.01 |
+| total | 82.0 | 56.7 | 65.4 | 106.7 |
+
+The controller's own current is not simulated (it runs in Icarus). Its 20 flip-flops hold
+their state asleep while the clock runs; the host can stop the clock in sleep, since a stopped
+clock only keeps the receiver awake once light returns.
+
+Light wakes a sleeping receiver through light detect, which asserts 1.4 to 2.0 us after 10 uA
+arrives at the four corners (the wake bench's wake_ns), the loop's preset runs, and the first
+bits are right 1.6 to 2.2 us after the light, inside the 300-bit window (3.0 us) that en has.
+valid follows 12 clocks later. The controller's dwell must outlast light detect's assert delay,
+so a link whose light sits under light detect's threshold (about 6 uA average, the ber3 bench's
+3 uA for example) falls asleep unless the host stops the clock, which then keeps it awake.
+
+### The controller in the benches
+
+In every whole-receiver transient that starts with en low or from a supply ramp, spice/rx_ctl.spice
+runs the RTL in Icarus under ngspice's d_cosim, with one input and one output vector. A kit cell
+stands at each of its pins (clkbuf_1 for clk, buf_1 for por_n, en and ld, buf_2 for awake,
+sleep and valid), so no bridge drives an analog block, and `make cosim` compiles the RTL into
+build/cosim/. The host clock is a 25 MHz pulse with 1 ns edges through 50 Ohm. d_cosim holds its
+outputs at 0 at the operating point, and the RTL's flops have no value until a reset, so a deck
+that starts with en high and ld low would leave awake unknown (doc/cosim.md). The benches that
+start settled at an operating point with en high, and those with no logic acting (noise, dark,
+offset, loop, tia, opamp, ldloop and the model's decks), therefore use the analog level with
+its awake and sleep lines from kit cells (rx_bench_mode in benches/fixture.spice). acquire and
+ber3 hold the clock low, acquire so that the dark-settled loop it tests is not put to sleep
+first (that case is the wake bench's) and ber3 because its 3 uA lies under light detect's
+threshold. The ld bench uses a build of the controller with a dwell of 4 clocks, since the full
+dwell on kit cells would cost about 12 CPU-s in each of its 404 runs while the dwell's length
+has no part in the thresholds; its clock runs once light detect has settled after en, its ramp
+up is read asleep and its ramp down awake, and the row ld_assert_asleep checks that the assert
+was read asleep.
+
+`make wake-gates` runs the wake bench once at tt with the flow's gate-level netlist on kit
+transistors (yosys's write_spice of the routed controller, `make ctl-gates`) in place of the RTL.
 
 ## Results
 

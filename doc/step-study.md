@@ -766,6 +766,58 @@ decks take 100 ps (66 ps at 150 Mb/s). A second doubling of the model bench's de
 133 ps, moved the 100 Mb/s eye by up to 0.006 UI at four corners and was not taken (the same
 section). ber63_10db, which only `make range` runs, keeps 50 ps.
 
+## The sleep mode
+
+The sleep mode put the controller under d_cosim into the whole-receiver transients, and three
+decks changed their solver or step on the evidence below.
+
+### KLU and the running clock
+
+With the clock running, KLU stopped ber at tt and ff_cold, ber150 at ss_hot and wake at tt and
+ss_cold with "timestep too small" (doc/failures/klu-with-running-clock.md). Those three decks run
+on Sparse. ber63, powerup, acquire, ber3, startup and ld kept their solver, since they ran
+through at every corner.
+
+### wake at 300 ps
+
+The wake deck at its first step of 150 ps (the CI run of commit 72c884f) against the same deck at
+300 ps (`signoff sim design/ldfalse.toml wake_step300` on the working tree of commit 72c884f):
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| sleep_ua, 150 ps | 86.115 | 61.299 | 72.410 | 110.057 |
+| sleep_ua, 300 ps | 86.102 | 61.298 | 72.413 | 110.090 |
+| wake_ns, 150 ps | 1625.9 | 1703.9 | 2003.8 | 1440.0 |
+| wake_ns, 300 ps | 1626.0 | 1704.1 | 2004.0 | 1439.9 |
+| valid_asleep_ns, 150 ps | 0.0415 | 0.0624 | 0.0551 | 0.0264 |
+| valid_asleep_ns, 300 ps | 0.0413 | 0.0600 | 0.0547 | 0.0267 |
+| eye_ui (no row), 150 ps | 0.9688 | 0.9593 | 0.9374 | 0.9715 |
+| eye_ui (no row), 300 ps | 0.9678 | 0.9608 | 0.9383 | 0.9722 |
+
+errors, dout_edges_asleep and valid_low_bits were 0 in both. The largest move of a row's figure
+is 0.033 uA of sleep current, and the eye, which no row reads here, moved by at most 0.0015 UI.
+The four runs took 569 s against 949 s, both read from the logs of a busy machine.
+
+### ld at 2 us
+
+The ld bench's ramp at 1 us steps (the CI run of commit 72c884f, with the controller built with
+a dwell of 8 clocks) against 2 us steps with the same build (`signoff sim design/ldfalse.toml
+ld_step2` on the working tree of commit 72c884f):
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| assert_ua, 1 us | 6.0864 | 6.0664 | 6.1164 | 6.0964 |
+| assert_ua, 2 us | 6.0927 | 6.0728 | 6.1128 | 6.0928 |
+| release_ua, 1 us | 4.5736 | 4.5276 | 4.5584 | 4.6134 |
+| release_ua, 2 us | 4.5844 | 4.5195 | 4.5593 | 4.6240 |
+| hyst_ua, 1 us | 1.5128 | 1.5388 | 1.5580 | 1.4830 |
+| hyst_ua, 2 us | 1.5083 | 1.5533 | 1.5536 | 1.4688 |
+
+The largest move is 0.0145 uA of hysteresis, against a row limit 0.47 uA away and the ramp's own
+resolution of 0.02 uA at 2 us. A run took about 6.5 CPU-s against 7.7. The bench then moved to a
+build with a dwell of 4 clocks and 8 clock cycles in place of 8 and 12, which changes only how
+the receiver gets to sleep before the ramp.
+
 ## Not covered
 
 The second study ran at tt, ss_hot and ff_cold for the bit-error benches, not at ss_cold, and
@@ -777,3 +829,5 @@ offset change of one period (0.0047 uA) sits close to its 0.005 uA tolerance. Th
 ran the bit-error benches at tt, ss_hot and ff_cold only, and drew no mismatch sample, as CI runs
 them without. model_noise's benches/model/noise_record.spice keeps 100 ps, because the third study
 did not run it.
+The sleep mode's comparisons ran the nominal decks at the four corners and drew no mismatch
+sample, though the ld bench's mismatch rows run on the same step.
