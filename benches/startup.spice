@@ -23,7 +23,9 @@ xrefs ibias idet rx_bench_refs
 vlight light 0 10u
 xpd pd 0 light 0 photodiode
 xdum pdref 0 photodiode_dark
-xclk clk rx_bench_clock
+* The clock is held low: the controller takes the supply ramp through its power-on reset and
+* passes awake with no clock, and the bench reads only the limiter's bias.
+xclk clk rx_bench_clock_low
 xdut pd pdref ibias idet vdd clk dout ld valid vdd 0 henfiber_rx
 xload dout ld vdd 0 rx_bench_loads
 xvload valid vdd 0 rx_bench_valid_load
@@ -55,7 +57,8 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 save v(vdd) v(en) v(vdde) v(vddr) v(xdut.xanalog.lap) v(xdut.xanalog.lan) v(xen.lap) v(xen.lan) v(xref.lap) v(xref.lan) v(xen.xocl.preset) v(xen.xcore.xop_tail)
-tran 2n 4u 0 2n
+* 3 us: the slowest run settles 1.2 us in, and 4 us gave the same figures to the printed digit
+tran 2n 3u 0 2n
 let bias = v(vdd) - (v(xdut.xanalog.lap) + v(xdut.xanalog.lan)) / 2
 wrdata ramp.dat v(vdd) v(en) bias
 let bias = v(vdde) - (v(xen.lap) + v(xen.lan)) / 2

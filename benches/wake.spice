@@ -37,8 +37,8 @@ xvload valid vdd vss rx_bench_valid_load
 .control
 set num_threads=1
 save v(dout) v(valid) v(xdut.sleep) i(vsup)
-* 300 ps steps: against 150 ps no row's figure moved (doc/step-study.md, The sleep mode)
-tran 50p 14.6u 0 300p
+* 450 ps steps: against 150 and 300 ps no row's figure moved (doc/step-study.md, The sleep mode)
+tran 50p 14.6u 0 450p
 let idd = -i(vsup)
 set wr_singlescale
 set wr_vecnames
