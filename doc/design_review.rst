@@ -282,7 +282,8 @@ their fixes; the figures after the fixes are those of the sign-off run in README
        build with a dwell of 4 clocks, and the wake and ld decks take a larger step after a
        recorded comparison (doc/step-study.md, The sleep mode). The gate-level netlist on kit
        transistors runs once through a sleep and a wake at tt, outside CI (`make wake-gates`).
-     - the CPU table of the CI run in README.md
+     - the CPU table of the CI run in README.md; CI is over its budget of 150 CPU-minutes
+       (row G7)
    * - S5
      - Drawing the receiver as one extracted cell would hide the nets that the loop, opamp and
        ldloop benches open.
@@ -379,5 +380,6 @@ their fixes; the figures after the fixes are those of the sign-off run in README
        into kit devices with m, which keeps the per-finger figures, and ber, powerup, acquire,
        ber63 and the model's records take 1.5 times their largest step (doc/step-study.md). The
        CI run of commit 0c4667a took 91 CPU-minutes and 19.2 min wall on 8 cores, with the
-       controller's benches in.
+       controller's benches in. Open again with the sleep mode: the CI runs of commits 45f0d20
+       and 9ee0f3b took 152.5 and 172.8 CPU-minutes and 27.5 and 31.7 min wall (README.md, CPU).
      - the per-bench CPU table of the CI run in README.md

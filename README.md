@@ -89,8 +89,8 @@ counters through a two-stage synchroniser, and each asynchronous clear is releas
 clock edge after its cause has gone. The dwell is 128 clocks (4.3 us at 30 MHz). It must outlast
 light detect's assert delay at 8 uA after en, so that returning light keeps a working link
 awake, and light detect takes 3.26 to 3.87 us there over the four corners (`signoff sim
-design/range.toml ldtime8` on the working tree of commit 72c884f). valid falls as soon as the receiver leaves awake. It rises a fixed count of clocks
-after the dwell counter clears, once the offset loop has acquired, and the count depends on how
+design/range.toml ldtime8` on the working tree of commit 72c884f). valid falls as soon as the
+receiver leaves awake. It rises a fixed count of clocks after the dwell counter clears, once the offset loop has acquired, and the count depends on how
 the receiver became awake:
 
 | Parameter | Default | Rule |
@@ -121,15 +121,14 @@ a time, with a 5 % derate and the flow's SPEF. That SPEF is OpenRCX's extraction
 platform's nominal rules, so the slow corner is not timed at maximum wiring RC nor the fast one
 at minimum. `make ctl` runs all three.
 
-In the CI run of commit 0c4667a the testbench compared 158235 samples with no failure, the reset
+In the CI run of commit 9ee0f3b the testbench compared 175643 samples with no failure, the reset
 test found no unknown output, and the flow left no routing, DRC or antenna violation. The routed
-controller has 77 cells (20 flip-flops, the logic, two conb_1 ties, the clock tree and 7 hold
-buffers, without fill, tap and decap cells) in a core of 43.7 by 43.5 um (1902 um2) on a 60 um
-square die. Its worst slack is 0.387 ns at the slow corner and 0.180 ns at the fast one, both a
-removal check of an internally released clear against the clock, with setup slack of 29.9 and
-32.3 ns at 30 MHz. The planted slip tests/faults/ctl_dwell_end_six_bits.patch, which decodes the
-dwell's end from six of the counter's seven bits, gave 21626 failing samples in the same run.
-The testbench and reset test took 4 CPU-s and the flow 89 CPU-s.
+controller has 78 cells (20 flip-flops, the logic, two conb_1 ties, the clock tree and hold
+buffers, without fill, tap and decap cells) in a core of 1902 um2 on a 60 um square die. Its
+worst slack is 0.673 ns at the slow corner and 0.218 ns at the fast one, both hold checks, with
+setup slack of 29.8 and 32.2 ns at 30 MHz. The planted slip tests/faults/ctl_dwell_end_six_bits.patch,
+which decodes the dwell's end from six of the counter's seven bits, gave 20741 failing samples in
+the same run. The testbench and reset test took 5 CPU-s and the flow 98 CPU-s.
 
 ## Sleep mode
 
@@ -209,64 +208,77 @@ transistors (yosys's write_spice of the routed controller, `make ctl-gates`) in 
 
 ## Results
 
-Every figure in this section is from the CI run of commit 0c4667a (`HOME=$(mktemp -d) CI=true
+Every figure in this section is from the CI run of commit 9ee0f3b (`HOME=$(mktemp -d) CI=true
 bash .ci/run` in a fresh clone with nothing beside it, signoff 1.6c, 2026-12-24), unless a
 paragraph names another run. `signoff run signoff/henfiber_rx.toml` and `signoff run
 signoff/rx_core.toml` both ended in SIGNOFF PASS, and signoff/pending is empty. The run exited 0
-and took 19.2 min wall and 91 CPU-minutes (86 user, 5 system) on 8 cores, inside the budget of
-150 CPU-minutes and 30 minutes (see CPU below). The commits after it change documents, the
-datasheet generator's source labels and its test, and the controller's testbench, which now also
-compiles in Debian's Icarus 12 with the same samples and figures. A second CI run, on commit
-ca3ea54, gave the same row table to the printed digit and SIGNOFF PASS on both configurations,
-in 18.2 min wall and 87 CPU-minutes. In every whole-receiver bench the core (both
+and took 31.7 min wall and 172.8 CPU-minutes (166.0 user, 6.7 system) on 8 cores, over the
+budget of 150 CPU-minutes and 30 minutes (see CPU below). The commits after it change documents,
+the datasheet generator and its test, and comments. In every whole-receiver bench the core (both
 TIAs, their bias and the offset op-amp) is its layout as extracted by Magic (capacitance only),
 with each group of parallel fingers merged into one kit device with m (doc/step-study.md, The
 merged core), and the other blocks are schematics with junction areas and estimated wire
-capacitance, so signoff labels the rows "met on the schematic". A dash is a corner that the row
-does not name. doc/datasheet.md holds the same figures with their plots.
+capacitance, so signoff labels the rows "met on the schematic". The controller runs as its RTL
+under d_cosim wherever the receiver's transient starts with en low or from a supply ramp, and
+the other benches use the analog level (Sleep mode, The controller in the benches). A dash is a
+corner that the row does not name. doc/datasheet.md holds the same figures with their plots.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| ber_tt | at most 0 bits | 0 | - | - | - | met, extracted core |
-| ber | at most 0 bits | 0 | 0 | 0 | 0 | met, extracted core |
-| eye | at least 0.6 UI | 0.977 | 0.978 | 0.976 | 0.972 | met, extracted core |
-| idd | at most 9 mA | 4.30 | - | - | - | met, extracted core |
-| noise | at most 0.5 uA rms | 0.125 | 0.116 | 0.129 | 0.127 | met, extracted core |
-| offset | at least 0.98 of 200 samples within 1 uA | - | 1.00 at 0 C, 1.00 at 70 C | - | 1.00 at 0 C, 1.00 at 70 C | met, extracted core, 1.62 V |
-| loop_pm | at least 55 deg | 86.1 | 86.4 | 86.3 | 85.8 | met, extracted core |
-| loop_flow | 120 to 300 kHz | 193 | 167 | 142 | 256 | met, extracted core |
-| ld_assert | 4 to 8 uA | 6.19 | 6.17 | 6.20 | 6.20 | met, extracted core |
-| ld_hyst | at least 1 uA | 1.68 | 1.70 | 1.72 | 1.65 | met, extracted core |
-| tia_peaking | at most 1 dB | 0.493 | 0.239 | 0.419 | 0.254 | met, extracted core |
-| opamp_pm | at least 55 deg | 83.1 | 87.3 | 85.1 | 79.8 | met, extracted core |
-| ld_loop_pm | at least 55 deg | 77.9 | 80.8 | 81.4 | 70.8 | met, extracted core |
-| startup | at most 1 us | 0.407 | 0.649 | 0.071 | 0.027 | met, extracted core |
-| model_eye | at most 0.1 UI | 0.0075 | 0.0156 | 0.0158 | 0.0047 | met, model against the extracted core |
-| model_sensitivity (stretch) | at most 3 uA | 2.38 | 1.94 | 2.21 | 2.59 | met, model |
-| ber150 (stretch) | at most 0 bits | 0 | - | - | - | met, extracted core |
+| ber_tt | at most 0 bits | 0 | - | - | - | met, with the controller |
+| ber | at most 0 bits | 0 | 0 | 0 | 0 | met, with the controller |
+| eye | at least 0.6 UI | 0.974 | 0.957 | 0.969 | 0.972 | met, with the controller |
+| idd | at most 9 mA | 4.30 | - | - | - | met, with the controller |
+| noise | at most 0.5 uA rms | 0.128 | 0.127 | 0.137 | 0.128 | met, analog level |
+| offset | at least 0.98 of 200 samples within 1 uA | - | 1.00 at 0 C, 1.00 at 70 C | - | 1.00 at 0 C, 1.00 at 70 C | met, analog level, 1.62 V |
+| loop_pm | at least 55 deg | 86.1 | 86.4 | 86.3 | 85.8 | met, analog level |
+| loop_flow | 120 to 300 kHz | 193 | 167 | 142 | 257 | met, analog level |
+| ld_assert | 4 to 8 uA | 6.09 | 6.07 | 6.11 | 6.09 | met, with the controller, asleep |
+| ld_hyst | at least 1 uA | 1.52 | 1.55 | 1.55 | 1.47 | met, with the controller, asleep then awake |
+| tia_peaking | at most 1 dB | 0.504 | 0.209 | 0.431 | 0.266 | met, analog level |
+| opamp_pm | at least 55 deg | 83.1 | 87.3 | 85.1 | 79.8 | met, analog level |
+| ld_loop_pm | at least 55 deg | 59.7 | 58.1 | 61.4 | 58.6 | met, analog level, both modes |
+| startup | at most 1 us | 0.413 | 0.705 | 0.140 | 0.318 | met, with the controller on the ramp |
+| model_eye | at most 0.1 UI | 0.0073 | 0.0147 | 0.0159 | 0.0048 | met, model against the analog level |
+| model_sensitivity (stretch) | at most 3 uA | 2.52 | 1.92 | 2.40 | 2.68 | met, model |
+| ber150 (stretch) | at most 0 bits | 0 | - | - | - | met, with the controller |
 | ctl_bench | at most 0 samples | 0 | - | - | - | met, controller RTL in Icarus |
 | ctl_reset | at most 0 outputs | 0 | - | - | - | met, controller RTL in Icarus |
 | ctl_route | at most 0 violations | 0 | - | - | - | met, controller routed by the stock flow |
-| ctl_slack_slow | at least 0 ns | 0.387 | - | - | - | met, routed controller, slow library |
-| ctl_slack_fast | at least 0 ns | 0.180 | - | - | - | met, routed controller, fast library |
+| ctl_slack_slow | at least 0 ns | 0.673 | - | - | - | met, routed controller, slow library |
+| ctl_slack_fast | at least 0 ns | 0.218 | - | - | - | met, routed controller, fast library |
 
 The project's own rows, in signoff/henfiber_rx.toml:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| offset_sigma | sigma of the residual offset at most 0.2 uA over the offset row's 200 samples | - | 0.098 at 0 C, 0.102 at 70 C | - | 0.137 at 0 C, 0.148 at 70 C | met, extracted core, 1.62 V |
-| model_noise | transistors' input-referred noise over the model's sigma, 0.8 to 1.25 | 1.08 | 1.09 | 1.08 | 1.07 | met, model against the extracted core |
-| ld_assert_mismatch | at least 0.98 of 200 samples with ld_assert in 4 to 8 uA | - | 1.00 | - | 1.00 | met, extracted core |
-| ld_hyst_mismatch | at least 0.98 of 200 samples with ld_hyst of at least 1 uA | - | 1.00 | - | 1.00 | met, extracted core |
-| dark_sink | sigma over mean of the dark sink current at most 0.2 over 200 samples | - | 0.166 | - | 0.191 | met, extracted core |
-| startup_settled | no run that ends outside 5 % of the reference | 0 | 0 | 0 | 0 | met, extracted core |
-| powerup_ber | at most 0 bits after a 1 us supply ramp with en tied high | 0 | 0 | 0 | 0 | met, extracted core |
-| acquire_ber | at most 0 bits after light arrives on a receiver settled in the dark | 0 | 0 | 0 | 0 | met, extracted core |
-| ber150_corners | at most 0 bits at 150 Mb/s | 0 | 0 | 0 | 0 | met, extracted core |
-| eye150 | at least 0.8 UI at 150 Mb/s | 0.957 | 0.951 | 0.941 | 0.962 | met, extracted core |
-| ber63 | at most 0 bits at 63 uA average, 6 dB extinction | 0 | 0 | 0 | 0 | met, extracted core |
-| eye63 | at least 0.8 UI at 63 uA average, 6 dB extinction | 0.954 | 0.890 | 0.904 | 0.968 | met, extracted core |
-| ber3 | at most 0 bits at 3 uA average, 10 dB extinction | 0 | 0 | 0 | 0 | met, extracted core |
+| sleep_current_tt | at most 100 uA asleep in the dark, 1.8 V | 86.1 | - | - | - | met |
+| sleep_current | at most 150 uA asleep in the dark | 86.1 | 61.3 | 72.4 | 110.0 | met |
+| wake_ber | at most 0 bits in bits 300 to 553 after light wakes the receiver | 0 | 0 | 0 | 0 | met |
+| wake_squelch | no edge of dout asleep | 0 | 0 | 0 | 0 | met |
+| wake_valid_asleep | valid high asleep for at most 1 ns | 0.040 | 0.062 | 0.055 | 0.027 | met |
+| wake_valid | no compared bit after a wake with valid low | 0 | 0 | 0 | 0 | met |
+| ld_assert_asleep | the ld bench's assert read asleep | 1 | 1 | 1 | 1 | met |
+| offset_sigma | sigma of the residual offset at most 0.2 uA over the offset row's 200 samples | - | 0.094 at 0 C, 0.099 at 70 C | - | 0.133 at 0 C, 0.144 at 70 C | met, analog level, 1.62 V |
+| model_noise | transistors' input-referred noise over the model's sigma, 0.8 to 1.25 | 1.07 | 1.08 | 1.08 | 1.07 | met, model against the analog level |
+| ld_assert_mismatch | at least 0.98 of 200 samples with ld_assert in 4 to 8 uA | - | 1.00 | - | 1.00 | met, with the controller |
+| ld_hyst_mismatch | at least 0.98 of 200 samples with ld_hyst of at least 1 uA | - | 1.00 | - | 1.00 | met, with the controller |
+| dark_sink | sigma over mean of the dark sink current at most 0.2 over 200 samples | - | 0.164 | - | 0.187 | met, analog level |
+| startup_settled | no run that ends outside 5 % of the reference | 0 | 0 | 0 | 0 | met |
+| powerup_ber | at most 0 bits after a 1 us supply ramp with en tied high | 0 | 0 | 0 | 0 | met, with the controller |
+| acquire_ber | at most 0 bits after light arrives on a receiver settled in the dark | 0 | 0 | 0 | 0 | met, with the controller, clock held |
+| ber150_corners | at most 0 bits at 150 Mb/s | 0 | 0 | 0 | 0 | met, with the controller |
+| eye150 | at least 0.8 UI at 150 Mb/s | 0.908 | 0.832 | 0.880 | 0.864 | met, with the controller |
+| ber63 | at most 0 bits at 63 uA average, 6 dB extinction | 0 | 0 | 0 | 0 | met, with the controller |
+| eye63 | at least 0.8 UI at 63 uA average, 6 dB extinction | 0.955 | 0.889 | 0.903 | 0.970 | met, with the controller |
+| ber3 | at most 0 bits at 3 uA average, 10 dB extinction | 0 | 0 | 0 | 0 | met, with the controller, clock held |
+
+The eye at 150 Mb/s narrowed from 0.941 to 0.962 UI (the CI run of commit 0c4667a) to 0.832 to
+0.908 UI with the sleep mode, while the 100 Mb/s eye moved by at most 0.021 UI. The cause was not
+isolated in this work: the same fall shows with the controller's clock running and held, so the
+analog changes (the reference TIA's switched load gate, the shorter taps on the signal TIA's
+input, light detect's faster loops) are the candidates. The row's 0.8 UI still holds with 0.03 UI
+to spare at ss_cold.
 
 ### Offset
 
@@ -276,40 +288,40 @@ Removing one group's mismatch at a time put two thirds of the variance in the op
 mirror, then LA3's loads and the buffer. The mirror is now w=20 l=4 (W/L kept at 5 for the
 pair's headroom at ss_cold), and LA3 is a cell of its own, rx_la_out, with loads of w=5.73
 l=21.7 and a pair of w=72, so LA1 and LA2 inside the loop keep their size
-(doc/failures/offset-margin-loop-on-la2.md). The sigma is now 0.098 to 0.148 uA, and the row
+(doc/failures/offset-margin-loop-on-la2.md). The sigma is now 0.094 to 0.144 uA, and the row
 offset_sigma holds it under 0.2 uA (5 sigma of the 1 uA limit) on the offset row's own 800 runs.
 The wider LA3 also moves the startup figure, which reads LA3's output common mode: after en
-rises it now settles within 5 % only once the preset ends (0.407 us at tt and 0.649 us at
+rises it now settles within 5 % only once the preset ends (0.413 us at tt and 0.705 us at
 ss_cold, against 0.035 and 0.047 us on commit 824d162), inside the 1 us limit. The startup
-bench also prints the op-amp tail's least V_DS during the preset, 0.167 to 0.191 V over the four
+bench also prints the op-amp tail's least V_DS during the preset, 0.168 to 0.190 V over the four
 corners.
 
 ### Link model
 
 The link model (doc/model.md) predicts an eye of 0.972, 0.970, 0.974 and 0.968 UI at tt,
 ss_cold, ss_hot and ff_cold on a settled 100 Mb/s record (bits 200 to 326), where the
-transistors' record in the model bench gives 0.977, 0.977, 0.977 and 0.972 UI. model_eye is the
-worst of three comparisons (100 Mb/s, 150 Mb/s and 3 uA with the receiver's own noise injected).
-Its sensitivity for a bit error rate of 1e-9 is 1.94 to 2.59 uA, and 3.22 to 3.87 uA for a die
-whose offset sits at the offset row's 1 uA limit, with 0.25 to 0.32 uA of input noise and a
-nominal residual offset of 0.020 to 0.073 uA. The bench model_noise holds the sigma behind that
-sensitivity against the transistors: a 3 uA record with the input noise injected, less its
-noiseless twin, at LA2's output and referred to the input by the gain to LA2, over the model's
-sigma for the injected noise's band (1.67 to 500 MHz). The ratio is 1.07 to 1.09.
+transistors' record in the model bench gives 0.978, 0.979, 0.977 and 0.972 UI. The model bench's
+transistor records run on the analog level with its mode lines from kit cells, since they start
+settled at an operating point. model_eye is the worst of three comparisons (100 Mb/s, 150 Mb/s
+and 3 uA with the receiver's own noise injected). Its sensitivity for a bit error rate of 1e-9
+is 1.92 to 2.68 uA, with 0.25 to 0.33 uA of input noise. The bench model_noise holds the sigma
+behind that sensitivity against the transistors: a 3 uA record with the input noise injected,
+less its noiseless twin, at LA2's output and referred to the input by the gain to LA2, over the
+model's sigma for the injected noise's band (1.67 to 500 MHz). The ratio is 1.07 to 1.08.
 
 ### Drawn core
 
 The drawn core alone (signoff/rx_core.toml) is 152 by 184 um (27968 um2), with the op-amp's
-longer mirror at the end of its pfet row. It is clean in Magic's DRC and the kit's KLayout deck
-and matches its schematic in netgen. The row core_peaking (at most 1 dB), with the photodiode
-and its dummy at the inputs, the limiter as the load and 22.5 uA into ibtia, gives 0.468 and
-0.442 dB at tt, 0.184 and 0.215 dB at ss_cold, 0.371 and 0.400 dB at ss_hot, and 0.252 and 0.222
-dB at ff_cold (signal TIA, then reference TIA). That row runs on Magic's own netlist, finger by
-finger. The whole-receiver benches run on the same netlist with each group of parallel fingers
-merged into one kit device of the finger's size with m and mult set to the count (241 fingers into
-35 devices, `make extracted`), which gives the per-finger netlist's figures to the printed digit
-at nominal and about halves a whole-receiver run. doc/rx_core_layout.png shows the core, written
-by tools/layout_png.py.
+longer mirror at the end of its pfet row. The sleep mode added the reference loads' gate switch,
+its pull-up and the awake inverter beside the load array, the reference output's pull-down and
+its idle twin on the signal output, and cut the light-detect taps to four segments of 8.75 um;
+the bounding box did not change. It is clean in Magic's DRC and the kit's KLayout deck and
+matches its schematic in netgen. The row core_peaking (at most 1 dB), with the photodiode and its
+dummy at the inputs, the limiter as the load and 22.5 uA into ibtia, gives 0.473 and 0.508 dB at tt, 0.151 and 0.009 dB at ss_cold, 0.377 and 0.486 dB at ss_hot, and 0.254 and 0.260 dB at ff_cold (signal TIA, then
+reference TIA). That row runs on Magic's own netlist, finger by finger. The whole-receiver
+benches run on the same netlist with each group of parallel fingers merged into one kit device
+of the finger's size with m and mult set to the count (250 fingers into 41 devices, `make
+extracted`). doc/rx_core_layout.png shows the core, written by tools/layout_png.py.
 
 ![rx_core layout](doc/rx_core_layout.png)
 
@@ -321,48 +333,49 @@ Seven faults are planted, each a patch that signoff applies to a copy, and the r
 |---|---|---|
 | tests/faults/la2_outputs_swapped.patch | the middle limiter stage's outputs swapped, so the offset loop runs as positive feedback | loop_pm, -94.2 deg at ff_cold |
 | tests/faults/gmbias_no_startup.patch | the constant-gm bias without its start-up pull-down | startup_settled, 1 run unsettled at every corner |
-| tests/faults/int_cap_quarter.patch | both C_int drawn a quarter of their size | loop_flow, 441 to 787 kHz |
-| tests/faults/model_pole_in_rad.patch | the photodiode's pole taken in rad/s in the link model | model_eye, 0.960 to 0.967 UI |
+| tests/faults/int_cap_quarter.patch | both C_int drawn a quarter of their size | loop_flow, 441 to 789 kHz |
+| tests/faults/model_pole_in_rad.patch | the photodiode's pole taken in rad/s in the link model | model_eye, 0.960 to 0.966 UI |
 | tests/faults/model_sigma_halved.patch | the model's circuit noise halved where the sensitivity takes it | model_noise, 2.15 to 2.17 |
-| tests/faults/ctl_dwell_end_six_bits.patch | the controller's dwell ended on six of its seven bits, so it sleeps after 64 clocks | ctl_bench, 21626 failing samples |
+| tests/faults/ctl_dwell_end_six_bits.patch | the controller's dwell ended on six of its seven bits, so it sleeps after 64 clocks | ctl_bench, 20741 failing samples |
 | tests/faults/layout_output_via_on_wrong_bar.patch | a via of the core's layout script on the wrong load bar, which shorts outs to outr | the LVS of rx_core |
 
 ### CPU
 
-tools/bench_cpu.py on the run's folders gives the CPU seconds of each bench's runs, timed from
-each run's log on 8 busy cores. The runs add up to 5108 CPU-s (85 CPU-minutes), and the rest of
-the 91 CPU-minutes is pytest, the core's layout and extraction, the posts and signoff itself.
+CI is over its budget. tools/bench_cpu.py on the run's folders gives the CPU seconds of each
+bench's runs, timed from each run's log on 8 busy cores; they add up to 9949 CPU-s (166
+CPU-minutes), and the rest of the 172.8 CPU-minutes is pytest, the core's layout and extraction,
+the posts and signoff itself. The CI run of commit 45f0d20, with the wake deck at 300 ps and the
+startup deck over 4 us with its clock running, took 152.5 CPU-minutes and 27.5 minutes wall, and
+most benches ran 10 to 35 % faster there with the same decks (acquire 484 against 653 CPU-s, ld
+2272 against 2655), so this machine's speed moved between the two runs.
 
-| Bench | Runs | CPU s |
-|---|---|---|
-| offset | 800 | 1119 |
-| ld | 404 | 920 |
-| model | 4 | 403 |
-| model, fault model_pole_in_rad | 4 | 390 |
-| ber3 | 4 | 403 |
-| dark | 400 | 339 |
-| ber | 4 | 252 |
-| ber63 | 4 | 248 |
-| powerup | 4 | 232 |
-| acquire | 4 | 207 |
-| ber150 | 4 | 191 |
-| model_noise | 4 | 100 |
-| model_noise, fault model_sigma_halved | 4 | 97 |
-| ctl_flow | 1 | 89 |
-| startup, with its fault | 8 | 56 |
-| loop, with its two faults | 12 | 22 |
-| ldloop, noise, tia, opamp | 16 | 29 |
-| ctl, with its fault | 2 | 8 |
-| rx_core (core) | 4 | 5 |
+| Bench | Runs | CPU s, commit 9ee0f3b | CPU s, commit 45f0d20 |
+|---|---|---|---|
+| ld | 404 | 2655 | 2272 |
+| offset | 800 | 1301 | 1262 |
+| dark | 400 | 683 | 500 |
+| acquire | 4 | 653 | 484 |
+| ber3 | 4 | 621 | 520 |
+| wake | 4 | 614 | 621 |
+| powerup | 4 | 522 | 392 |
+| model, fault model_pole_in_rad | 4 | 506 | 423 |
+| ber | 4 | 492 | 474 |
+| model | 4 | 447 | 410 |
+| ber63 | 4 | 445 | 447 |
+| ber150 | 4 | 411 | 368 |
+| model_noise, with its fault | 8 | 256 | 203 |
+| startup, with its fault | 8 | 166 | 368 |
+| ctl_flow | 1 | 98 | 85 |
+| ldloop, noise, tia, opamp, loop, with loop's two faults | 28 | 69 | 65 |
+| ctl, with its fault | 2 | 11 | 10 |
 
-The CI run of commit 649c4fe took 186 CPU-minutes and 40.5 min wall. Two changes brought that to
-91 CPU-minutes and 19.2 minutes, with the controller's benches added: every whole-receiver bench
-now simulates the extracted core with its parallel fingers merged, which keeps the per-finger
-figures and roughly halves each transient, and ber, powerup, acquire, ber63 and the model's three
-records take 1.5 times their largest step, which moved no figure beyond the step study's
-tolerances (doc/step-study.md, Third study and The merged core). ber3 keeps its deck, which KLU
-moved by 0.021 uA in its preset sink reading. On 2 cores the 85 CPU-minutes of runs would take
-about 50 minutes, inside CI's 120, but CI has not been run on 2 cores.
+Against the CI run of commit 0c4667a (91 CPU-minutes), the sleep mode added the wake bench, the
+controller's start from en and its clock in ld (2.3 CPU-s a run more over 404 runs), a start
+from en and a dark settling of 4.2 us in acquire, Sparse in place of KLU in ber, ber150 and wake
+(doc/failures/klu-with-running-clock.md), and about 1.1 CPU-s of setup in every run of the
+larger netlist. Its decks already take the larger steps that their recorded comparisons allowed
+(doc/step-study.md, The sleep mode). The levers left are the ld bench's start from en (about a
+fifth of each run) and the KLU failures, which cost about a fifth of ber, ber150 and wake.
 
 ### Other records
 
@@ -380,11 +393,12 @@ integrates LA2's output, which is still linear there and keeps the slicing level
 of the eye (doc/failures/strong-light-duty-cycle.md). `make range` on commit f08bde3
 (doc/range.md) gives no errors and an eye of 0.934, 0.861, 0.876 and 0.962 UI at 10 dB
 extinction (11.45 and 114.5 uA) at tt, ss_cold, ss_hot and ff_cold, beside the CI bench ber63 at
-6 dB. Light detect asserts 6.6 to 9.6 us after 10 uA of light arrives and releases 5.8 to 8.6 us
-after it goes (`make ldtime` on commit 0c4667a, in doc/datasheet.md). At 8 uA it asserts after
-9.64, 10.70, 11.97 and 7.89 us at tt, ss_cold, ss_hot and ff_cold (`signoff sim
-design/range.toml ldtime8` with the per-finger core, the deck of commit 9a6c018), longer than the
-controller's dwell, which the sleep mode's shorter taps must fix.
+6 dB. doc/range.md and doc/crossings.md record the receiver before the sleep mode and were not
+rerun in this work. Light detect asserts @LD_A@ us after 10 uA of light reaches the sleeping
+receiver and releases @LD_R@ us after it goes, awake (`make ldtime` on commit @LD_COMMIT@, in
+doc/datasheet.md). At 8 uA, with the light on as en rises, it asserts after 3.46, 3.87, 3.68 and
+3.26 us at tt, ss_cold, ss_hot and ff_cold (`signoff sim design/range.toml ldtime8` on the
+working tree of commit 72c884f), under the controller's dwell of 4.27 us at 30 MHz.
 
 ## Using it
 
@@ -402,6 +416,10 @@ and henfiber_rx.toml, the receiver). CI (.ci/run) runs `make test` and then `mak
 draws build/eye.png from the sign-off's own ber run at tt rather than running it again, and
 fails when either fails. `make ctl` runs the sleep controller's testbench and reset test
 (`make ctl-bench`, into build/ctl) and its flow (`make ctl-flow`, into build/ctl_flow).
+`make cosim` compiles the controller's RTL for d_cosim into build/cosim (`make test` does it
+first). `make ctl-gates` turns the flow's netlist into kit-cell SPICE with yosys and runs the
+controller alone at gate level against its RTL (design/cosim.toml, doc/cosim.md), and `make
+wake-gates` runs the wake bench with that gate-level controller at tt.
 `build/venv/bin/python tools/bench_cpu.py build/signoff/henfiber_rx` prints the runs and CPU
 seconds of each bench in a finished run. signoff keeps no times, so a run's seconds are those
 from the creation of its log to its last write, which equal its CPU time on a machine that is

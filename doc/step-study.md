@@ -798,6 +798,38 @@ errors, dout_edges_asleep and valid_low_bits were 0 in both. The largest move of
 is 0.033 uA of sleep current, and the eye, which no row reads here, moved by at most 0.0015 UI.
 The four runs took 569 s against 949 s, both read from the logs of a busy machine.
 
+The CI run of commit 45f0d20 (wake at 300 ps) took 152.5 CPU-minutes, over the 150 of the budget,
+so the wake deck went on to 450 ps (`signoff sim design/ldfalse.toml wake_step450` on the working
+tree of commit 45f0d20):
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| sleep_ua, 450 ps | 86.121 | 61.299 | 72.427 | 110.040 |
+| wake_ns, 450 ps | 1626.0 | 1704.1 | 2003.7 | 1439.8 |
+| valid_asleep_ns, 450 ps | 0.0396 | 0.0622 | 0.0547 | 0.0269 |
+| eye_ui (no row), 450 ps | 0.9695 | 0.9618 | 0.9366 | 0.9696 |
+
+errors, dout_edges_asleep and valid_low_bits stayed 0. Against 150 ps, sleep_ua moved by at most
+0.05 uA and wake_ns by 0.2 ns. The four runs took 510 s against 621 s in that CI run.
+
+### startup over 3 us with the clock held
+
+The startup deck holds three receivers in one transient (the controller's Icarus allows one
+analysis a run), and it cost 201 CPU-s and its planted fault 167 in the CI run of commit
+45f0d20. The controller acts there only through its power-on reset and en, which need no clock,
+and the slowest run settles 1.2 us after the start. The same deck over 3 us with the clock held
+low (`signoff sim design/ldfalse.toml startup_3u_low` on the working tree of commit 45f0d20) gave
+bias_us of 0.4132, 0.70547, 0.13952 and 0.31804 us at tt, ss_cold, ss_hot and ff_cold, against
+0.41310, 0.70546, 0.13997 and 0.31800 in the CI run, no unsettled run, and the op-amp tail's
+least V_DS within 0.6 mV, in 110 CPU-s for the four runs.
+
+### Decks that were tried and not taken
+
+The ld ramp at 4 us moved the hysteresis by up to 0.06 uA and was not taken. ber3, ber150 and
+ber63 with KLU and the clock held low stopped with "timestep too small" at two corners each, so
+ber3 and ber150 stay on Sparse, and ber63 keeps KLU with the clock running, with which it ran
+through at every corner.
+
 ### ld at 2 us
 
 The ld bench's ramp at 1 us steps (the CI run of commit 72c884f, with the controller built with
