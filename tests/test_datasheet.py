@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 from datasheet import (DatasheetError, Value, acquisition_table, check_values,  # noqa: E402
                        figure_table, limit_text, lookup, number, offset_conditions, offset_samples,
                        rate_at, read_config, read_pending, read_printed, read_values, render,
-                       source, wake_table, worst_corner)
+                       readme_sleep_tables, source, wake_table, worst_corner)
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 VDD = {"tt": 1.8, "ss_cold": 1.62, "ss_hot": 1.62, "ff_cold": 1.98}
@@ -589,3 +589,22 @@ def test_ramp_rate_is_the_one_across_the_level():
     assert rate_at(time, current, 2.0e-6) == pytest.approx(100.0, rel=1e-9)
     with pytest.raises(DatasheetError, match="does not pass 12"):
         rate_at(time, current, 12e-6)
+
+
+def test_sleep_tables_from_readme(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text("# x\n\n## Sleep mode\n\n| Mode | On |\n|---|---|\n| off | nothing |\n\n"
+                      "text\n\n| Branch | tt |\n|---|---|\n| load | 44.0 |\n\n| third | t |\n"
+                      "|---|---|\n\n## Results\n\n| Row | x |\n|---|---|\n")
+    modes, branches = readme_sleep_tables(readme)
+    assert modes == "| Mode | On |\n|---|---|\n| off | nothing |"
+    assert branches == "| Branch | tt |\n|---|---|\n| load | 44.0 |"
+
+
+@pytest.mark.parametrize("text", ["# x\n\n## Results\n\n| a |\n",
+                                  "# x\n\n## Sleep mode\n\n| a |\n|---|\n\n## Results\n"])
+def test_sleep_tables_missing_fail(tmp_path, text):
+    readme = tmp_path / "README.md"
+    readme.write_text(text)
+    with pytest.raises(DatasheetError):
+        readme_sleep_tables(readme)

@@ -298,6 +298,19 @@ def readme_parts(path):
     return diagram.group(1).rstrip("\n"), ports.group(1).rstrip("\n")
 
 
+def readme_sleep_tables(path):
+    """The modes table and the branch-by-branch sleep current, the first two tables under
+    '## Sleep mode', each with the paragraph just above it."""
+    text = Path(path).read_text()
+    section = re.search(r"^## Sleep mode\n(.*?)(?=^## )", text, re.S | re.M)
+    if not section:
+        raise DatasheetError(f"{path}: no section '## Sleep mode'")
+    tables = re.findall(r"((?:^\|.*\n)+)", section.group(1), re.M)
+    if len(tables) < 2:
+        raise DatasheetError(f"{path}: fewer than two tables under '## Sleep mode'")
+    return [table.rstrip("\n") for table in tables[:2]]
+
+
 # numbers and limits
 
 def number(value, row=None):
@@ -730,6 +743,7 @@ def write_datasheet(run, run_name, ldtime_run, ldtime_name, out_dir, root):
         check_values(values[name], corners, rows, path,
                      {row for config, row in pending if config == name})
     diagram, ports = readme_parts(Path(root) / "README.md")
+    modes, sleep_branches = readme_sleep_tables(Path(root) / "README.md")
 
     corners, rows = configs["henfiber_rx"]
     corner_names = list(corners)
@@ -885,7 +899,21 @@ def write_datasheet(run, run_name, ldtime_run, ldtime_name, out_dir, root):
         "so the assert is read asleep and the release awake. The light is the pattern's average "
         "without the pattern, since light detect reads the average through its taps.",
         "",
+        *acquisition_lines,
+        "",
         "## Sleep and wake",
+        "",
+        "The receiver has three modes, which the controller sets from en, the power-on reset, ld "
+        "and the host clock:",
+        "",
+        modes,
+        "",
+        "Asleep in the dark, its supply current from vdd divides as follows (in uA, from an "
+        "operating point of the analog level with the schematic core, `signoff sim "
+        "design/sleep.toml sleep_op`, the run that README.md names, with the reference pins' own "
+        "currents apart):",
+        "",
+        sleep_branches,
         "",
         "The wake bench enables the receiver at 0 in the dark with the clock running, and the "
         "dwell puts it to sleep. Its supply current is read asleep over 8.5 to 9 us, and at 9 us "
@@ -894,8 +922,6 @@ def write_datasheet(run, run_name, ldtime_run, ldtime_name, out_dir, root):
         f"{BER_WINDOW[1]} during which valid was low. Every figure is from {run_name}.",
         "",
         *wake_table(run, corner_names),
-        "",
-        *acquisition_lines,
         "",
         "## Plots",
         "",

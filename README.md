@@ -394,8 +394,8 @@ of the eye (doc/failures/strong-light-duty-cycle.md). `make range` on commit f08
 (doc/range.md) gives no errors and an eye of 0.934, 0.861, 0.876 and 0.962 UI at 10 dB
 extinction (11.45 and 114.5 uA) at tt, ss_cold, ss_hot and ff_cold, beside the CI bench ber63 at
 6 dB. doc/range.md and doc/crossings.md record the receiver before the sleep mode and were not
-rerun in this work. Light detect asserts @LD_A@ us after 10 uA of light reaches the sleeping
-receiver and releases @LD_R@ us after it goes, awake (`make ldtime` on commit @LD_COMMIT@, in
+rerun in this work. Light detect asserts 1.43 to 2.00 us after 10 uA of light reaches the sleeping
+receiver and releases 1.35 to 1.91 us after it goes, awake (`make ldtime` on commit df95573, in
 doc/datasheet.md). At 8 uA, with the light on as en rises, it asserts after 3.46, 3.87, 3.68 and
 3.26 us at tt, ss_cold, ss_hot and ff_cold (`signoff sim design/range.toml ldtime8` on the
 working tree of commit 72c884f), under the controller's dwell of 4.27 us at 30 MHz.
