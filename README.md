@@ -205,6 +205,10 @@ was read asleep.
 
 `make wake-gates` runs the wake bench once at tt with the flow's gate-level netlist on kit
 transistors (yosys's write_spice of the routed controller, `make ctl-gates`) in place of the RTL.
+Its first run, on commit df95573's tree, stopped at signoff's 30-minute limit for a run without
+a result; the bench now allows 150 minutes and has not been run again, so the whole receiver
+with the gate-level controller is not yet recorded. The controller alone at gate level, through
+a reset, a sleep and a wake at tt, is recorded in doc/cosim.md.
 
 ## Results
 
